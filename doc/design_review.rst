@@ -1,0 +1,221 @@
+Design review table
+===================
+
+The table keeps the findings of the plan's design review and of the second review of
+the plan, in our own words, with the test or run that covers each. Where the part is
+not built yet, the row names the entry of signoff/pending that stands for it until then.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - NMOS diode transfer devices on the substrate lose about 0.1 V per upper pump
+       stage to body effect, and PMOS diodes with the well on the source leak
+       backwards at ff and fs.
+     - serious
+     - The transfer device is an lvt NMOS in an isolated p-well with its body on its
+       source. The pump model carries body bias and reverse leakage.
+     - pending: kick:sizing:pump_model, kick:sizing:pump_vs_ngspice
+   * - R2
+     - A pump model clocked with the full VIN overestimates the output at sf and fs,
+       where the ring nodes swing only 0.6 to 0.85 of VIN.
+     - serious
+     - The pump model takes the buffered clock amplitude of each corner.
+     - pending: kick:sizing:pump_vs_ngspice
+   * - R3
+     - A 1 nA detector budget equals the pump current at the trip at sf, so VCP stalls.
+     - serious
+     - The detector budget is a tenth of the modelled pump current at the trip.
+     - pending: kick:benches:detect
+   * - R4
+     - A ring stage whose trip point sits far off centre settles short of the rail,
+       and a plain buffer cannot restore 90 % of VIN.
+     - serious
+     - The minimum supply and the swing row are taken on the buffered clock. The
+       ring uses P-side Schmitt stages, and the buffer stages are P-side Schmitt
+       stages whose ratio is swept separately.
+     - osc bench at five corners in the ring sweep and in ``signoff run``;
+       tests/test_osc_bench.py
+   * - R5
+     - On SG13G2 the ring may still oscillate with every PMOS cut to one eighth.
+     - serious
+     - The fault is predicted per kit and the design is never sized down for it.
+     - pending: kick:faults:osc_pmos_eighth
+   * - R6
+     - A 40 ms pulse bench at ff runs about 900 clock periods.
+     - minor
+     - The pulse bench stops at the second falling edge of PHI or at 40 ms.
+     - pending: startup_sky130:spec:pulse_amplitude/schematic
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - L1
+     - The sf clock is about 20 times slower than tt, so a pump sized at tt misses
+       the first pulse at sf.
+     - serious
+     - The ring sweep reports the clock at every corner and picks the fastest
+       slowest-corner clock that keeps every corner at 90 % swing. The search with
+       the pump's per-corner bound comes with the sizing core.
+     - ring sweep report; pending: kick:sizing:ring_ratio_search
+   * - L2
+     - A detector that never resets, or a one-shot that never ends, passes on the
+       first pulse alone.
+     - serious
+     - The pulse bench measures the second pulse and prints 0 V where there is none.
+     - pending: startup_sky130:spec:pulse_amplitude/schematic
+   * - L3
+     - A missing event makes a measure fail, which voids the run instead of failing
+       a row.
+     - serious
+     - The osc bench reads swing and edges over a fixed late window with vector
+       arithmetic and uses no measure that can fail. A dead ring prints a swing near
+       0, a frequency of 0 and oscillates = 0.
+     - tests/test_osc_bench.py (flat clock, an even ring that latches, a garbled and
+       a missing netlist)
+   * - L4
+     - On SG13G2 the one-eighth PMOS and tenfold capacitor faults may leave their
+       rows met.
+     - serious
+     - Each sizing fault is predicted per kit before its entry lands.
+     - pending: kick:faults:osc_pmos_eighth, kick:faults:flying_caps_tenth
+   * - L5
+     - The forward drop taken at the output current underestimates the pump loss.
+     - serious
+     - The drop is taken at about twice the output current for half a period.
+     - pending: kick:sizing:pump_vs_ngspice
+   * - L6
+     - A PMOS cut to one eighth of a small width has no model and ends in a simulator
+       error.
+     - minor
+     - Every ring and buffer PMOS is at least 3.36 um wide, which the design loader
+       enforces.
+     - tests/test_design.py (3.35 um fails, the committed design loads);
+       tests/test_netlist.py
+   * - L7
+     - The crossings left out sf at -20 C and fs at 85 C.
+     - minor
+     - Both are crossed as well.
+     - pending: kick:study:crossings
+   * - L8
+     - The planted pump-ratio fault was ambiguous.
+     - minor
+     - The fault doubles C/(C+Cp) inside the pump model.
+     - pending: kick:faults:pump_ratio_doubled
+   * - L9
+     - A dead corner gives NaN, and a maximum over a list with NaN depends on order.
+     - minor
+     - A dead corner has an infinite minimum supply.
+     - pending: kick:faults:search_min_max_swapped
+   * - L10
+     - A swing met on the ring alone could drop once the pump loads the clock.
+     - minor
+     - The osc bench loads each clock phase with 1 pF, the pump's pumped charge and
+       bottom-plate capacitance rounded up, and moves to kick_startup once the chain
+       exists.
+     - benches/osc.sp in ``signoff run``
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - B1
+     - At a slow sf clock the first pulse comes far later than 20 ms.
+     - serious
+     - Ring part: the sweep reports the slowest clock at each size and chooses the
+       fastest one that keeps the swing. Pump part: the first-pulse bound per corner.
+     - ring sweep report (ring part); pending: kick:sizing:pump_model (pump part)
+   * - B2
+     - Fixed detector budgets exceed the pump current at the trip when the clock is
+       slow.
+     - serious
+     - The budget is computed per corner, with the detector's leakage counted.
+     - pending: kick:benches:detect
+   * - B3
+     - The PMOS-diode pump has no gain at fs and ff.
+     - serious
+     - Same as R1.
+     - pending: kick:sizing:pump_vs_ngspice
+   * - B4
+     - Taking the whole flying capacitance as the clock load makes the buffer ten
+       times too large and its fs leakage breaks the input-current row.
+     - minor
+     - The osc bench loads each phase with 1 pF. The sweep reports the input
+       current at every corner with that load.
+     - ring sweep report; benches/osc.sp
+   * - B5
+     - The benches at all five corners may not fit CI's 60 minutes on two cores.
+     - serious
+     - Bench lengths are counted in periods of the slowest corner, and one extracted
+       run of the osc bench is timed at every corner.
+     - osc bench timing in the ring sweep report
+   * - B6
+     - cap_cmim on SG13G2 is about 1.5 fF/um2, so the capacitors take a third more
+       area than on SKY130.
+     - minor
+     - The area budget is per kit.
+     - pending: kick:layout:sg13g2, startup_sg13g2:spec:area
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - S1
+     - An incomplete discharge of PHI in a short pulse still gives an edge at half
+       amplitude, so every row passes while the start-up switch never turns off.
+     - serious
+     - The pulse bench counts a falling edge of PHI only once PHI is below 50 mV.
+     - pending: kick:miss:review_phi_below_50mv
+   * - S2
+     - Above 200 mV input the pump can outrun the pulse, so the detector never resets
+       and PHI climbs towards the pump's open-circuit output.
+     - serious
+     - The datasheet states a maximum VIN, and the pulse bench runs there at all five
+       corners. A clamp on VCP is one remedy if it fails.
+     - pending: kick:miss:review_vin_maximum
+   * - S3
+     - The crossings run only the shortest bench, so pulses are never tested away
+       from 27 C.
+     - serious
+     - The pulse bench runs on the whole chain at every crossing.
+     - pending: kick:miss:review_crossings_pulse
+   * - S4
+     - One amplitude figure for two pulses can hide a first pulse above 0.65 V.
+     - serious
+     - The pulse bench prints as its amplitude the pulse farthest from 0.525 V, the
+       middle of the limits, tested with a high and a low pulse in both orders.
+     - pending: kick:miss:review_amplitude_extreme

@@ -1,0 +1,55 @@
+# kumo-kick
+
+kumo-kick sizes the cold-start chain of a harvester-powered boost converter. A ring
+oscillator running from a 200 mV input clocks a Dickson charge pump, and a detector
+releases a 0.5 V high-duty pulse onto the gate of the converter's start-up switch. The
+tool builds device tables from ngspice, sizes the chain, writes netlists from Jinja2
+templates and layouts from our own laygo2 technology, and hands over the views that a
+chip team needs. It targets SKY130 and IHP SG13G2.
+
+So far the ring oscillator kick_ring is built on SKY130, from its netlist to its layout
+and sign-off. The design is described in doc/design.rst.
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine:
+
+    make         # virtual environment in .venv, then netlists and layouts into build/
+    make test    # the unit tests, the bench tests and the sweep-against-signoff test
+
+Other targets:
+
+| target | what it does |
+| --- | --- |
+| make signoff | `signoff run` on each configuration in signoff/, whole |
+| make sweep | the ring corner sweep, which rewrites doc/ring_sweep_sky130.rst |
+
+## Tools that the project needs
+
+The machine must carry ngspice 45, Magic, Netgen, KLayout, the process kits under
+PDK_ROOT (sky130A now, ihp-sg13g2 later) and the sign-off command `signoff`. The
+project's sign-off is `signoff run signoff/startup_sky130.toml`. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on signoff/pending, which CI prints at the end of every run.
+
+## Layout
+
+Layouts are drawn with laygo2 on our own SKY130 technology in kumo_kick/layout/: the
+device and tap templates, the grids, placement, routing, vias and pins. One step falls
+back to klayout.db. laygo2's gdspy export writes its integer nanometre coordinates as
+microns and puts pin text on layer 0/0, so kumo_kick/layout/gds.py reads the exported
+file with klayout.db, scales it by 1/1000 and moves each port label onto its metal's
+label layer.
+
+## Repository
+
+| folder | contents |
+| --- | --- |
+| kumo_kick/ | the package, with the Jinja2 templates and the layout technology |
+| designs/ | chosen sizes per kit |
+| benches/ | ngspice decks used by signoff and by the sweep |
+| signoff/ | configurations, copies of the locked limits, the pending list |
+| tests/ | pytest; tests/cases holds inputs that we write, tests/faults the planted patches |
+| doc/ | design notes, review table and short reports |
+
+Built files go to build/, which is not committed.
