@@ -46,10 +46,13 @@ class Point:
             self.buffer_nmos_fingers, self.buffer_nmos_l or self.nmos_l)
 
     def folder(self):
-        return "n%dx%gx%g_p%g_f%g_%s%dx%d_k%g_l%g_q%g" % (
+        name = "n%dx%gx%g_p%g_f%g_%s_p%dx%g_n%dx%g" % (
             self.nmos_fingers, self.nmos_w, self.nmos_l, self.pmos_l, self.feedback_l, self.buffer_stage,
-            self.buffer_pmos_fingers, self.buffer_nmos_fingers, self.buffer_nfeedback_l, self.buffer_nmos_l,
-            self.buffer_pmos_l)
+            self.buffer_pmos_fingers, self.buffer_pmos_l or self.pmos_l,
+            self.buffer_nmos_fingers, self.buffer_nmos_l or self.nmos_l)
+        if self.buffer_stage == "schmitt":
+            name += "_k%g" % self.buffer_nfeedback_l
+        return name
 
 
 def sizes_for(point, ring, buffer):

@@ -38,3 +38,4 @@ def test_sweep_agrees_with_signoff_sim():
 
     assert figures["swing_frac"] == pytest.approx(expected["swing_frac"], abs=0.03)
     assert figures["freq_khz"] == pytest.approx(expected["freq_khz"], rel=0.1)
+    assert figures["iin_na"] == pytest.approx(expected["iin_na"], rel=0.1)

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 import laygo2.object.database
 import laygo2.object.physical
 
-from ..design import Size
+from ..design import Size, StageSizes
 from . import sky130
 from .sky130 import RULES, LayoutError, rect, snap
 
@@ -55,21 +55,11 @@ def series(supply, middle, out, fingers):
 
 
 @dataclass(frozen=True)
-class Devices:
-    """Per-finger sizes of one stage. nfeedback is None in a P-side Schmitt stage."""
-
-    pmos: Size
-    feedback: Size
-    nmos: Size
-    nfeedback: Size = None
-
-
-@dataclass(frozen=True)
 class StageDevices:
     name: str
     input: str
     output: str
-    devices: Devices
+    devices: StageSizes
 
 
 def read_netlist(text):
@@ -107,7 +97,7 @@ def _stage(name, parts):
         if first in sizes and sizes[first] != sizes[second]:
             raise LayoutError("%s: %s and %s share one island, so they must be the same size" % (name, first, second))
     lower = sizes["nu"] if kind == "schmitt" else sizes["n"]
-    return StageDevices(name, nets["a"], nets["y"], Devices(sizes["pu"], sizes["pf"], lower, sizes.get("nf")))
+    return StageDevices(name, nets["a"], nets["y"], StageSizes(kind, lower, sizes["pu"], sizes["pf"], sizes.get("nf")))
 
 
 @dataclass
@@ -135,7 +125,7 @@ class Island:
 class Stage:
     """Slot plan of one stage, in contact columns counted from the stage's left edge."""
 
-    devices: Devices
+    devices: StageSizes
     upper: list
     lower: list
     slots: int

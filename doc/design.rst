@@ -1,0 +1,177 @@
+kick_ring on SKY130
+===================
+
+kick_ring is the first cell of the start-up chain. It is an 11-stage ring oscillator
+that runs directly from the harvester input and drives the two clock phases of the
+Dickson pump. This page describes the circuit, its sizes, the bench that judges it and
+the figures of its sign-off run.
+
+Circuit
+-------
+
+Every ring stage is a P-side Schmitt stage. Two PMOS in series, pu and pd, pull the
+output up, and one NMOS pulls it down. A feedback PMOS pf runs from the middle node of
+the PMOS pair to vss and is gated by the output. While the output is low, pf holds the
+middle node near ground, so pd sees a reversed gate-source voltage and leaks far less
+into the output. At 200 mV every device works in weak inversion, and the ratio of lvt
+PMOS to NMOS current on SKY130 moves by about 8000 times between sf and fs. The
+feedback keeps the output low at fs, where the PMOS leaks most.
+
+The buffer takes ring node n0 through a stage of ring size (b0) and two larger P-side
+Schmitt stages, b1 driving ck and b2 driving ckb from ck. The buffer restores the
+swing that the pump needs where a ring node falls short of a rail.
+
+All PMOS sit in one n-well on vin. The NMOS bodies are on vss.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - vin
+     - supply
+     - harvester input, 200 mV nominal
+   * - vss
+     - ground
+     - substrate and return
+   * - ck
+     - output
+     - clock phase to the pump
+   * - ckb
+     - output
+     - opposite clock phase to the pump
+
+Sizes
+-----
+
+The sizes live in designs/sky130.toml, which the ring sweep writes (see
+doc/ring_sweep_sky130.rst). Widths are per finger, in microns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - ring and b0
+     - b1 and b2
+   * - NMOS
+     - 8 fingers of 5/1
+     - 36 fingers of 5/0.5
+   * - PMOS pu and pd, each
+     - 1 finger of 3.36/0.5
+     - 6 fingers of 3.36/0.5
+   * - feedback PMOS pf
+     - 1 finger of 3.36/0.5
+     - 6 fingers of 3.36/0.5
+
+Every PMOS is at least 3.36 um wide, eight times the width floor, so a PMOS cut to one
+eighth still has a model. The design loader refuses a narrower one.
+
+How the goals pull against each other
+-------------------------------------
+
+The ring sweep shows three trades. The PMOS length sets the sf clock against fs. At
+0.35 um and 0.4 um the ring is dead at fs, where the lvt PMOS leaks through every stage,
+and at 0.45 um the sf clock rises from 0.55 kHz to 0.93 kHz, but none of the three
+buffers tried with that ring keeps both sf and fs at 0.90. The buffer ratio sets the sf
+swing against the fs swing. More buffer NMOS pulls ck and ckb down at fs but leaks
+against the weak PMOS at sf, and its larger gate loads b0, whose rising edge is slowest
+at sf. The buffer's drive costs input current
+at fs, which is 188 nA for the chosen buffer against 157 nA for one two thirds its
+size.
+
+We chose the slower ring at 0.5 um because it is the only length in the sweep that
+keeps 0.90 of VIN at every corner with margin. Its sf clock, 0.46 kHz after
+extraction, is well below the 1.5 kHz at sf with which the pump probe of the tool notes
+reached its first pulse in time. The pump issue must either accept a slower pump or bring a faster stage, such as
+a full Schmitt buffer, into the ratio search.
+
+Osc bench
+---------
+
+benches/osc.sp steps vin from 0 to the corner's supply and loads each clock phase with
+1 pF, which stands for the pump's pumped charge and the bottom plates of its flying
+capacitors. It runs three periods of the slowest clock to settle and reads the next
+three, 12 ms in all. Over that late window it takes the peak-to-peak swing of ck as a
+share of VIN, the frequency from the first and last rising crossings of the swing's
+middle, and the mean input current. It uses vector arithmetic and no measure that can
+fail, so a dead ring prints a swing near 0, a frequency of 0 and oscillates = 0 instead
+of voiding the run. oscillates is 1 when the swing is at least 0.90.
+
+The wall time of one extracted run of the bench per corner, measured with
+``signoff sim signoff/startup_sky130.toml osc --corner CORNER --samples 0`` one corner
+at a time on an otherwise idle machine, is given below. Each time includes the
+extraction that signoff does first and a second run of the corner at 120 mV, which
+signoff sim adds for the stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - seconds
+     - 38
+     - 31
+     - 43
+     - 27
+     - 40
+
+The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
+and 30.7 minutes of processor time, most of it in the 40 mismatch samples. On two cores
+that is at least 16 minutes, which leaves room in CI's 60 minutes.
+
+Layout
+------
+
+The layout is drawn by kumo_kick/layout/ on our own laygo2 technology. Every stage is a
+column with its PMOS row over a band of met2 tracks and its NMOS row, between a vin
+n-tap rail and a vss p-tap rail. The ring is folded in the order 0, 10, 1, 9, and so on,
+so that no ring wire spans more than two stages, and the buffer sits left of stage 0.
+All 11 ring stages are the same placement, and each device row ends in a shorted dummy
+at both sides. vin and vss are labelled on the met1 rails, ck and ckb on met2.
+
+Results
+-------
+
+Figures from ``signoff run signoff/startup_sky130.toml`` on the layout built from the
+committed design file. DRC found no violation, LVS matched 240 devices and 4 ports, and
+extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - swing, share of VIN
+     - clock, kHz
+     - input current, nA
+   * - tt
+     - 1.02
+     - 5.37
+     - 13.4
+   * - ss
+     - 1.01
+     - 1.04
+     - 2.1
+   * - ff
+     - 1.01
+     - 17.4
+     - 76.9
+   * - sf
+     - 0.94
+     - 0.46
+     - 1.3
+   * - fs
+     - 0.99
+     - 8.16
+     - 186.5
+
+All 40 mismatch samples at tt oscillate, with swings from 1.015 to 1.019. At 120 mV and
+tt the swing is 0.97 of VIN at 1.05 kHz, which meets the stretch row. A swing a little
+above 1 means that ck overshoots the rails on its edges.
