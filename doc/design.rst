@@ -124,8 +124,9 @@ signoff sim adds for the stretch row.
      - 40
 
 The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
-and 30.7 minutes of processor time, most of it in the 40 mismatch samples. On two cores
-that is at least 16 minutes, which leaves room in CI's 60 minutes.
+and 30.7 minutes of processor time, most of it in the 40 mismatch samples. On a clean
+clone held to two cores with taskset, .ci/run took 16 minutes 23 seconds in all, of
+which the spec check took 14 minutes, which leaves room in CI's 60 minutes.
 
 Layout
 ------
