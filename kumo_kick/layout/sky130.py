@@ -200,21 +200,25 @@ def _mos_shapes(params):
     return shapes, pins
 
 
-def _mos_template(kind, cellname):
+def _template(cellname, shapes_func, bbox_func):
     def pins(params):
-        return _mos_shapes(dict(params, kind=kind))[1]
+        return shapes_func(params)[1]
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        shapes, pin_map = _mos_shapes(dict(params, kind=kind))
+        shapes, pin_map = shapes_func(params)
         return laygo2.object.physical.VirtualInstance(
             name=name, xy=np.array([0, 0]), libname="kumo_kick_sky130", cellname=cellname,
-            native_elements=shapes, transform=transform, unit_size=np.diff(_mos_bbox(params), axis=0)[0],
+            native_elements=shapes, transform=transform, unit_size=np.diff(bbox_func(params), axis=0)[0],
             pins=pin_map, params=params,
         )
 
     return laygo2.object.template.UserDefinedTemplate(
-        name=cellname, bbox_func=_mos_bbox, pins_func=pins, generate_func=generate
+        name=cellname, bbox_func=bbox_func, pins_func=pins, generate_func=generate
     )
+
+
+def _mos_template(kind, cellname):
+    return _template(cellname, lambda params: _mos_shapes(dict(params, kind=kind)), _mos_bbox)
 
 
 # Tap strip
@@ -249,17 +253,7 @@ def _tap_template(kind):
     def bbox(params):
         return np.array([[0, 0], [params["length"], RULES.tap_height]])
 
-    def pins(params):
-        return _tap_shapes(dict(params, kind=kind))[1]
-
-    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        shapes, pin_map = _tap_shapes(dict(params, kind=kind))
-        return laygo2.object.physical.VirtualInstance(
-            name=name, xy=np.array([0, 0]), libname="kumo_kick_sky130", cellname=kind,
-            native_elements=shapes, transform=transform, unit_size=bbox(params)[1], pins=pin_map, params=params,
-        )
-
-    return laygo2.object.template.UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
+    return _template(kind, lambda params: _tap_shapes(dict(params, kind=kind)), bbox)
 
 
 # Vias
