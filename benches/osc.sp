@@ -3,8 +3,9 @@
 * 12-stage probe pump was 0.5 nA at 10 kHz and 0.19 V, about 0.3 pF. The met3
 * bottom plates of 20 pF of flying capacitors per phase add 0.12 pF at the 12 aF/um2
 * of the kit's Magic rules. We round the sum up to 1 pF.
-* The run is counted in clock periods of the slowest corner, sf, at 0.5 kHz.
-.param period = 2m
+* The run is counted in clock periods of the slowest corner, sf, which runs at
+* 0.46 kHz after extraction.
+.param period = 2.2m
 .param settle = {3 * period}
 .param window = {3 * period}
 .param step = 0.5u

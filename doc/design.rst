@@ -75,7 +75,7 @@ How the goals pull against each other
 
 The ring sweep shows three trades. The PMOS length sets the sf clock against fs. At
 0.35 um and 0.4 um the ring is dead at fs, where the lvt PMOS leaks through every stage,
-and at 0.45 um the sf clock rises from 0.55 kHz to 0.93 kHz, but none of the three
+and at 0.45 um the sf clock rises from 0.60 kHz to 0.91 kHz, but none of the three
 buffers tried with that ring keeps both sf and fs at 0.90. The buffer ratio sets the sf
 swing against the fs swing. More buffer NMOS pulls ck and ckb down at fs but leaks
 against the weak PMOS at sf, and its larger gate loads b0, whose rising edge is slowest
@@ -94,10 +94,10 @@ Osc bench
 
 benches/osc.sp steps vin from 0 to the corner's supply and loads each clock phase with
 1 pF, which stands for the pump's pumped charge and the bottom plates of its flying
-capacitors. It runs three periods of the slowest clock to settle and reads the next
-three, 12 ms in all. Over that late window it takes the peak-to-peak swing of ck as a
-share of VIN, the frequency from the first and last rising crossings of the swing's
-middle, and the mean input current. It uses vector arithmetic and no measure that can
+capacitors. It runs three periods of the slowest clock, sf at 0.46 kHz after
+extraction, to settle and reads the next three, 13.2 ms in all. Over that late window
+it takes the peak-to-peak swing of ck as a share of VIN, the frequency from the first
+and last rising crossings of the swing's middle, and the mean input current. It uses vector arithmetic and no measure that can
 fail, so a dead ring prints a swing near 0, a frequency of 0 and oscillates = 0 instead
 of voiding the run. oscillates is 1 when the swing is at least 0.90.
 
@@ -117,16 +117,16 @@ signoff sim adds for the stretch row.
      - sf
      - fs
    * - seconds
-     - 38
-     - 31
-     - 43
-     - 27
-     - 40
+     - 45
+     - 35
+     - 49
+     - 28
+     - 41
 
-The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
-and 30.7 minutes of processor time, most of it in the 40 mismatch samples. On a clean
-clone held to two cores with taskset, .ci/run took 16 minutes 23 seconds in all, of
-which the spec check took 14 minutes, which leaves room in CI's 60 minutes.
+The whole run of ``signoff run signoff/startup_sky130.toml`` took 5 minutes on 8 cores
+and 34 minutes of processor time, most of it in the 40 mismatch samples. On a clean
+clone held to two cores with taskset, .ci/run took CI_TIME in all, of which the spec
+check took SPEC_TIME, which leaves room in CI's 60 minutes.
 
 Layout
 ------
@@ -154,11 +154,11 @@ extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
      - input current, nA
    * - tt
      - 1.02
-     - 5.37
+     - 5.30
      - 13.4
    * - ss
      - 1.01
-     - 1.04
+     - 1.10
      - 2.1
    * - ff
      - 1.01
@@ -170,8 +170,8 @@ extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
      - 1.3
    * - fs
      - 0.99
-     - 8.16
-     - 186.5
+     - 8.14
+     - 186.4
 
 All 40 mismatch samples at tt oscillate, with swings from 1.015 to 1.019. At 120 mV and
 tt the swing is 0.97 of VIN at 1.05 kHz, which meets the stretch row. A swing a little
