@@ -33,10 +33,13 @@ let low = vecmin(v(ck) * window + 10 * (1 - window))
 let swing_frac = (high - low) / vdd
 let iin_na = -1e9 * mean(vin#branch * window) / mean(window)
 let middle = (high + low) / 2
-let above = (v(ck) gt middle) * window
+* An edge counts only with both its samples in the window. A clock that is high at
+* the window's start would otherwise show a false edge there.
+let above = v(ck) gt middle
 let later = above[1, npoints - 1]
 let earlier = above[0, npoints - 2]
-let rising = (later - earlier) gt 0.5
+let inside = window[0, npoints - 2]
+let rising = ((later - earlier) gt 0.5) * inside
 let times = time[1, npoints - 1]
 let edges = mean(rising) * length(rising)
 let first = vecmin(rising * times + (1 - rising) * 1e3)

@@ -75,7 +75,7 @@ How the goals pull against each other
 
 The ring sweep shows three trades. The PMOS length sets the sf clock against fs. At
 0.35 um and 0.4 um the ring is dead at fs, where the lvt PMOS leaks through every stage,
-and at 0.45 um the sf clock rises from 0.60 kHz to 0.91 kHz, but none of the three
+and at 0.45 um the sf clock rises from 0.55 kHz to 0.91 kHz, but none of the three
 buffers tried with that ring keeps both sf and fs at 0.90. The buffer ratio sets the sf
 swing against the fs swing. More buffer NMOS pulls ck and ckb down at fs but leaks
 against the weak PMOS at sf, and its larger gate loads b0, whose rising edge is slowest
@@ -117,14 +117,14 @@ signoff sim adds for the stretch row.
      - sf
      - fs
    * - seconds
-     - 45
-     - 35
-     - 49
-     - 28
-     - 41
+     - 39
+     - 30
+     - 47
+     - 31
+     - 42
 
-The whole run of ``signoff run signoff/startup_sky130.toml`` took 5 minutes on 8 cores
-and 34 minutes of processor time, most of it in the 40 mismatch samples. On a clean
+The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
+and 30.5 minutes of processor time, most of it in the 40 mismatch samples. On a clean
 clone held to two cores with taskset, .ci/run took CI_TIME in all, of which the spec
 check took SPEC_TIME, which leaves room in CI's 60 minutes.
 
@@ -158,7 +158,7 @@ extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
      - 13.4
    * - ss
      - 1.01
-     - 1.10
+     - 1.03
      - 2.1
    * - ff
      - 1.01
@@ -170,7 +170,7 @@ extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
      - 1.3
    * - fs
      - 0.99
-     - 8.14
+     - 8.11
      - 186.4
 
 All 40 mismatch samples at tt oscillate, with swings from 1.015 to 1.019. At 120 mV and

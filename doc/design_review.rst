@@ -73,7 +73,8 @@ Limits, errors and mode changes
        the first pulse at sf.
      - serious
      - The ring sweep reports the clock at every corner and picks the fastest
-       slowest-corner clock that keeps every corner at 90 % swing. The search with
+       slowest-corner clock among the sizes whose swing clears 0.90 by 0.02 at every
+       corner. The search with
        the pump's per-corner bound comes with the sizing core.
      - ring sweep report; pending: kick:sizing:ring_ratio_search
    * - L2

@@ -23,13 +23,15 @@ def test_swing_just_above_limit(tmp_path):
     figures = run_osc(case("osc_swing_above.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.905, abs=0.002)
     assert figures["oscillates"] == 1
-    assert figures["freq_khz"] == pytest.approx(2.0, rel=0.01)
+    # the sine is high where the window opens, which once gave a false edge there
+    assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
 
 
 def test_swing_just_below_limit(tmp_path):
     figures = run_osc(case("osc_swing_below.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.895, abs=0.002)
     assert figures["oscillates"] == 0
+    assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
 
 
 def test_flat_clock_reads_dead(tmp_path):
