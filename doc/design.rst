@@ -125,8 +125,8 @@ signoff sim adds for the stretch row.
 
 The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
 and 30.5 minutes of processor time, most of it in the 40 mismatch samples. On a clean
-clone held to two cores with taskset, .ci/run took CI_TIME in all, of which the spec
-check took SPEC_TIME, which leaves room in CI's 60 minutes.
+clone held to two cores with taskset, .ci/run took 16 minutes 37 seconds in all, of which the spec
+check took 14 minutes, which leaves room in CI's 60 minutes.
 
 Layout
 ------

@@ -2,12 +2,11 @@
 
 Each point of a small grid of stage sizes is simulated with the osc bench at every
 corner, in parallel runs of one thread each. The report lists buffered swing, clock
-frequency and input current per corner, and the chosen point is the one that meets
-the swing at every corner with the fastest clock at the slowest corner.
+frequency and input current per corner. The chosen point is the one with the fastest
+clock at its slowest corner among those that meet the swing at every corner with a
+margin for extraction.
 """
 
-import itertools
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
