@@ -79,15 +79,14 @@ and at 0.45 um the sf clock rises from 0.55 kHz to 0.91 kHz, but none of the thr
 buffers tried with that ring keeps both sf and fs at 0.90. The buffer ratio sets the sf
 swing against the fs swing. More buffer NMOS pulls ck and ckb down at fs but leaks
 against the weak PMOS at sf, and its larger gate loads b0, whose rising edge is slowest
-at sf. The buffer's drive costs input current
-at fs, which is 188 nA for the chosen buffer against 157 nA for one two thirds its
-size.
+at sf. The buffer's drive costs input current at fs, which is 188 nA for the chosen
+buffer against 157 nA for one two thirds its size.
 
 We chose the slower ring at 0.5 um because it is the only length in the sweep that
 keeps 0.90 of VIN at every corner with margin. Its sf clock, 0.46 kHz after
 extraction, is well below the 1.5 kHz at sf with which the pump probe of the tool notes
-reached its first pulse in time. The pump issue must either accept a slower pump or bring a faster stage, such as
-a full Schmitt buffer, into the ratio search.
+reached its first pulse in time. Either the pump is sized for this slower clock, or the
+ratio search brings in a faster stage, such as a full Schmitt buffer.
 
 Osc bench
 ---------
@@ -97,9 +96,11 @@ benches/osc.sp steps vin from 0 to the corner's supply and loads each clock phas
 capacitors. It runs three periods of the slowest clock, sf at 0.46 kHz after
 extraction, to settle and reads the next three, 13.2 ms in all. Over that late window
 it takes the peak-to-peak swing of ck as a share of VIN, the frequency from the first
-and last rising crossings of the swing's middle, and the mean input current. It uses vector arithmetic and no measure that can
-fail, so a dead ring prints a swing near 0, a frequency of 0 and oscillates = 0 instead
-of voiding the run. oscillates is 1 when the swing is at least 0.90.
+and last rising crossings of the swing's middle, and the mean input current. An edge
+counts only when both of its samples lie in the window. The bench uses vector
+arithmetic and no measure that can fail, so a dead ring prints a swing near 0, a
+frequency of 0 and oscillates = 0 instead of voiding the run. oscillates is 1 when the
+swing is at least 0.90.
 
 The wall time of one extracted run of the bench per corner, measured with
 ``signoff sim signoff/startup_sky130.toml osc --corner CORNER --samples 0`` one corner
@@ -125,8 +126,8 @@ signoff sim adds for the stretch row.
 
 The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
 and 30.5 minutes of processor time, most of it in the 40 mismatch samples. On a clean
-clone held to two cores with taskset, .ci/run took 16 minutes 37 seconds in all, of which the spec
-check took 14 minutes, which leaves room in CI's 60 minutes.
+clone held to two cores with taskset, .ci/run took 16 minutes 55 seconds in all, of
+which the spec check took 15 minutes. That leaves room in CI's 60 minutes.
 
 Layout
 ------

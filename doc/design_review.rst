@@ -74,8 +74,7 @@ Limits, errors and mode changes
      - serious
      - The ring sweep reports the clock at every corner and picks the fastest
        slowest-corner clock among the sizes whose swing clears 0.90 by 0.02 at every
-       corner. The search with
-       the pump's per-corner bound comes with the sizing core.
+       corner. The search with the pump's per-corner bound comes with the sizing core.
      - ring sweep report; pending: kick:sizing:ring_ratio_search
    * - L2
      - A detector that never resets, or a one-shot that never ends, passes on the

@@ -23,7 +23,7 @@ def test_swing_just_above_limit(tmp_path):
     figures = run_osc(case("osc_swing_above.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.905, abs=0.002)
     assert figures["oscillates"] == 1
-    # the sine is high where the window opens, which once gave a false edge there
+    # The sine is high where the window opens, so an edge counted there would show.
     assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
 
 
