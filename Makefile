@@ -5,8 +5,10 @@ VENV := .venv
 KICK := $(VENV)/bin/kick
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KITS := sky130
+TABLE_KITS := sky130 sg13g2
+TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv))
 
-.PHONY: all build test signoff sweep clean
+.PHONY: all build test signoff sweep search clean
 
 all: build
 
@@ -16,8 +18,12 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e .
 	touch $@
 
-build: $(VENV)/installed
+build: $(VENV)/installed $(TABLES)
 	for kit in $(KITS); do $(KICK) build --kit $$kit || exit 1; done
+
+# One run builds all five corners of a kit, so they are the targets of one rule.
+build/tables/%/tt_27.csv build/tables/%/ss_27.csv build/tables/%/ff_27.csv build/tables/%/sf_27.csv build/tables/%/fs_27.csv: kumo_kick/tables.py kumo_kick/kits.py | $(VENV)/installed
+	$(KICK) tables --kit $* --workers 2
 
 test: build
 	$(VENV)/bin/python -m pytest -q
@@ -25,8 +31,20 @@ test: build
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+search: $(VENV)/installed $(TABLES)
+	for kit in $(TABLE_KITS); do $(KICK) search --kit $$kit --workers $$(nproc) || exit 1; done
+
 sweep: $(VENV)/installed
 	$(KICK) sweep --kit sky130 --workers $$(nproc)
 
 clean:
 	rm -rf build
+
+.PHONY: accept bench
+
+# Both run ngspice bisections at every corner of three designs per kit, one ngspice per worker.
+accept: $(VENV)/installed $(TABLES)
+	status=0; for kit in $(TABLE_KITS); do $(KICK) accept --kit $$kit --workers 3 || status=1; done; exit $$status
+
+bench: $(VENV)/installed $(TABLES)
+	$(KICK) bench --kit $(TABLE_KITS) --workers 3

@@ -48,8 +48,9 @@ Ports
 Sizes
 -----
 
-The sizes live in designs/sky130.toml, which the ring sweep writes (see
-doc/ring_sweep_sky130.rst). Widths are per finger, in microns.
+The sizes live in designs/sky130.toml, which the ring sweep first wrote (see
+doc/ring_sweep_sky130.rst) and the ratio search of the sizing core may renew (see
+doc/sizing.rst). Widths are per finger, in microns.
 
 .. list-table::
    :header-rows: 1
@@ -85,8 +86,10 @@ buffer against 157 nA for one two thirds its size.
 We chose the slower ring at 0.5 um because it is the only length in the sweep that
 keeps 0.90 of VIN at every corner with margin. Its sf clock, 0.46 kHz after
 extraction, is well below the 1.5 kHz at sf with which the pump probe of the tool notes
-reached its first pulse in time. Either the pump is sized for this slower clock, or the
-ratio search brings in a faster stage, such as a full Schmitt buffer.
+reached its first pulse in time. The ratio search of the sizing core looked for a faster
+ring with full and P-side Schmitt buffers and found none in its grid that meets the pump
+probe's clock floors with a swing of 0.92 at every corner, so these sizes stay. Sizing the
+ring, its buffer and the pump together is the next step.
 
 Osc bench
 ---------

@@ -41,14 +41,16 @@ Ordinary operation
        and a plain buffer cannot restore 90 % of VIN.
      - serious
      - The minimum supply and the swing row are taken on the buffered clock. The
-       ring uses P-side Schmitt stages, and the buffer stages are P-side Schmitt
-       stages whose ratio is swept separately.
-     - osc bench at five corners in the ring sweep and in ``signoff run``;
-       tests/test_osc_bench.py
+       ring model carries the ring's two-cycle levels through every buffer stage, and
+       the ratio search covers the width ratio, both lengths, plain and P-side Schmitt
+       ring stages and plain, P-side and full Schmitt buffers.
+     - osc bench at five corners in ``signoff run``; tests/test_osc_bench.py;
+       the ring acceptance against ngspice bisections, tests/test_ring_acceptance.py
    * - R5
      - On SG13G2 the ring may still oscillate with every PMOS cut to one eighth.
      - serious
-     - The fault is predicted per kit and the design is never sized down for it.
+     - The fault is predicted per kit and the design is never sized down for it. The
+       ring model can run the cut sizes once the device tables hold the narrow width.
      - pending: kick:faults:osc_pmos_eighth
    * - R6
      - A 40 ms pulse bench at ff runs about 900 clock periods.
@@ -72,10 +74,12 @@ Limits, errors and mode changes
      - The sf clock is about 20 times slower than tt, so a pump sized at tt misses
        the first pulse at sf.
      - serious
-     - The ring sweep reports the clock at every corner and picks the fastest
-       slowest-corner clock among the sizes whose swing clears 0.90 by 0.02 at every
-       corner. The search with the pump's per-corner bound comes with the sizing core.
-     - ring sweep report; pending: kick:sizing:ring_ratio_search
+     - The ratio search holds a clock floor at every corner, taken from the pump probe
+       until the pump model gives the per-corner bound, and reports the constraint
+       that binds. On SKY130 no ring of its grid meets the floors with a swing that
+       clears 0.92 at every corner, so the committed ring stays.
+     - ring search report per kit; tests/test_search.py;
+       pending: kick:miss:ring_clock_floor_sky130
    * - L2
      - A detector that never resets, or a one-shot that never ends, passes on the
        first pulse alone.
@@ -123,8 +127,10 @@ Limits, errors and mode changes
    * - L9
      - A dead corner gives NaN, and a maximum over a list with NaN depends on order.
      - minor
-     - A dead corner has an infinite minimum supply.
-     - pending: kick:faults:search_min_max_swapped
+     - A dead corner has an infinite minimum supply. The search tests put a dead
+       corner first and last, and the planted swap of min and max is caught.
+     - tests/test_search.py; tests/test_fault_search.py; the search_min_max_swapped
+       fault in ``signoff run``
    * - L10
      - A swing met on the ring alone could drop once the pump loads the clock.
      - minor

@@ -25,6 +25,37 @@ def sweep(args):
     print(report)
 
 
+def search(args):
+    from . import search as ring_search
+    print(ring_search.main(args.kit, workers=args.workers))
+
+
+def tables(args):
+    from . import tables as device_tables
+    for path in device_tables.build(args.kit, temperatures=tuple(args.temperature), workers=args.workers):
+        print("wrote", path.relative_to(design.ROOT) if path.is_relative_to(design.ROOT) else path)
+
+
+def accept(args):
+    from . import acceptance
+    if args.check:
+        failures = acceptance.check(args.kit, only=args.only, workers=args.workers)
+        for item in failures:
+            print("  " + acceptance.describe(item))
+        if failures:
+            sys.exit(1)
+        return
+    # a corner that disagrees fails the command after the file is written
+    status = acceptance.main(args.kit, workers=args.workers)
+    if status:
+        sys.exit(status)
+
+
+def bench(args):
+    from . import acceptance
+    acceptance.bench_main(args.kit, workers=args.workers)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kick", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -40,6 +71,33 @@ def main(argv=None):
     sweep_parser.add_argument("--workers", type=int, default=2)
     sweep_parser.add_argument("--out", default=str(BUILD))
     sweep_parser.set_defaults(run=sweep)
+
+    search_parser = commands.add_parser("search", help="run the ring ratio search, write doc/ring_search_KIT.rst "
+                                                       "and renew the design file where the search beats it")
+    search_parser.add_argument("--kit", required=True)
+    search_parser.add_argument("--workers", type=int, default=2)
+    search_parser.set_defaults(run=search)
+
+    tables_parser = commands.add_parser("tables", help="build the device tables of a kit into build/tables/")
+    tables_parser.add_argument("--kit", required=True)
+    tables_parser.add_argument("--workers", type=int, default=2)
+    tables_parser.add_argument("--temperature", type=float, nargs="+", default=[27.0])
+    tables_parser.set_defaults(run=tables)
+
+    accept_parser = commands.add_parser("accept", help="hold the ring model against ngspice bisections and write "
+                                                       "doc/ring_acceptance_KIT.csv")
+    accept_parser.add_argument("--kit", required=True)
+    accept_parser.add_argument("--workers", type=int, default=2)
+    accept_parser.add_argument("--check", action="store_true",
+                               help="hold the model against the committed file only, with no ngspice run")
+    accept_parser.add_argument("--only", nargs="+", help="the designs to check, by name")
+    accept_parser.set_defaults(run=accept)
+
+    bench_parser = commands.add_parser("bench", help="time the ring model against the ngspice bisection and write "
+                                                     "doc/ring_benchmark.rst")
+    bench_parser.add_argument("--kit", nargs="+", required=True)
+    bench_parser.add_argument("--workers", type=int, default=2)
+    bench_parser.set_defaults(run=bench)
 
     args = parser.parse_args(argv)
     try:

@@ -23,6 +23,8 @@ class Size:
     w: float
     l: float
     fingers: int
+    # devices in series per finger, all on the same gate
+    stack: int = 1
 
     @property
     def total_w(self):
@@ -34,7 +36,7 @@ class StageSizes:
     stage: str
     nmos: Size
     pmos: Size
-    feedback: Size
+    feedback: Size = None
     nfeedback: Size = None
 
 
@@ -44,16 +46,48 @@ class RingSizes:
     stages: int
     nmos: Size
     pmos: Size
-    feedback: Size
+    feedback: Size = None
+    nfeedback: Size = None
 
 
-def _size(table, where):
-    try:
-        size = Size(float(table["w"]), float(table["l"]), int(table["fingers"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise DesignError("%s needs numbers w, l and fingers (%s)" % (where, error)) from None
+# the parts of each stage type and the device of each part
+STAGES = {
+    "inverter": (("nmos", "nmos"), ("pmos", "pmos")),
+    "schmitt_p": (("nmos", "nmos"), ("pmos", "pmos"), ("feedback", "pmos")),
+    "schmitt": (("nmos", "nmos"), ("pmos", "pmos"), ("feedback", "pmos"), ("nfeedback", "nmos")),
+}
+
+# stage types whose pull-down NMOS may be a series stack
+STACKED = ("inverter", "schmitt_p")
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError("%s needs a number %s, not %r" % (where, key, value))
+    return float(value)
+
+
+def _count(table, key, where, default=None):
+    value = table.get(key, default)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DesignError("%s needs a whole number %s, not %r" % (where, key, value))
+    return value
+
+
+def _size(table, where, stackable):
+    if not isinstance(table, dict):
+        raise DesignError("%s is not a table" % where)
+    keys = ("w", "l", "fingers") + (("stack",) if stackable else ())
+    unknown = sorted(set(table) - set(keys))
+    if unknown:
+        raise DesignError("%s has keys %s that we do not read (it takes %s)" % (where, ", ".join(unknown), ", ".join(keys)))
+    size = Size(_number(table, "w", where), _number(table, "l", where), _count(table, "fingers", where),
+                _count(table, "stack", where, 1))
     if size.fingers < 1:
         raise DesignError("%s has %d fingers" % (where, size.fingers))
+    if size.stack < 1:
+        raise DesignError("%s has a stack of %d" % (where, size.stack))
     return size
 
 
@@ -63,26 +97,40 @@ def check_size(kit, size, device, where, min_w=None):
         raise DesignError("%s: W = %g um is under the floor of %g um" % (where, size.w, min_w or floor.min_w_um))
     if size.l < floor.min_l_um - 1e-9:
         raise DesignError("%s: L = %g um is under the floor of %g um" % (where, size.l, floor.min_l_um))
+    if size.w > kit.max_finger_um + 1e-9:
+        raise DesignError("%s: W = %g um per finger is over the %s limit of %g um" % (where, size.w, kit.name, kit.max_finger_um))
 
 
-STAGES = {
-    "schmitt_p": (("nmos", "nmos"), ("pmos", "pmos"), ("feedback", "pmos")),
-    "schmitt": (("nmos", "nmos"), ("pmos", "pmos"), ("feedback", "pmos"), ("nfeedback", "nmos")),
-}
-
-
-def _stage(kit, table, where, stage):
+def _stage(kit, table, where, keys=("stage",)):
+    stage = table.get("stage")
     if stage not in STAGES:
         raise DesignError("%s: stage %r is not one the templates draw (%s)" % (where, stage, ", ".join(STAGES)))
-    sizes = {}
-    for part, device in STAGES[stage]:
+    parts = dict(STAGES[stage])
+    for part in parts:
         if part not in table:
             raise DesignError("%s has no [%s.%s] table" % (where, where, part))
-        size = _size(table[part], "%s.%s" % (where, part))
+    unknown = sorted(set(table) - set(keys) - set(parts))
+    if unknown:
+        raise DesignError("%s: a stage of type %s has no part %s" % (where, stage, ", ".join(unknown)))
+    sizes = {}
+    for part, device in parts.items():
+        name = "%s.%s" % (where, part)
+        size = _size(table[part], name, stackable=part == "nmos" and stage in STACKED)
         min_w = kit.pmos.min_w_um * PMOS_FLOOR_MULTIPLE if device == "pmos" else None
-        check_size(kit, size, device, "%s.%s" % (where, part), min_w)
+        check_size(kit, size, device, name, min_w)
         sizes[part] = size
     return sizes
+
+
+def check_stage(sizes, where):
+    """A stage type that the templates draw, stacked only where they stack."""
+    if sizes.stage not in STAGES:
+        raise DesignError("%s: stage %r is not one the templates draw (%s)" % (where, sizes.stage, ", ".join(STAGES)))
+    for part, _ in STAGES[sizes.stage]:
+        if getattr(sizes, part) is None:
+            raise DesignError("%s: a stage of type %s needs sizes for %s" % (where, sizes.stage, part))
+    if sizes.nmos.stack != 1 and sizes.stage not in STACKED:
+        raise DesignError("%s: a stage of type %s has no NMOS stack" % (where, sizes.stage))
 
 
 def load(kit_name, path=None):
@@ -95,15 +143,32 @@ def load(kit_name, path=None):
     except tomllib.TOMLDecodeError as error:
         raise DesignError("%s is not valid TOML: %s" % (path, error)) from None
     for table in ("ring", "buffer"):
-        if table not in data:
+        if not isinstance(data.get(table), dict):
             raise DesignError("%s has no [%s] table" % (path, table))
     ring = data["ring"]
-    if ring.get("stage") != "schmitt_p":
-        raise DesignError("%s: ring stage %r is not one the templates draw" % (path, ring.get("stage")))
     stages = ring.get("stages")
     if not isinstance(stages, int) or stages < 3 or stages % 2 == 0:
         raise DesignError("%s: a ring needs an odd stage count of 3 or more, not %r" % (path, stages))
-    ring_sizes = RingSizes(ring["stage"], stages, **_stage(kit, ring, "ring", "schmitt_p"))
+    ring_parts = _stage(kit, ring, "ring", ("stage", "stages"))
+    ring_sizes = RingSizes(ring["stage"], stages, **ring_parts)
     buffer = data["buffer"]
-    buffer_sizes = StageSizes(buffer.get("stage"), **_stage(kit, buffer, "buffer", buffer.get("stage")))
+    buffer_parts = _stage(kit, buffer, "buffer")
+    buffer_sizes = StageSizes(buffer["stage"], **buffer_parts)
     return kit, ring_sizes, buffer_sizes, data
+
+
+def text(kit_name, ring, buffer, header):
+    """A design file holding the given sizes, under the given comment lines."""
+    lines = ["# %s" % line if line else "#" for line in header]
+    lines += ["", "[ring]", 'stage = "%s"' % ring.stage, "stages = %d" % ring.stages]
+
+    def table(name, size):
+        rows = ["", "[%s]" % name, "w = %g" % size.w, "l = %g" % size.l, "fingers = %d" % size.fingers]
+        return rows + (["stack = %d" % size.stack] if size.stack > 1 else [])
+
+    for part, _ in STAGES[ring.stage]:
+        lines += table("ring." + part, getattr(ring, part))
+    lines += ["", "[buffer]", 'stage = "%s"' % buffer.stage]
+    for part, _ in STAGES[buffer.stage]:
+        lines += table("buffer." + part, getattr(buffer, part))
+    return "\n".join(lines) + "\n"

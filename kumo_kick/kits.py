@@ -35,6 +35,11 @@ class Kit:
     size_scale: float
     ngbehavior: str
     spiceinit: tuple = field(default=())
+    # widths per finger and lengths, in microns, at which the device tables are built
+    table_widths: dict = field(default_factory=dict)
+    table_lengths: dict = field(default_factory=dict)
+    # a finger wider than this is split (the SG13G2 PSP models hold only up to 10 um per finger)
+    max_finger_um: float = 100.0
 
     def model_path(self, pdk_root=None):
         root = pdk_root or os.environ.get("PDK_ROOT", "")
@@ -50,6 +55,13 @@ class Kit:
         if corner not in sections:
             raise KeyError("kit %s has no corner %r (has %s)" % (self.name, corner, ", ".join(sections)))
         return ".lib %s %s" % (self.model_path(pdk_root), sections[corner])
+
+    def spiceinit_lines(self, pdk_root=None):
+        """The .spiceinit of a run, with $PDK_ROOT written out so that no run depends on the environment."""
+        root = pdk_root or os.environ.get("PDK_ROOT", "")
+        if not root and any("{pdk_root}" in line for line in self.spiceinit):
+            raise UnknownKit("PDK_ROOT is not set, so the models of %s cannot be loaded" % self.name)
+        return [line.format(pdk_root=root) for line in self.spiceinit]
 
     def size(self, microns):
         """A size in the kit's netlist unit, as text."""
@@ -72,9 +84,39 @@ SKY130 = Kit(
     # The combined models need the hsa compatibility mode for nf and W.
     ngbehavior="hsa",
     spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
+    table_widths={"nmos": 5.0, "pmos": 3.36},
+    table_lengths={"nmos": (0.5, 1.0, 2.0, 4.0), "pmos": (0.35, 0.4, 0.45, 0.5, 0.75, 1.0, 2.0)},
 )
 
-KITS = {SKY130.name: SKY130}
+SG13G2_NGSPICE = "{pdk_root}/ihp-sg13g2/libs.tech/ngspice"
+
+SG13G2 = Kit(
+    name="sg13g2",
+    signoff_kit="ihp-sg13g2",
+    model_library="ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib",
+    corner_sections={corner: "mos_" + corner for corner in CORNERS},
+    mismatch_sections={corner: "mos_%s_mismatch" % corner for corner in CORNERS},
+    nmos=Device("sg13_lv_nmos", min_w_um=0.15, min_l_um=0.13),
+    pmos=Device("sg13_lv_pmos", min_w_um=0.15, min_l_um=0.13),
+    mim_cap="cap_cmim",
+    mim_density_ff_um2=1.5,
+    size_scale=1e-6,
+    # The .lib sections load only in hsa mode; the default mode of spicelib reads them as include files.
+    ngbehavior="hsa",
+    spiceinit=(
+        "set ngbehavior=hsa",
+        "setcs sourcepath = ( $sourcepath %s/models )" % SG13G2_NGSPICE,
+        "osdi '%s/osdi/psp103.osdi'" % SG13G2_NGSPICE,
+        "osdi '%s/osdi/psp103_nqs.osdi'" % SG13G2_NGSPICE,
+        "osdi '%s/osdi/r3_cmc.osdi'" % SG13G2_NGSPICE,
+        "osdi '%s/osdi/mosvar.osdi'" % SG13G2_NGSPICE,
+    ),
+    table_widths={"nmos": 2.0, "pmos": 4.0},
+    table_lengths={"nmos": (0.5, 1.0, 2.0, 5.0, 10.0), "pmos": (0.5, 1.0, 2.0, 5.0)},
+    max_finger_um=10.0,
+)
+
+KITS = {kit.name: kit for kit in (SKY130, SG13G2)}
 
 
 def get_kit(name):

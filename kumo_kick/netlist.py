@@ -20,8 +20,14 @@ def environment():
 
 def render(cell, kit_name, design_path=None, ring=None, buffer=None):
     kit, ring_sizes, buffer_sizes, _ = design.load(kit_name, design_path)
+    ring, buffer = ring or ring_sizes, buffer or buffer_sizes
+
+    # sizes handed in bypass the loader, so their stage types are checked here
+    design.check_stage(ring, "ring")
+    design.check_stage(buffer, "buffer")
+
     template = environment().get_template("%s.%s.spice.j2" % (cell, kit.name))
-    text = template.render(kit=kit, ring=ring or ring_sizes, buffer=buffer or buffer_sizes)
+    text = template.render(kit=kit, ring=ring, buffer=buffer)
     return "\n".join(line for line in text.splitlines() if line.strip()) + "\n"
 
 

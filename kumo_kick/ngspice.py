@@ -28,7 +28,7 @@ def _simulator(kit):
 
 
 def spiceinit(kit):
-    lines = list(kit.spiceinit) + ["set num_threads=1"]
+    lines = kit.spiceinit_lines() + ["set num_threads=1"]
     return "\n".join(lines) + "\n"
 
 

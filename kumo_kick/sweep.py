@@ -201,28 +201,14 @@ def report_text(kit_name, table, chosen, command):
 
 
 def design_text(kit_name, point, command):
-    kit, ring, buffer, _ = design.load(kit_name)
-    ring, buffer = sizes_for(point, ring, buffer)
-    lines = [
-        "# Sizes of the start-up chain on %s, in microns. Widths are per finger." % kit_name.upper(),
-        "# Written by kumo_kick.sweep with `%s`, which chose them from the ring sweep" % command,
-        "# in doc/ring_sweep_%s.rst." % kit_name,
-        "",
-        "[ring]",
-        'stage = "%s"' % ring.stage,
-        "stages = %d" % ring.stages,
-    ]
-
-    def table(name, size):
-        return ["", "[%s]" % name, "w = %g" % size.w, "l = %g" % size.l, "fingers = %d" % size.fingers]
-
-    for part in ("nmos", "pmos", "feedback"):
-        lines += table("ring." + part, getattr(ring, part))
-    lines += ["", "[buffer]", 'stage = "%s"' % buffer.stage]
-    parts = ("nmos", "pmos", "feedback") + (("nfeedback",) if buffer.stage == "schmitt" else ())
-    for part in parts:
-        lines += table("buffer." + part, getattr(buffer, part))
-    return "\n".join(lines) + "\n"
+    """The design file of a sweep point, or of the committed sizes when point is None."""
+    _, ring, buffer, _ = design.load(kit_name)
+    if point is not None:
+        ring, buffer = sizes_for(point, ring, buffer)
+    header = ["Sizes of the start-up chain on %s, in microns. Widths are per finger." % kit_name.upper(),
+              "Written by kumo_kick.sweep with `%s`, which chose them from the ring sweep" % command,
+              "in doc/ring_sweep_%s.rst." % kit_name]
+    return design.text(kit_name, ring, buffer, header)
 
 
 def main(kit_name, workers=2, run_root=None, grid=None):

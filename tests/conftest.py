@@ -3,6 +3,9 @@ from pathlib import Path
 
 import pytest
 
+# processes that the model of the ring acceptance runs on, one per core of the CI machine
+MODEL_WORKERS = 2
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -15,3 +18,18 @@ def run_folder(tmp_path):
 def pytest_configure(config):
     # every simulation in the tests is one ngspice thread
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+
+@pytest.fixture(scope="session")
+def ring_predictions():
+    """The ring model's minimum supplies of the acceptance designs, per kit, computed once for
+    every test that holds them against ngspice."""
+    from kumo_kick import acceptance
+    cache = {}
+
+    def predicted(kit_name):
+        if kit_name not in cache:
+            cache[kit_name] = acceptance.predictions(kit_name, workers=MODEL_WORKERS)
+        return cache[kit_name]
+
+    return predicted

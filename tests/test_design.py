@@ -1,6 +1,8 @@
 import pytest
 
-from kumo_kick import design
+from kumo_kick import design, sweep
+
+from conftest import CASES
 
 SKY130 = design.DESIGNS / "sky130.toml"
 
@@ -65,3 +67,138 @@ def test_missing_file_fails(tmp_path):
 def test_unknown_kit_fails():
     with pytest.raises(ValueError, match="nokit"):
         design.load("nokit")
+
+
+SG13G2 = CASES / "sg13g2_probe.toml"
+
+
+def edited_in(tmp_path, source, table, old, new):
+    """A copy of a design file with one line of one table changed."""
+    text = source.read_text()
+    start = text.index("[%s]\n" % table)
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    assert old in text[start:end]
+    path = tmp_path / source.name
+    path.write_text(text[:start] + text[start:end].replace(old, new, 1) + text[end:])
+    return path
+
+
+def test_committed_sg13g2_design_loads():
+    kit, ring, buffer, _ = design.load("sg13g2")
+    assert ring.stages == 11
+    for size in (ring.pmos, ring.feedback, buffer.pmos, buffer.feedback):
+        assert size is None or size.w >= 8 * kit.pmos.min_w_um
+
+
+def test_sg13g2_probe_ring_loads():
+    kit, ring, buffer, _ = design.load("sg13g2", SG13G2)
+    assert (ring.stage, ring.stages) == ("inverter", 11)
+    assert ring.pmos == design.Size(4, 0.5, 6)
+    assert ring.nmos == design.Size(2, 10, 1, stack=9)
+    assert ring.feedback is None and ring.nfeedback is None
+    assert buffer.stage == "inverter"
+    assert (buffer.pmos.w, buffer.pmos.l, buffer.nmos.w) == (4, 0.5, 2)
+    assert buffer.pmos.w >= 8 * kit.pmos.min_w_um
+
+
+def test_size_keeps_a_stack_of_one_by_default():
+    assert design.Size(5, 1, 8).stack == 1
+    _, ring, buffer, _ = design.load("sky130")
+    assert ring.nmos.stack == 1 and buffer.nmos.stack == 1
+
+
+@pytest.mark.parametrize("table, old, new", [
+    ("ring.nmos", "stack = 9", "stack = 1"),
+    ("buffer.pmos", "w = 4", "w = 10"),
+    ("ring.pmos", "w = 4", "w = 1.2"),
+    ("ring.nmos", "w = 2", "w = 0.15"),
+    ("buffer.nmos", "l = 10", "l = 0.13"),
+])
+def test_sg13g2_sizes_at_each_limit_load(tmp_path, table, old, new):
+    design.load("sg13g2", edited_in(tmp_path, SG13G2, table, old, new))
+
+
+@pytest.mark.parametrize("table, old, new, message", [
+    ("ring.nmos", "stack = 9", "stack = 0", "ring.nmos has a stack of 0"),
+    ("buffer.pmos", "w = 4", "w = 10.01", "buffer.pmos: W = 10.01 um per finger is over the sg13g2 limit of 10 um"),
+    ("ring.pmos", "w = 4", "w = 1.19", "ring.pmos: W = 1.19 um is under the floor of 1.2 um"),
+    ("ring.nmos", "w = 2", "w = 0.14", "ring.nmos: W = 0.14 um is under the floor of 0.15"),
+    ("buffer.nmos", "l = 10", "l = 0.12", "buffer.nmos: L = 0.12 um is under the floor of 0.13"),
+    ("buffer.pmos", "l = 0.5", "l = 0.12", "buffer.pmos: L = 0.12 um is under the floor of 0.13"),
+    ("buffer.nmos", "stack = 9", "stack = 9.5", "buffer.nmos needs a whole number stack"),
+    ("buffer.nmos", "stack = 9", 'stack = "9"', "buffer.nmos needs a whole number stack"),
+    ("buffer.nmos", "stack = 9", "stack = true", "buffer.nmos needs a whole number stack"),
+    ("ring.pmos", "w = 4", 'w = "4"', "ring.pmos needs a number w"),
+    ("ring.pmos", "fingers = 6", "fingers = 6\nstack = 2", "ring.pmos has keys stack that we do not read"),
+    ("ring.nmos", "stack = 9", "stak = 9", "ring.nmos has keys stak that we do not read"),
+    ("ring", "stages = 11", "stages = 11\nstack = 9", "ring: a stage of type inverter has no part stack"),
+    ("buffer", 'stage = "inverter"', 'stage = "nand"', "buffer: stage 'nand' is not one the templates draw"),
+])
+def test_sg13g2_refusals(tmp_path, table, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.load("sg13g2", edited_in(tmp_path, SG13G2, table, old, new))
+
+
+def test_stack_on_a_schmitt_fails(tmp_path):
+    path = tmp_path / "sky130.toml"
+    text = SKY130.read_text().replace('[buffer]\nstage = "schmitt_p"', '[buffer]\nstage = "schmitt"')
+    path.write_text(text + "\n[buffer.nfeedback]\nw = 5\nl = 0.5\nfingers = 2\n")
+    design.load("sky130", path)
+    path = edited_in(tmp_path, path, "buffer.nmos", "fingers = 36", "fingers = 36\nstack = 2")
+    with pytest.raises(design.DesignError, match="buffer.nmos has keys stack that we do not read"):
+        design.load("sky130", path)
+
+
+def test_missing_part_of_an_inverter_fails(tmp_path):
+    text = SG13G2.read_text()
+    start = text.index("[ring.pmos]")
+    path = tmp_path / "sg13g2.toml"
+    path.write_text(text[:start] + text[text.index("[buffer]"):])
+    with pytest.raises(design.DesignError, match="ring has no \\[ring.pmos\\] table"):
+        design.load("sg13g2", path)
+
+
+@pytest.mark.parametrize("stage", ["inverter", "schmitt_p", "schmitt"])
+def test_ring_stage_may_be_any_type(tmp_path, stage):
+    text = SKY130.read_text().replace('[ring]\nstage = "schmitt_p"', '[ring]\nstage = "%s"' % stage)
+    if stage == "inverter":
+        start = text.index("[ring.feedback]")
+        text = text[:start] + text[text.index("[buffer]"):]
+    if stage == "schmitt":
+        text = text.replace("[buffer]", "[ring.nfeedback]\nw = 5\nl = 1\nfingers = 4\n\n[buffer]")
+    path = tmp_path / "sky130.toml"
+    path.write_text(text)
+    _, ring, _, _ = design.load("sky130", path)
+    assert ring.stage == stage
+    assert (ring.nfeedback is not None) == (stage == "schmitt")
+    assert (ring.feedback is None) == (stage == "inverter")
+
+
+def test_leftover_part_fails(tmp_path):
+    path = edited_in(tmp_path, SKY130, "ring", 'stage = "schmitt_p"', 'stage = "inverter"')
+    with pytest.raises(design.DesignError, match="ring: a stage of type inverter has no part feedback"):
+        design.load("sky130", path)
+
+
+def test_sky130_finger_limit(tmp_path):
+    path = edited_in(tmp_path, SKY130, "buffer.nmos", "w = 5", "w = 100")
+    design.load("sky130", path)
+    path = edited_in(tmp_path, SKY130, "buffer.nmos", "w = 5", "w = 100.01")
+    with pytest.raises(design.DesignError, match="buffer.nmos: W = 100.01 um per finger is over the sky130 limit"):
+        design.load("sky130", path)
+
+
+def test_design_text_writes_the_committed_sky130_file():
+    text = sweep.design_text("sky130", sweep.point_of_design("sky130"), "make sweep")
+    assert text == SKY130.read_text()
+    assert "stack" not in text
+
+
+def test_committed_sg13g2_file_is_what_the_search_writes():
+    _, ring, buffer, _ = design.load("sg13g2")
+    committed = (design.DESIGNS / "sg13g2.toml").read_text()
+    header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
+    assert "Written by kumo_kick.search" in " ".join(header)
+    assert design.text("sg13g2", ring, buffer, header) == committed
+    assert "stack = 9" in committed

@@ -1,13 +1,128 @@
 import re
 
+import pytest
+
 from kumo_kick import design, netlist
+from kumo_kick.design import RingSizes, Size, StageSizes
+from kumo_kick.kits import get_kit
+
+KITS = ("sky130", "sg13g2")
+STAGES = ("inverter", "schmitt_p", "schmitt")
+
+# parts of each stage type, with the device and the size of each
+PARTS = {
+    "inverter": (("p", "pmos", "pmos"),),
+    "schmitt_p": (("pu", "pmos", "pmos"), ("pd", "pmos", "pmos"), ("pf", "pmos", "feedback")),
+    "schmitt": (("pu", "pmos", "pmos"), ("pd", "pmos", "pmos"), ("pf", "pmos", "feedback"),
+                ("nu", "nmos", "nmos"), ("nd", "nmos", "nmos"), ("nf", "nmos", "nfeedback")),
+}
 
 
 def devices(text):
     return [line.split() for line in text.splitlines() if line.startswith("X")]
 
 
-def test_device_count_and_sizes():
+def by_stage(text):
+    """Instances of each stage and part, keyed by the name X{stage}_{part}_{finger}."""
+    found = {}
+    for row in devices(text):
+        match = re.fullmatch(r"X([a-z]\d+)_([a-z]+\d*)_(\d+)", row[0])
+        assert match, row[0]
+        stage, part, finger = match.groups()
+        found.setdefault(stage, {}).setdefault(part, []).append((int(finger), row))
+    return found
+
+
+def parts_of(stage, sizes):
+    """Expected part names with their device and size, stack levels included."""
+    parts = {part: (device, getattr(sizes, field)) for part, device, field in PARTS[stage]}
+    if stage != "schmitt":
+        for level in range(sizes.nmos.stack):
+            parts["n%s" % (level or "")] = ("nmos", sizes.nmos)
+    return parts
+
+
+def sizes(stage, ring_stack=1, buffer_stack=1):
+    ring = RingSizes(stage, 11, Size(2, 1, 2, ring_stack), Size(4, 0.5, 3), Size(4, 0.5, 1), Size(2, 1, 1))
+    buffer = StageSizes(stage, Size(3, 0.5, 4, buffer_stack), Size(5, 0.5, 5), Size(4, 0.5, 2), Size(3, 0.5, 2))
+    return ring, buffer
+
+
+CASES = [(kit, stage, ring_stack, buffer_stack)
+         for kit in KITS for stage in STAGES
+         for ring_stack, buffer_stack in ((1, 1), (3, 2)) if stage != "schmitt" or ring_stack == 1]
+
+
+@pytest.mark.parametrize("kit_name, stage, ring_stack, buffer_stack", CASES)
+def test_stage_devices_bodies_and_sizes(kit_name, stage, ring_stack, buffer_stack):
+    kit = get_kit(kit_name)
+    ring, buffer = sizes(stage, ring_stack, buffer_stack)
+    text = netlist.render("kick_ring", kit_name, ring=ring, buffer=buffer)
+    found = by_stage(text)
+    assert set(found) == {"s%d" % index for index in range(11)} | {"b0", "b1", "b2"}
+    for name, parts in found.items():
+        expected = parts_of(stage, buffer if name in ("b1", "b2") else ring)
+        assert set(parts) == set(expected), name
+        for part, instances in parts.items():
+            device, size = expected[part]
+            assert sorted(finger for finger, _ in instances) == list(range(size.fingers))
+            for _, row in instances:
+                model = kit.pmos.name if device == "pmos" else kit.nmos.name
+                body = "vin" if device == "pmos" else "vss"
+                assert row[4:6] == [body, model]
+                assert row[6:] == ["w=%s" % kit.size(size.w), "l=%s" % kit.size(size.l)]
+    count = sum(len(instances) for parts in found.values() for instances in parts.values())
+    assert count == len(devices(text))
+
+
+def test_sizes_in_kit_units():
+    ring, buffer = sizes("inverter")
+    metres = devices(netlist.render("kick_ring", "sg13g2", ring=ring, buffer=buffer))
+    microns = devices(netlist.render("kick_ring", "sky130", ring=ring, buffer=buffer))
+    assert metres[0][6:] == ["w=4e-06", "l=5e-07"] and microns[0][6:] == ["w=4", "l=0.5"]
+    assert {tuple(row[6:]) for row in metres} == {
+        ("w=4e-06", "l=5e-07"), ("w=2e-06", "l=1e-06"), ("w=5e-06", "l=5e-07"), ("w=3e-06", "l=5e-07")}
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("stage", ("inverter", "schmitt_p"))
+def test_stack_inner_nodes(kit_name, stage):
+    ring, buffer = sizes(stage, ring_stack=4, buffer_stack=2)
+    found = by_stage(netlist.render("kick_ring", kit_name, ring=ring, buffer=buffer))
+    for name, stack, gate, output in (("s3", 4, "n3", "n4"), ("b0", 4, "n0", "nb"), ("b1", 2, "nb", "ck")):
+        nodes = [output] + ["%s_s%d" % (name, level) for level in range(1, stack)] + ["vss"]
+        for level in range(stack):
+            instances = found[name]["n%s" % (level or "")]
+            # every finger of a level shares the same inner nodes
+            assert {tuple(row[1:4]) for _, row in instances} == {(nodes[level], gate, nodes[level + 1])}
+        assert "n%d" % stack not in found[name]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+@pytest.mark.parametrize("stage", STAGES)
+def test_loop_closes(kit_name, stage):
+    ring, buffer = sizes(stage, ring_stack=1 if stage == "schmitt" else 3)
+    found = by_stage(netlist.render("kick_ring", kit_name, ring=ring, buffer=buffer))
+    output_part = "p" if stage == "inverter" else "pd"
+
+    def step(name):
+        rows = [row for parts in found[name].values() for _, row in parts]
+        inputs = {row[2] for row in rows if row[0].split("_")[1] not in ("pf", "nf")}
+        assert len(inputs) == 1, name
+        return inputs.pop(), found[name][output_part][0][1][1]
+
+    # follow the ring from n0 through its stages back to n0
+    node, visited = "n0", []
+    for index in range(11):
+        stage_in, stage_out = step("s%d" % index)
+        assert stage_in == node
+        visited.append(node)
+        node = stage_out
+    assert node == "n0" and len(set(visited)) == 11
+    assert step("b0") == ("n0", "nb") and step("b1") == ("nb", "ck") and step("b2") == ("ck", "ckb")
+
+
+def test_committed_sky130_device_count_and_sizes():
     kit, ring, buffer, _ = design.load("sky130")
     text = netlist.render("kick_ring", "sky130")
     rows = devices(text)
@@ -30,8 +145,38 @@ def test_device_count_and_sizes():
         assert row[3] in ("vin", "vss") or row[3].endswith(("_m", "_k"))
 
 
-def test_ports_and_loop():
-    text = netlist.render("kick_ring", "sky130")
+def devices_per_stage(sizes):
+    """PMOS and NMOS instances of one stage of the given sizes."""
+    upper = {"inverter": 1, "schmitt_p": 2, "schmitt": 2}[sizes.stage] * sizes.pmos.fingers
+    if sizes.feedback is not None:
+        upper += sizes.feedback.fingers
+    lower = sizes.nmos.fingers * sizes.nmos.stack * (2 if sizes.stage == "schmitt" else 1)
+    if sizes.nfeedback is not None:
+        lower += sizes.nfeedback.fingers
+    return upper, lower
+
+
+def test_committed_sg13g2_ring():
+    kit, ring, buffer, _ = design.load("sg13g2")
+    rows = devices(netlist.render("kick_ring", "sg13g2"))
+    pmos = [row for row in rows if row[5] == "sg13_lv_pmos"]
+    nmos = [row for row in rows if row[5] == "sg13_lv_nmos"]
+    assert len(pmos) + len(nmos) == len(rows)
+    ring_upper, ring_lower = devices_per_stage(ring)
+    buffer_upper, buffer_lower = devices_per_stage(buffer)
+    assert len(pmos) == 12 * ring_upper + 2 * buffer_upper
+    assert len(nmos) == 12 * ring_lower + 2 * buffer_lower
+    ring_pmos = {tuple(row[6:]) for row in pmos if not row[0].startswith(("Xb1_", "Xb2_"))}
+    ring_nmos = {tuple(row[6:]) for row in nmos if not row[0].startswith(("Xb1_", "Xb2_"))}
+    assert ("w=%s" % kit.size(ring.pmos.w), "l=%s" % kit.size(ring.pmos.l)) in ring_pmos
+    assert ring_nmos == {("w=%s" % kit.size(ring.nmos.w), "l=%s" % kit.size(ring.nmos.l))}
+    assert all(row[4] == "vin" for row in pmos) and all(row[4] == "vss" for row in nmos)
+    assert "* sizes in metres" in netlist.render("kick_ring", "sg13g2")
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_ports_and_loop(kit_name):
+    text = netlist.render("kick_ring", kit_name)
     assert re.search(r"^\.subckt kick_ring vin vss ck ckb$", text, re.M)
     assert text.rstrip().endswith(".ends kick_ring")
     gates = {row[2] for row in devices(text)}
@@ -42,7 +187,26 @@ def test_ports_and_loop():
     assert "ck" in drains and "ckb" in drains
 
 
-def test_no_multiplier():
-    text = netlist.render("kick_ring", "sky130")
+@pytest.mark.parametrize("kit_name", KITS)
+def test_no_multiplier(kit_name):
+    text = netlist.render("kick_ring", kit_name)
     assert not re.search(r"\bm\s*=", text)
     assert "mult" not in text
+
+
+def test_unknown_stage_handed_in_fails():
+    ring, buffer = sizes("schmitt_p")
+    with pytest.raises(design.DesignError, match="buffer: stage 'nand' is not one"):
+        netlist.render("kick_ring", "sky130", ring=ring, buffer=StageSizes("nand", buffer.nmos, buffer.pmos))
+
+
+def test_stacked_schmitt_handed_in_fails():
+    ring, buffer = sizes("schmitt", ring_stack=2)
+    with pytest.raises(design.DesignError, match="ring: a stage of type schmitt has no NMOS stack"):
+        netlist.render("kick_ring", "sg13g2", ring=ring, buffer=buffer)
+
+
+def test_missing_part_handed_in_fails():
+    ring, buffer = sizes("inverter")
+    with pytest.raises(design.DesignError, match="buffer: a stage of type schmitt_p needs sizes for feedback"):
+        netlist.render("kick_ring", "sky130", ring=ring, buffer=StageSizes("schmitt_p", buffer.nmos, buffer.pmos))

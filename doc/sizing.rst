@@ -1,0 +1,284 @@
+Sizing core: device tables, ring model and ratio search
+=======================================================
+
+The sizing core turns device tables from ngspice into the sizes of the start-up chain.
+This page covers its first half on SKY130 and SG13G2: the tables, the model of the ring
+oscillator that runs on them, the search that chooses the ring's sizes, and how the model
+holds against ngspice. The pump model and the joint sizing of ring, buffer and pump come
+next.
+
+Device tables
+-------------
+
+kumo_kick/tables.py runs one ngspice process per kit, corner and temperature. It loads
+the models once and sweeps VGS from -0.30 to 0.80 V in 20 mV steps and VDS from 0 to
+0.70 V in 10 mV steps, at source-to-body reverse biases from 0 to 0.6 V in 0.1 V steps,
+for both device kinds at every table length. Each device is one finger at the kit's table
+width (5 um NMOS and 3.36 um PMOS on SKY130, 2 um NMOS and 4 um PMOS on SG13G2), and a
+wider device is a count of such fingers, as the netlists draw it. The tables hold the
+drain current, gm, gds, gm/ID, and three capacitances from the models' operating point.
+The gate and drain capacitances add the overlap and the drain junction to the models'
+intrinsic values, and the third is the coupling between gate and drain. `make` builds
+the tables at 27 C into build/tables/, in about a minute per kit on two cores.
+
+A Device interpolates the logarithm of the current, less the weak-inversion VDS factor
+1 - exp(-VDS/Vt), trilinearly on the grid, so the current stays exact at VDS = 0 and
+smooth in weak inversion. A reversed device swaps its drain and source. The table test
+compares one entry per device and kit with a separate ngspice operating-point run, and
+they agree within 0.001 %. A missing, garbled, truncated or incomplete table is an error.
+
+Ring model
+----------
+
+kumo_kick/ring.py reads the stages of a rendered kick_ring netlist, merges the fingers of
+each part, and merges a series stack of equal devices on one gate into one stacked
+device. The stack's current is solved once on the table's own grid with its inner nodes
+free, so the body effect of its upper devices is kept. kumo_kick/circuit.py solves the
+node equations of a stage on the tables, for a batch of operating points at once, with a
+damped Newton method and a pseudo-transient fallback where Newton cycles in a hysteresis
+loop.
+
+At each supply the model finds three things.
+
+1. The ring's equilibrium, where a stage's output equals its input, and the stage's gain
+   there. The ring starts when the gain exceeds 1/cos(pi/11), about 1.04, or where the
+   slope is positive, which is the middle branch of a Schmitt stage's hysteresis.
+2. The low and high levels of the ring nodes, as the outer two-cycle of the stage's
+   transfer, iterated from 0 V.
+3. The levels of ck, carried from the ring levels through b0, b1 and b2.
+
+The minimum supply of a corner is the lowest VIN from which, up to 200 mV, the ring
+starts and ck swings at least 0.90 of VIN. The model scans VIN from 30 to 400 mV in 5 mV
+steps and refines the crossing six times, to about 0.1 mV. A corner where the ring never
+passes has an infinite minimum supply.
+
+The clock frequency, the swing at a given supply and the input current come from a
+backward-Euler run of the whole cell on the same tables, with the osc bench's 1 pF on
+each clock phase. It starts from alternate levels on the ring and runs six rising edges of
+ck, and the last three give the frequency, the swing and the mean current. Each device's
+capacitances are taken at half the supply, with the gate-drain coupling as an off-diagonal
+term. A DC transfer cannot see a buffer that is too weak for its load and swings short at
+a fast corner, and this run can, so the search holds the timed swing as well.
+
+Ratio search
+------------
+
+kumo_kick/search.py walks a grid of ring stages on each kit: the stage type (plain
+inverter or P-side Schmitt), the width ratio by finger counts, both lengths, and on SG13G2
+the NMOS stack. Each ring first gets a buffer of its own stage type three times its size
+(twice on SG13G2). The search predicts every ring's minimum supply at the five corners,
+and times the rings in order of their greatest minimum supply until four meet the clock
+floors, the input current and the area. It then tries every buffer variant of those four
+rings (plain, P-side and full Schmitt stages, three scales, three NMOS-to-PMOS ratios) and
+keeps the candidate with the least greatest minimum supply that meets every constraint,
+now with the timed swing too. The committed design file is rewritten only where the
+chosen candidate beats it: where the committed ring misses a constraint and the chosen one
+meets them all, or where both meet them and the chosen one's worst minimum supply is lower.
+
+The constraints at 200 mV are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - value
+     - where it comes from
+   * - clock floor, SKY130
+     - 1.5 kHz at tt, ff, sf and fs, 2.8 kHz at ss
+     - the pump probe of the tool notes, whose 8 x 5 pF pump reached 0.5 V in time with
+       1.5 kHz at sf and 2.8 kHz at ss
+   * - clock floor, SG13G2
+     - 1.5 kHz at every corner
+     - no SG13G2 pump probe exists, so the lowest SKY130 floor stands in
+   * - model margin on the floors
+     - 1.25 on SKY130, 1.4 on SG13G2
+     - the model's clock runs fast against ngspice on the schematic (see below)
+   * - timed swing of ck
+     - at least 0.92 of VIN at every corner
+     - the 0.90 row with 0.02 for the wiring that extraction adds
+   * - input current
+     - at most 500 nA at every corner
+     - half of the 1000 nA row, the rest being left to the pump and the detector
+   * - area
+     - at most 5000 um2, estimated as 3 times the gate area
+     - a tenth of the 50000 um2 row; the factor is that of the first kick_ring layout
+
+These floors stand in for the pump model's per-corner bound, which replaces them in the
+next step.
+
+Results
+-------
+
+The figures in this section come from ``make search`` (doc/ring_search_sky130.rst and
+doc/ring_search_sg13g2.rst, with every candidate's static minimum supplies in the CSV files
+beside them). The grid and best-ring figures there are static minimum supplies, which rank the
+candidates. The figures of the chosen and the committed designs are the timed ones.
+
+On SKY130 no candidate meets every constraint, so designs/sky130.toml keeps the ring of the
+first sweep. The ss floor, 3.5 kHz with the margin, stopped 39 of the 75 timed candidates.
+Only two rings of the grid reach it (12 x 5/0.5 NMOS under a 3.36/0.4 PMOS pair, and
+8 x 5/0.5 under two 3.36/0.45), and with every buffer variant tried they either swing short of
+0.92 at sf or fs or exceed 500 nA at fs. The committed ring's model clock at ss is 1.41 kHz.
+This is listed in signoff/pending as kick:miss:ring_clock_floor_sky130. The joint sizing of
+ring, buffer and pump, with tapered buffers and the pump's own bound, takes it up next.
+
+.. list-table:: Committed SKY130 ring, model at 200 mV and 27 C
+   :header-rows: 1
+
+   * - corner
+     - minimum supply, mV
+     - clock, kHz
+     - swing, share of VIN
+     - input current, nA
+   * - tt
+     - 94.0
+     - 7.41
+     - 1.00
+     - 14.3
+   * - ss
+     - 106
+     - 1.41
+     - 1.00
+     - 2.26
+   * - ff
+     - 112
+     - 24.5
+     - 1.00
+     - 80.8
+   * - sf
+     - 195
+     - 0.603
+     - 0.918
+     - 1.39
+   * - fs
+     - 187
+     - 11.5
+     - 0.955
+     - 188
+
+On SG13G2 the search chose an 11-stage P-side Schmitt ring of six 4/0.5 um PMOS fingers per
+device over a stack of nine 2/2 um NMOS, with a P-side Schmitt buffer of twice its PMOS width
+and the same NMOS stack. Its worst minimum supply is 129.6 mV at sf, against 132.3 mV for the
+probe ring that the file held before, which misses the area constraint with its 2/10 um
+stacks (9216 um2 estimated). The search rewrote designs/sg13g2.toml. Among the candidates with a
+lower static minimum supply, 15 missed the area and 9 the ss floor of 2.1 kHz.
+
+.. list-table:: Chosen SG13G2 ring, model at 200 mV and 27 C
+   :header-rows: 1
+
+   * - corner
+     - minimum supply, mV
+     - clock, kHz
+     - swing, share of VIN
+     - input current, nA
+   * - tt
+     - 82.8
+     - 11.6
+     - 1.02
+     - 22.4
+   * - ss
+     - 78.3
+     - 2.96
+     - 1.02
+     - 5.48
+   * - ff
+     - 83.9
+     - 37.8
+     - 1.01
+     - 81.6
+   * - sf
+     - 130
+     - 9.87
+     - 0.976
+     - 23.8
+   * - fs
+     - 81.3
+     - 9.16
+     - 1.02
+     - 16.6
+
+Model against ngspice
+---------------------
+
+``make accept`` runs an ngspice bisection of the minimum supply on the osc bench for the
+committed design of each kit and for two others whose ring has its width ratio doubled and
+halved, at every corner, from 40 to 200 mV in six steps (2.5 mV), and writes the figures to
+doc/ring_acceptance_sky130.csv and doc/ring_acceptance_sg13g2.csv. Each run lasts a number of
+clock periods, never a fixed time. The acceptance test (tests/test_ring_acceptance.py)
+computes the model's minimum supply again from the tables, holds it within 20 mV of the
+committed figure at every corner of every design, prints the largest gap per corner, and fails
+where the file does not hold the designs that the design files now give.
+
+.. list-table:: Largest gap per corner, model less ngspice, from the acceptance test
+   :header-rows: 1
+
+   * - corner
+     - SKY130
+     - SG13G2
+   * - tt
+     - +2.7 mV (ratio doubled)
+     - -1.5 mV (ratio halved)
+   * - ss
+     - +4.8 mV (ratio doubled)
+     - -3.5 mV (ratio doubled)
+   * - ff
+     - +3.0 mV (ratio doubled)
+     - -3.6 mV (committed)
+   * - sf
+     - +15.6 mV (ratio doubled)
+     - -2.2 mV (ratio doubled)
+   * - fs
+     - +13.8 mV (ratio doubled)
+     - +2.1 mV (ratio doubled)
+
+In the first ``kick accept`` run on SKY130, the model's static minimum supply alone missed by
+25 mV on the ring with its ratio doubled at sf, where the buffer is too weak for the faster ring
+and ngspice saw a swing of 0.84 at 200 mV. The timed swing in the model brought that corner
+within 16 mV.
+
+The minimum supply moves little with the ring's width ratio, so a ratio error of 2 in the
+model moves it by only 20 to 30 mV. Two planted faults test the comparison on the committed
+design, each a patch that the fault tests (tests/test_faults.py) apply to a copy of the
+package.
+
+.. list-table:: Planted ratio faults, largest gap on the committed design
+   :header-rows: 1
+
+   * - fault
+     - SKY130
+     - SG13G2
+   * - ring stages' PMOS doubled in the model (ring_stage_ratio_doubled)
+     - +26.3 mV at fs, caught
+     - -26.1 mV at sf, caught
+   * - every PMOS doubled in the model, buffer too (ring_ratio_doubled)
+     - +26.3 mV at fs, caught
+     - -9.2 mV at sf, not caught
+
+Both are caught on SKY130, with little room. On SG13G2 the buffer's doubled PMOS offsets the
+ring's, and the second fault stays within the tolerance on all three designs, with its largest
+gap at sf on the committed design. This is listed in signoff/pending as
+kick:miss:ring_ratio_fault_sg13g2, and its test is kept as an expected failure.
+
+The frequency and input current that signoff does not re-simulate are compared at one point
+per kit, the committed design at tt and 200 mV, with the bisection's first run. The model's
+clock runs fast, 7.41 kHz against 6.30 kHz on SKY130 and 11.6 kHz against 10.8 kHz on SG13G2.
+Its input current agrees within a few percent, 14.3 nA against 14.2 nA on SKY130 and 22.4 nA
+against 21.9 nA on SG13G2. The test holds the clock within 1.3 times and the current within
+1.25 times, which fails a factor of 2 either way or a current of the wrong sign. Over every
+corner and design of the acceptance files the model's clock is 1.10 to 1.21 times the ngspice
+clock on SKY130 and 0.99 to 1.15 times on SG13G2, inside the search's margins of 1.25 and 1.4,
+and the model's current is 0.98 to 1.06 times the ngspice current.
+
+Benchmark
+---------
+
+BENCHMARK
+
+What this page does not cover
+-----------------------------
+
+- Tables at -20 C and 85 C are not built by `make`. `kick tables --temperature` builds
+  them for the crossings study.
+- The model predicts no sizing fault yet. The one-eighth PMOS fault needs tables at the
+  narrow width, which come with the fault entries.
+- SG13G2 has no layout yet, so its ring is held only on the schematic.

@@ -1,0 +1,189 @@
+"""Minimum supply of the ring at one corner, found by bisection on the osc bench.
+
+This is the ngspice reference that the ring model's prediction is held against, so its
+verdicts take nothing from the model. Every run is as long as a few clock periods,
+estimated from the last measured period (or from a caller's hint before any is measured)
+with a margin, and a run whose window caught too few edges is repeated at the same VIN
+with a longer period. A run whose clock hardly moves is a dead ring and fails at once.
+"""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import ngspice, sweep
+from .kits import get_kit
+
+OSC_BENCH = sweep.OSC_BENCH
+
+STEPS = 6
+RERUNS = 3
+MIN_EDGES = 3
+POINTS_PER_PERIOD = 1000
+
+# the top of the upward search when the ring fails at the given high end
+UPPER = 0.40
+
+# the first run at the high end, before any period is measured
+FIRST_PERIOD = 2.2e-3
+
+# n kT/q of a subthreshold stage, for scaling a measured period to another VIN
+SLOPE = 0.036
+
+# Each run is this many times the estimated period, so that a ring slightly slower than
+# estimated still leaves MIN_EDGES edges in the window.
+PERIOD_MARGIN = 1.5
+
+# Under this swing the osc bench takes the ring as dead and prints no frequency, so the
+# run fails its VIN with no rerun. A live ring whose half period outlasts the whole window
+# would read as dead too, which takes a ring about nine times slower than estimated.
+DEAD_SWING = 0.1
+
+WINDOW = re.compile(r"^\.param\s+window\s*=\s*\{\s*([0-9.]+)\s*\*\s*period\s*\}\s*$", re.M)
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    vdd: float
+    swing_frac: float
+    freq_khz: float
+    iin_na: float
+    passed: bool
+    period: float
+
+
+@dataclass(frozen=True)
+class MinimumSupply:
+    """vdd is the lowest passing VIN, math.inf when the ring fails up to UPPER.
+    passed_at_low says that the ring passed at the low end, so its minimum supply is
+    that or lower."""
+    corner: str
+    vdd: float
+    resolution: float
+    passed_at_low: bool
+    runs: tuple
+
+
+def _set_param(deck, name, value):
+    pattern = re.compile(r"^\.param\s+%s\s*=.*$" % name, re.M)
+    deck, count = pattern.subn(lambda match: ".param %s = %s" % (name, value), deck)
+    if count != 1:
+        raise BenchError("the osc bench needs one .param %s line, and the deck has %d" % (name, count))
+    return deck
+
+
+def osc_deck(kit, corner, netlist_text, vdd, period, temperature=27.0):
+    """The osc bench at one VIN with its length set by the period, and the number of
+    periods in its window."""
+    deck = ngspice.bench_deck(OSC_BENCH, kit, corner, netlist_text, {"vdd": vdd}, temp=temperature)
+    deck = _set_param(deck, "period", "%.6g" % period)
+    deck = _set_param(deck, "step", "{period / %d}" % POINTS_PER_PERIOD)
+    windows = WINDOW.findall(deck)
+    if len(windows) != 1:
+        raise BenchError("the osc bench needs one window line of the form .param window = {N * period}")
+    return deck, float(windows[0])
+
+
+class _Search:
+    def __init__(self, kit, netlist_text, corner, folder, high, period_hint, temperature):
+        self.kit = kit
+        self.netlist_text = netlist_text
+        self.corner = corner
+        self.folder = Path(folder)
+        self.period_hint = period_hint
+        self.temperature = temperature
+        self.runs = []
+        self.measured = None if period_hint is not None else (FIRST_PERIOD, high)
+
+    def estimate(self, vdd):
+        if self.measured is None:
+            period = float(self.period_hint(vdd))
+            if not (period > 0 and math.isfinite(period)):
+                raise ValueError("period_hint(%g) gave %r, not a period in seconds" % (vdd, period))
+        else:
+            period, at = self.measured
+            period *= (vdd / at) * math.exp((at - vdd) / SLOPE)
+        return PERIOD_MARGIN * period
+
+    def simulate(self, vdd, period):
+        deck, window_periods = osc_deck(self.kit, self.corner, self.netlist_text, vdd, period, self.temperature)
+        folder = self.folder / ("%02d_%.3fmV" % (len(self.runs), vdd * 1e3))
+        figures = ngspice.run(deck, folder, self.kit, expect=sweep.OSC_FIGURES)
+        if figures["oscillates"] not in (0.0, 1.0):
+            raise ngspice.SimulationError("ngspice in %s printed oscillates = %g" % (folder, figures["oscillates"]))
+        run = Run(vdd, figures["swing_frac"], figures["freq_khz"], figures["iin_na"],
+                  figures["oscillates"] == 1.0, period)
+        self.runs.append(run)
+        return run, figures["freq_khz"] * 1e3 * window_periods * period
+
+    def passes(self, vdd):
+        # The last run decides, also when its window still held too few edges.
+        period = self.estimate(vdd)
+        for _ in range(1 + RERUNS):
+            run, edges = self.simulate(vdd, period)
+            if run.freq_khz > 0:
+                self.measured = (1e-3 / run.freq_khz, vdd)
+            if edges >= MIN_EDGES or run.swing_frac < DEAD_SWING:
+                break
+            period *= 2
+        return run.passed
+
+    def result(self, vdd, resolution, passed_at_low=False):
+        return MinimumSupply(self.corner, vdd, resolution, passed_at_low, tuple(self.runs))
+
+
+def minimum_supply(kit_name, netlist_text, corner, folder, low=0.04, high=0.20, steps=STEPS,
+                   period_hint=None, temperature=27.0):
+    """The lowest VIN at which the buffered clock swings at least 0.90 of VIN, to within
+    (high - low) / 2**steps, or (UPPER - high) / 2**steps when the ring fails at high.
+    period_hint(vdd), in seconds, is the period estimate until a run has measured one, in
+    place of FIRST_PERIOD scaled from high; the margin applies to it as well."""
+    if not 0 < low < high < UPPER:
+        raise ValueError("need 0 < low < high < %g V, not low = %g, high = %g" % (UPPER, low, high))
+    if steps < 1:
+        raise ValueError("need at least one bisection step, not %d" % steps)
+    kit = get_kit(kit_name)
+    search = _Search(kit, netlist_text, corner, folder, high, period_hint, temperature)
+
+    # bracket
+    if search.passes(high):
+        if search.passes(low):
+            return search.result(low, (high - low) / 2 ** steps, passed_at_low=True)
+        failing, passing = low, high
+    else:
+        if not search.passes(UPPER):
+            return search.result(math.inf, (UPPER - high) / 2 ** steps)
+        failing, passing = high, UPPER
+
+    # bisect
+    resolution = (passing - failing) / 2 ** steps
+    for _ in range(steps):
+        middle = (failing + passing) / 2
+        if search.passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return search.result(passing, resolution)
+
+
+def minimum_supplies(kit_name, netlist_text, corners, folder, workers=2, **options):
+    """minimum_supply at each corner, one corner per thread and folder, as a dict by corner."""
+    corners = list(corners)
+    if len(set(corners)) != len(corners):
+        raise ValueError("corners %s name a corner twice" % ", ".join(corners))
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {corner: pool.submit(minimum_supply, kit_name, netlist_text, corner, folder / corner, **options)
+                   for corner in corners}
+        try:
+            return {corner: future.result() for corner, future in futures.items()}
+        finally:
+            # a failed corner stops the corners that have not started
+            for future in futures.values():
+                future.cancel()

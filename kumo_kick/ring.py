@@ -1,0 +1,414 @@
+"""Ring oscillator model on the device tables.
+
+The model reads the stages of a rendered kick_ring netlist and solves each stage's DC transfer
+from the device tables. A ring starts when the small-signal gain of a stage at the ring's
+equilibrium exceeds 1/cos(pi/N), and its nodes then swing between the outer two-cycle of the
+stage transfer, which the buffer stages carry to ck. The minimum supply of a corner is the lowest
+VIN from which up to 200 mV the ring starts and ck swings at least 0.90 of VIN. The clock
+frequency and the input current come from a backward-Euler run of the whole cell on the same
+tables, with node capacitances from the tables' gate and drain capacitances.
+"""
+
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .circuit import Circuit, ConvergenceError, StackedDevice, Transistor
+
+SUPPLIES = ("vin", "vss")
+SWING_MIN = 0.90
+NOMINAL = 0.20
+
+# supply grid of the minimum-supply scan, and the refinement steps between its points
+SUPPLY_LOW = 0.03
+SUPPLY_HIGH = 0.40
+SUPPLY_STEP = 0.005
+REFINE_STEPS = 6
+
+# two-cycle iterations of the stage transfer
+CYCLE_ITERATIONS = 40
+
+# transient: rising edges of ck to run for, and the edges averaged for frequency and current
+EDGES = 5
+AVERAGED_EDGES = 3
+TRANSIENT_STEPS = 60000
+
+# bisection steps of the timed swing, where it falls short at the static minimum supply
+TIMED_STEPS = 5
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Stage:
+    name: str
+    input: str
+    output: str
+    transistors: list
+
+
+@dataclass
+class RingNetlist:
+    ring: list
+    buffer: list
+    transistors: list = field(default_factory=list)
+
+    @property
+    def count(self):
+        return len(self.ring)
+
+
+INSTANCE = re.compile(r"^X(\S+?)_([A-Za-z0-9]+)_(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$")
+
+
+def _microns(value, kit):
+    return round(float(value) / kit.size_scale, 6)
+
+
+def parse(text, kit):
+    """The stages of a rendered kick_ring netlist, with parallel fingers merged into one device."""
+    parts = {}
+    order = []
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        match = INSTANCE.match(line)
+        if not match:
+            raise ModelError("cannot read the instance line %r" % line)
+        stage, part, _, drain, gate, source, body, model, rest = match.groups()
+        values = dict(word.split("=", 1) for word in rest.split())
+        if model == kit.nmos.name:
+            kind = "nmos"
+        elif model == kit.pmos.name:
+            kind = "pmos"
+        else:
+            raise ModelError("%s is no device of kit %s" % (model, kit.name))
+        if "w" not in values or "l" not in values:
+            raise ModelError("instance line %r has no w and l" % line)
+        key = (stage, part)
+        device = (kind, _microns(values["w"], kit), _microns(values["l"], kit), drain, gate, source, body)
+        if key not in parts:
+            parts[key] = [device, 0]
+            order.append(key)
+        elif parts[key][0] != device:
+            raise ModelError("the fingers of %s_%s differ" % key)
+        parts[key][1] += 1
+
+    stages = {}
+    for stage, part in order:
+        device, count = parts[(stage, part)]
+        kind, width, length, drain, gate, source, body = device
+        stages.setdefault(stage, []).append(
+            Transistor("%s_%s" % (stage, part), kind, width, length, count, drain, gate, source, body))
+    ring = sorted((name for name in stages if re.fullmatch(r"s\d+", name)), key=lambda name: int(name[1:]))
+    if not ring:
+        raise ModelError("the netlist holds no ring stage")
+    buffer = [name for name in stages if not re.fullmatch(r"s\d+", name)]
+    stages = {name: _merge_stacks(transistors) for name, transistors in stages.items()}
+    return RingNetlist([_stage(name, stages[name]) for name in ring],
+                       [_stage(name, stages[name]) for name in buffer],
+                       [transistor for name in stages for transistor in stages[name]])
+
+
+def _merge_stacks(transistors):
+    """Series chains of equal devices on one gate, joined at inner nodes that nothing else
+    touches, become one device with a stack count."""
+    transistors = list(transistors)
+    while True:
+        for node in {t.drain for t in transistors} | {t.source for t in transistors}:
+            ends = [t for t in transistors if node in (t.drain, t.source)]
+            if len(ends) != 2 or any(t.gate == node or t.body == node for t in transistors) or node in SUPPLIES:
+                continue
+            upper, lower = (ends if ends[0].source == node else ends[::-1])
+            if upper.source != node or lower.drain != node:
+                continue
+            if (upper.kind, upper.width, upper.length, upper.count, upper.gate, upper.body) != \
+                    (lower.kind, lower.width, lower.length, lower.count, lower.gate, lower.body):
+                continue
+            merged = Transistor(upper.name, upper.kind, upper.width, upper.length, upper.count,
+                                upper.drain, upper.gate, lower.source, upper.body, upper.stack + lower.stack)
+            transistors = [merged if t is upper else t for t in transistors if t is not lower]
+            break
+        else:
+            return transistors
+
+
+def _stage(name, transistors):
+    inner = {node for t in transistors for node in (t.drain, t.source) if node.startswith(name + "_")}
+    outputs = {t.drain for t in transistors} | {t.source for t in transistors}
+    outputs -= inner | set(SUPPLIES)
+    if len(outputs) != 1:
+        raise ModelError("stage %s drives %s, not one output" % (name, sorted(outputs) or "nothing"))
+    output = outputs.pop()
+    inputs = {t.gate for t in transistors} - inner - set(SUPPLIES) - {output}
+    if len(inputs) != 1:
+        raise ModelError("stage %s has inputs %s, not one" % (name, sorted(inputs) or "none"))
+    return Stage(name, inputs.pop(), output, transistors)
+
+
+def _renamed(transistors, names):
+    def rename(node):
+        return names.get(node, node)
+
+    return [Transistor(t.name, t.kind, t.width, t.length, t.count,
+                       rename(t.drain), rename(t.gate), rename(t.source), rename(t.body), t.stack)
+            for t in transistors]
+
+
+def table_models(corner_tables):
+    """The device of one finger, or of one finger of a stack, from a corner's tables."""
+    cache = {}
+
+    def models(kind, length, width, stack=1):
+        key = (kind, length, width, stack)
+        if key not in cache:
+            device = corner_tables.device(kind, length, width)
+            cache[key] = device if stack == 1 else StackedDevice(device, stack)
+        return cache[key]
+
+    return models
+
+
+class StageModel:
+    """DC transfer of one stage at one corner, for a batch of supplies."""
+
+    def __init__(self, stage, models):
+        self.stage = stage
+        transistors = _renamed(stage.transistors, {stage.input: "a", stage.output: "y"})
+        self.open = Circuit(transistors, ("vin", "vss", "a"), models)
+        self.tied = Circuit(_renamed(transistors, {"a": "y"}), ("vin", "vss"), models)
+        self.output = self.open.free.index("y")
+
+    def _guess(self, circuit, supply, output):
+        guess = np.empty((supply.size, len(circuit.free)))
+        for column, node in enumerate(circuit.free):
+            guess[:, column] = output if node == "y" else supply / 2
+        return guess
+
+    def transfer(self, supply, inputs):
+        """Output for each pair of supply and input."""
+        supply = np.asarray(supply, dtype=float)
+        inputs = np.broadcast_to(np.asarray(inputs, dtype=float), supply.shape)
+        fixed = np.stack([supply, np.zeros_like(supply), inputs], axis=1)
+        voltages = self.open.solve(fixed, self._guess(self.open, supply, supply - inputs))
+        return voltages[:, self.open.position("y")]
+
+    def equilibrium(self, supply):
+        """The stage's output where it equals its input, and the small-signal gain there."""
+        supply = np.asarray(supply, dtype=float)
+        fixed = np.stack([supply, np.zeros_like(supply)], axis=1)
+        tied = self.tied.solve(fixed, self._guess(self.tied, supply, supply / 2))
+        level = tied[:, self.tied.position("y")]
+        voltages = np.empty((supply.size, len(self.open.nodes)))
+        voltages[:, :3] = np.stack([supply, np.zeros_like(supply), level], axis=1)
+        for node in self.open.free:
+            voltages[:, self.open.position(node)] = tied[:, self.tied.position(node)]
+        gain = self.open.sensitivity(voltages)[:, self.output, 2]
+        return level, gain
+
+
+@dataclass
+class CornerFigures:
+    corner: str
+    minimum_supply: float
+    swing_frac: float = math.nan
+    freq_khz: float = math.nan
+    iin_na: float = math.nan
+
+
+class RingModel:
+    """The ring of one netlist at one corner."""
+
+    def __init__(self, netlist, tables, corner):
+        self.netlist = netlist
+        self.corner = corner
+        self.tables = tables
+        self.models = table_models(tables)
+        self.ring = StageModel(netlist.ring[0], self.models)
+        if any(_shape(stage) != _shape(netlist.ring[0]) for stage in netlist.ring[1:]):
+            raise ModelError("the ring stages are not all alike")
+        self.buffer = [StageModel(stage, self.models) for stage in _buffer_chain(netlist)]
+        self.threshold = 1 / math.cos(math.pi / netlist.count)
+
+    def starts(self, supply):
+        _, gain = self.ring.equilibrium(supply)
+        # a positive slope is the middle branch of a hysteresis loop, which no equilibrium can hold
+        return (gain < -self.threshold) | (gain > 0), gain
+
+    def levels(self, supply):
+        """Low and high levels of the ring nodes once the ring runs."""
+        supply = np.asarray(supply, dtype=float)
+        low = np.zeros_like(supply)
+        high = self.ring.transfer(supply, low)
+        for _ in range(CYCLE_ITERATIONS):
+            new_low = self.ring.transfer(supply, high)
+            new_high = self.ring.transfer(supply, new_low)
+            change = np.max(np.abs(np.concatenate([new_low - low, new_high - high])))
+            low, high = new_low, new_high
+            if change < 1e-6:
+                break
+        return low, high
+
+    def clock_swing(self, supply):
+        """Swing of ck as a share of VIN, and whether the ring starts, for each supply."""
+        supply = np.asarray(supply, dtype=float)
+        starts, gain = self.starts(supply)
+        low, high = self.levels(supply)
+        for stage in self.buffer:
+            low, high = stage.transfer(supply, high), stage.transfer(supply, low)
+        swing = np.abs(high - low) / supply
+        return np.where(starts, swing, 0.0), starts, gain
+
+    def passes(self, supply):
+        swing, starts, _ = self.clock_swing(supply)
+        return starts & (swing >= SWING_MIN)
+
+    def minimum_supply(self):
+        """The lowest VIN from which the ring passes at every supply up to 200 mV, or above 200 mV
+        the lowest from which it passes up to 400 mV; infinite where no such VIN is on the scan."""
+        grid = np.round(np.arange(SUPPLY_LOW, SUPPLY_HIGH + SUPPLY_STEP / 2, SUPPLY_STEP), 6)
+        passing = self.passes(grid)
+        top = int(np.searchsorted(grid, NOMINAL))
+        if not passing[top]:
+            top = len(grid) - 1
+            if not passing[top]:
+                return math.inf
+        lowest = top
+        while lowest > 0 and passing[lowest - 1]:
+            lowest -= 1
+        if lowest == 0:
+            return float(grid[0])
+        failing, passing_supply = grid[lowest - 1], grid[lowest]
+        for _ in range(REFINE_STEPS):
+            middle = (failing + passing_supply) / 2
+            if self.passes(np.array([middle]))[0]:
+                passing_supply = middle
+            else:
+                failing = middle
+        return float(passing_supply)
+
+    def timed_minimum_supply(self, clock_load, static=None):
+        """The minimum supply with the swing of a timed run as well. It is the static minimum
+        supply unless a buffer too weak for its load swings short there, and then the lowest
+        VIN above it at which the timed swing reaches 0.90, found by bisection."""
+        static = self.minimum_supply() if static is None else static
+        if math.isinf(static):
+            return static
+
+        def swings(supply):
+            return run_cell(self.netlist, self.tables, supply, clock_load)[1] >= SWING_MIN
+
+        if swings(static):
+            return static
+        failing, passing = static, max(static, NOMINAL)
+        if not swings(passing):
+            failing, passing = passing, SUPPLY_HIGH
+            if not swings(passing):
+                return math.inf
+        for _ in range(TIMED_STEPS):
+            middle = (failing + passing) / 2
+            if swings(middle):
+                passing = middle
+            else:
+                failing = middle
+        return float(passing)
+
+
+def _shape(stage):
+    return sorted((t.kind, t.width, t.length, t.count, t.stack) for t in stage.transistors)
+
+
+def _buffer_chain(netlist):
+    """Buffer stages in order from the ring node that feeds them to ck."""
+    by_input = {stage.input: stage for stage in netlist.buffer}
+    ring_nodes = {stage.output for stage in netlist.ring}
+    chain = []
+    node = next((stage.input for stage in netlist.buffer if stage.input in ring_nodes), None)
+    while node in by_input and node != "ck":
+        stage = by_input[node]
+        chain.append(stage)
+        node = stage.output
+    if node != "ck":
+        raise ModelError("no chain of buffer stages runs from the ring to ck")
+    return chain
+
+
+def _capacitance_matrix(circuit, models, supply, loads):
+    """Capacitance matrix of the free nodes: each device's gate and drain capacitance on its own
+    nodes, the coupling between its gate and drain, all taken at half the supply, and the loads.
+    The source side of a device takes the drain capacitance, which holds for the inner nodes of
+    a Schmitt stage."""
+    position = {node: index for index, node in enumerate(circuit.free)}
+    matrix = np.zeros((len(position), len(position)))
+    for t in circuit.transistors:
+        device = models(t.kind, t.length, t.width, t.stack)
+        gate, drain, coupling = (float(value) * t.count for value in device.capacitance(supply / 2, supply / 2, 0.0))
+        if t.gate in position:
+            matrix[position[t.gate], position[t.gate]] += gate
+        for node in (t.drain, t.source):
+            if node in position:
+                matrix[position[node], position[node]] += drain
+        if t.gate in position and t.drain in position:
+            matrix[position[t.gate], position[t.drain]] -= coupling
+            matrix[position[t.drain], position[t.gate]] -= coupling
+    for node, load in loads.items():
+        if node not in position:
+            raise ModelError("the load node %s is not in the cell" % node)
+        matrix[position[node], position[node]] += load
+    return matrix
+
+
+class _EdgeCounter:
+    """Rising crossings of one node through a level, found step by step."""
+
+    def __init__(self, position, level, edges):
+        self.position, self.level, self.edges = position, level, edges
+        self.times = []
+        self.last = None
+
+    def __call__(self, time, voltages):
+        value = voltages[self.position]
+        if self.last is not None:
+            last_time, last_value = self.last
+            if last_value < self.level <= value:
+                self.times.append(last_time + (time - last_time) * (self.level - last_value) / (value - last_value))
+        self.last = (time, value)
+        return len(self.times) >= self.edges
+
+
+def run_cell(netlist, corner_tables, supply, clock_load):
+    """Clock frequency in kHz, swing of ck as a share of VIN and mean input current in nA of the
+    whole cell, from a backward-Euler run that starts from alternate levels on the ring."""
+    models = table_models(corner_tables)
+    circuit = Circuit(netlist.transistors, SUPPLIES, models)
+    capacitance = _capacitance_matrix(circuit, models, supply, {"ck": clock_load, "ckb": clock_load})
+
+    # alternate levels on the ring and the buffer, inner nodes solved to match
+    pattern = {stage.output: (supply if index % 2 else 0.0) for index, stage in enumerate(netlist.ring)}
+    for stage in _buffer_chain(netlist) + [stage for stage in netlist.buffer if stage.input == "ck"]:
+        pattern[stage.output] = supply - pattern[stage.input]
+    inner = [node for node in circuit.free if node not in pattern]
+    start = np.array([pattern.get(node, supply / 2) for node in circuit.free])
+    if inner:
+        held = Circuit(netlist.transistors, SUPPLIES + tuple(pattern), models)
+        fixed = [supply, 0.0] + list(pattern.values())
+        solved = held.solve(np.array([fixed]), np.full((1, len(held.free)), supply / 2))[0]
+        for node in inner:
+            start[circuit.free.index(node)] = solved[held.position(node)]
+
+    counter = _EdgeCounter(circuit.position("ck"), supply / 2, EDGES)
+    times, history = circuit.transient([supply, 0.0], start, capacitance, counter,
+                                       first_step=1e-9, largest_change=supply / 12, steps=TRANSIENT_STEPS)
+    edges = counter.times
+    begin, end = edges[-1 - AVERAGED_EDGES], edges[-1]
+    frequency = AVERAGED_EDGES / (end - begin)
+    window = (times >= begin) & (times <= end)
+    clock = history[window, circuit.position("ck")]
+    current, _ = circuit.evaluate(history[window])
+    supplied = current[:, circuit.position("vin")]
+    mean_current = np.trapezoid(supplied, times[window]) / (times[window][-1] - times[window][0])
+    return frequency / 1e3, (clock.max() - clock.min()) / supply, mean_current * 1e9

@@ -1,0 +1,127 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from kumo_kick import circuit, design, netlist, ring, tables
+from kumo_kick.kits import get_kit
+
+from conftest import ROOT
+
+KIT = get_kit("sky130")
+BUILT = ROOT / "build" / "tables"
+
+
+@pytest.fixture(scope="module")
+def typical():
+    # a missing table fails here: make builds the tables before the tests
+    return tables.load("sky130", "tt", root=BUILT)
+
+
+def committed_netlist():
+    return ring.parse(netlist.render("kick_ring", "sky130"), KIT)
+
+
+# reading the netlist
+
+def test_parse_merges_fingers_and_finds_the_chain():
+    parsed = committed_netlist()
+    _, ring_sizes, buffer_sizes, _ = design.load("sky130")
+    assert parsed.count == ring_sizes.stages
+    first = {t.name: t for t in parsed.ring[0].transistors}
+    assert first["s0_n"].count == ring_sizes.nmos.fingers
+    assert (first["s0_n"].drain, first["s0_n"].gate) == ("n1", "n0")
+    assert [stage.name for stage in ring._buffer_chain(parsed)] == ["b0", "b1"]
+    assert {t.name: t.count for t in parsed.buffer[1].transistors}["b1_n"] == buffer_sizes.nmos.fingers
+
+
+def test_parse_merges_a_stack_into_one_device():
+    kit = get_kit("sg13g2")
+    _, ring_sizes, buffer_sizes, _ = design.load("sg13g2")
+    stacked = replace(ring_sizes, nmos=replace(ring_sizes.nmos, stack=3))
+    parsed = ring.parse(netlist.render("kick_ring", "sg13g2", ring=stacked, buffer=buffer_sizes), kit)
+    pulldown = [t for t in parsed.ring[0].transistors if t.kind == "nmos"]
+    assert len(pulldown) == 1
+    assert (pulldown[0].stack, pulldown[0].drain, pulldown[0].source) == (3, "n1", "vss")
+
+
+def test_parse_refuses_a_garbled_line_and_a_foreign_device():
+    text = netlist.render("kick_ring", "sky130")
+    with pytest.raises(ring.ModelError, match="cannot read"):
+        ring.parse(text.replace("Xs0_n_0 ", "Xs0_n_0", 1), KIT)
+    with pytest.raises(ring.ModelError, match="no device of kit sky130"):
+        ring.parse(text.replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8", 1), KIT)
+    with pytest.raises(ring.ModelError, match="no ring stage"):
+        ring.parse(".subckt kick_ring vin vss ck ckb\n.ends kick_ring\n", KIT)
+
+
+def test_parse_refuses_fingers_that_differ():
+    text = netlist.render("kick_ring", "sky130")
+    line = next(line for line in text.splitlines() if line.startswith("Xs0_n_1 "))
+    with pytest.raises(ring.ModelError, match="fingers of s0_n differ"):
+        ring.parse(text.replace(line, line.replace("w=5", "w=4.5")), KIT)
+
+
+# the nodal solver
+
+def test_inverter_rails_and_residual(typical):
+    stage = committed_netlist().ring[0]
+    model = ring.StageModel(stage, ring.table_models(typical))
+    supply = np.array([0.2, 0.2])
+    output = model.transfer(supply, np.array([0.0, 0.2]))
+    assert output[0] > 0.19 and output[1] < 0.01
+    voltages = np.array([[0.2, 0.0, 0.0] + [0.1] * len(model.open.free)])
+    solved = model.open.solve(voltages[:, :3], voltages[:, 3:])
+    current, _ = model.open.evaluate(solved)
+    assert np.max(np.abs(current[:, 3:])) < 1e-15
+
+
+def test_stack_of_two_equals_two_devices_in_series(typical):
+    device = typical.device("nmos", 1.0)
+    stacked = circuit.StackedDevice(device, 2)
+    pair = circuit.Circuit([circuit.Transistor("upper", "nmos", 5.0, 1.0, 1, "d", "g", "k", "b"),
+                            circuit.Transistor("lower", "nmos", 5.0, 1.0, 1, "k", "g", "s", "b")],
+                           ("d", "g", "s", "b"), lambda *key: device)
+    solved = pair.solve(np.array([[0.2, 0.2, 0.0, 0.0]]), np.array([[0.1]]))
+    current, _ = pair.channel_currents(solved)
+    grid = circuit.DeviceSet([stacked])
+    ours = grid.current(np.array([0]), np.array([0.2]), np.array([0.2]), np.array([0.0]))[0]
+    assert ours[0] == pytest.approx(current[0, 0], rel=0.02)
+    assert ours[0] < device.current(0.2, 0.2, 0.0)
+
+
+def test_slopes_match_differences(typical):
+    parsed = committed_netlist()
+    model = ring.StageModel(parsed.ring[0], ring.table_models(typical))
+    voltages = np.random.default_rng(5).uniform(0.0, 0.2, (3, len(model.open.nodes)))
+    current, jacobian = model.open.evaluate(voltages)
+    for node in range(len(model.open.nodes)):
+        moved = voltages.copy()
+        moved[:, node] += 1e-6
+        numeric = (model.open.evaluate(moved)[0] - current) / 1e-6
+        assert np.allclose(numeric, jacobian[:, :, node], rtol=1e-3, atol=1e-15)
+
+
+# minimum supply
+
+def test_committed_ring_starts_and_swings_at_200_mv(typical):
+    model = ring.RingModel(committed_netlist(), typical, "tt")
+    swing, starts, _ = model.clock_swing(np.array([0.2]))
+    assert starts[0] and swing[0] > 0.95
+    assert 0.05 < model.minimum_supply() < 0.2
+
+
+def test_ring_that_never_starts_has_an_infinite_minimum_supply():
+    # At fs a plain inverter whose pull-up is five times wider and eleven times shorter than
+    # its pull-down has a gain far under one at every supply, so the ring never starts.
+    leaky = tables.load("sky130", "fs", root=BUILT)
+    _, ring_sizes, buffer_sizes, _ = design.load("sky130")
+    dead = design.RingSizes("inverter", 11, replace(ring_sizes.nmos, fingers=1, l=4.0),
+                            replace(ring_sizes.pmos, fingers=8, l=0.35))
+    parsed = ring.parse(netlist.render("kick_ring", "sky130", ring=dead, buffer=buffer_sizes), KIT)
+    model = ring.RingModel(parsed, leaky, "fs")
+    swing, starts, gain = model.clock_swing(np.array([0.2, 0.4]))
+    assert not starts.any() and np.all(np.abs(gain) < 1)
+    assert math.isinf(model.minimum_supply())
+    assert math.isinf(model.timed_minimum_supply(1e-12))

@@ -8,26 +8,32 @@ templates and layouts from our own laygo2 technology, and hands over the views t
 chip team needs. It targets SKY130 and IHP SG13G2.
 
 So far the ring oscillator kick_ring is built on SKY130, from its netlist to its layout
-and sign-off. The design is described in doc/design.rst.
+and sign-off, and its netlist on SG13G2. The first half of the sizing core is built on
+both kits: device tables from ngspice, a ring model on those tables, and the ratio search
+that chooses the ring's sizes. The design is described in doc/design.rst and the sizing
+core in doc/sizing.rst.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine:
 
-    make         # virtual environment in .venv, then netlists and layouts into build/
-    make test    # the unit tests, the bench tests and the sweep-against-signoff test
+    make         # virtual environment in .venv, device tables, netlists and layouts into build/
+    make test    # the unit tests, the bench tests, the ring acceptance and the fault tests
 
 Other targets:
 
 | target | what it does |
 | --- | --- |
 | make signoff | `signoff run` on each configuration in signoff/, whole |
-| make sweep | the ring corner sweep, which rewrites doc/ring_sweep_sky130.rst |
+| make search | the ring ratio search on both kits, which rewrites doc/ring_search_KIT.rst and, where it finds a better ring, designs/KIT.toml |
+| make accept | the ngspice bisections that the ring model is held to, which rewrite doc/ring_acceptance_KIT.csv |
+| make bench | the ring model against a brute-force ngspice bisection, timed, which rewrites doc/ring_benchmark.rst |
+| make sweep | the first ring corner sweep, which rewrites doc/ring_sweep_sky130.rst |
 
 ## Tools that the project needs
 
-The machine must carry ngspice 45, Magic, Netgen, KLayout, the process kits under
-PDK_ROOT (sky130A now, ihp-sg13g2 later) and the sign-off command `signoff`. The
+The machine must carry ngspice 45, Magic, Netgen, KLayout, the process kits sky130A and
+ihp-sg13g2 under PDK_ROOT and the sign-off command `signoff`. The
 project's sign-off is `signoff run signoff/startup_sky130.toml`. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on signoff/pending, which CI prints at the end of every run.
