@@ -47,4 +47,4 @@ accept: $(VENV)/installed $(TABLES)
 	status=0; for kit in $(TABLE_KITS); do $(KICK) accept --kit $$kit --workers 3 || status=1; done; exit $$status
 
 bench: $(VENV)/installed $(TABLES)
-	$(KICK) bench --kit $(TABLE_KITS) --workers 3
+	$(KICK) bench --kit $(TABLE_KITS) --workers $$(nproc)

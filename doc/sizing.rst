@@ -19,7 +19,7 @@ wider device is a count of such fingers, as the netlists draw it. The tables hol
 drain current, gm, gds, gm/ID, and three capacitances from the models' operating point.
 The gate and drain capacitances add the overlap and the drain junction to the models'
 intrinsic values, and the third is the coupling between gate and drain. `make` builds
-the tables at 27 C into build/tables/, in about a minute per kit on two cores.
+the tables at 27 C into build/tables/.
 
 A Device interpolates the logarithm of the current, less the weak-inversion VDS factor
 1 - exp(-VDS/Vt), trilinearly on the grid, so the current stays exact at VDS = 0 and
@@ -204,10 +204,12 @@ Model against ngspice
 committed design of each kit and for two others whose ring has its width ratio doubled and
 halved, at every corner, from 40 to 200 mV in six steps (2.5 mV), and writes the figures to
 doc/ring_acceptance_sky130.csv and doc/ring_acceptance_sg13g2.csv. Each run lasts a number of
-clock periods, never a fixed time. The acceptance test (tests/test_ring_acceptance.py)
-computes the model's minimum supply again from the tables, holds it within 20 mV of the
-committed figure at every corner of every design, prints the largest gap per corner, and fails
-where the file does not hold the designs that the design files now give.
+clock periods, never a fixed time, and its largest step is a thousandth of a period. A run
+that ngspice stops with "Timestep too small" is repeated once with a step ten times finer. The
+acceptance test (tests/test_ring_acceptance.py) computes the model's minimum supply again from
+the tables, holds it within 20 mV of the committed figure at every corner of every design,
+prints the largest gap per corner, and fails where the file does not hold the designs that the
+design files now give.
 
 .. list-table:: Largest gap per corner, model less ngspice, from the acceptance test
    :header-rows: 1
@@ -238,8 +240,8 @@ within 16 mV.
 
 The minimum supply moves little with the ring's width ratio, so a ratio error of 2 in the
 model moves it by only 20 to 30 mV. Two planted faults test the comparison on the committed
-design, each a patch that the fault tests (tests/test_faults.py) apply to a copy of the
-package.
+design. Each is a patch applied to a copy of the package, by the fault group of ``signoff run``
+on SKY130 and by tests/test_faults.py on SG13G2, which has no sign-off configuration yet.
 
 .. list-table:: Planted ratio faults, largest gap on the committed design
    :header-rows: 1

@@ -23,6 +23,11 @@ RERUNS = 3
 MIN_EDGES = 3
 POINTS_PER_PERIOD = 1000
 
+# ngspice can stop with "Timestep too small" on a Schmitt stage's inner node when the step is
+# coarse against the real clock, as on SG13G2 from the first, slow period estimate. Such a run
+# is repeated once at the same VIN and length with a step this many times finer.
+FINER_STEP = 10
+
 # the top of the upward search when the ring fails at the given high end
 UPPER = 0.40
 
@@ -78,12 +83,12 @@ def _set_param(deck, name, value):
     return deck
 
 
-def osc_deck(kit, corner, netlist_text, vdd, period, temperature=27.0):
-    """The osc bench at one VIN with its length set by the period, and the number of
-    periods in its window."""
+def osc_deck(kit, corner, netlist_text, vdd, period, temperature=27.0, points=POINTS_PER_PERIOD):
+    """The osc bench at one VIN with its length set by the period and its step by the points
+    per period, and the number of periods in its window."""
     deck = ngspice.bench_deck(OSC_BENCH, kit, corner, netlist_text, {"vdd": vdd}, temp=temperature)
     deck = _set_param(deck, "period", "%.6g" % period)
-    deck = _set_param(deck, "step", "{period / %d}" % POINTS_PER_PERIOD)
+    deck = _set_param(deck, "step", "{period / %d}" % points)
     windows = WINDOW.findall(deck)
     if len(windows) != 1:
         raise BenchError("the osc bench needs one window line of the form .param window = {N * period}")
@@ -112,9 +117,17 @@ class _Search:
         return PERIOD_MARGIN * period
 
     def simulate(self, vdd, period):
-        deck, window_periods = osc_deck(self.kit, self.corner, self.netlist_text, vdd, period, self.temperature)
-        folder = self.folder / ("%02d_%.3fmV" % (len(self.runs), vdd * 1e3))
-        figures = ngspice.run(deck, folder, self.kit, expect=sweep.OSC_FIGURES)
+        name = "%02d_%.3fmV" % (len(self.runs), vdd * 1e3)
+        for points, suffix in ((POINTS_PER_PERIOD, ""), (POINTS_PER_PERIOD * FINER_STEP, "_finer")):
+            deck, window_periods = osc_deck(self.kit, self.corner, self.netlist_text, vdd, period,
+                                            self.temperature, points)
+            folder = self.folder / (name + suffix)
+            try:
+                figures = ngspice.run(deck, folder, self.kit, expect=sweep.OSC_FIGURES)
+                break
+            except ngspice.SimulationError as error:
+                if suffix or "Timestep too small" not in str(error):
+                    raise
         if figures["oscillates"] not in (0.0, 1.0):
             raise ngspice.SimulationError("ngspice in %s printed oscillates = %g" % (folder, figures["oscillates"]))
         run = Run(vdd, figures["swing_frac"], figures["freq_khz"], figures["iin_na"],

@@ -282,3 +282,47 @@ def test_bad_period_hint_fails(tmp_path, period):
     with pytest.raises(ValueError, match="period_hint"):
         bisect.minimum_supply("sky130", "", "tt", tmp_path, period_hint=lambda vdd: period)
     assert not tmp_path.joinpath("00_200.000mV").exists()
+
+
+class StoppingNgspice:
+    """Stands in for ngspice.run: a run stops with the given reason while its step is coarser
+    than finest_points per period, and otherwise prints a ring that passes."""
+
+    def __init__(self, reason, finest_points):
+        self.reason = reason
+        self.finest_points = finest_points
+        self.steps = []
+
+    def __call__(self, deck, folder, kit, expect=()):
+        points = int(deck.split(".param step = {period / ")[1].split("}")[0])
+        self.steps.append((folder.name, points))
+        if points < self.finest_points:
+            raise ngspice.SimulationError("ngspice failed in %s: %s" % (folder, self.reason))
+        return {"swing_frac": 0.95, "freq_khz": 2.0, "oscillates": 1.0, "iin_na": 10.0}
+
+
+def test_timestep_too_small_is_run_again_with_a_finer_step(no_models, tmp_path, monkeypatch):
+    stand_in = StoppingNgspice("Timestep too small", bisect.POINTS_PER_PERIOD * bisect.FINER_STEP)
+    monkeypatch.setattr(ngspice, "run", stand_in)
+    result = bisect.minimum_supply("sky130", "", "tt", tmp_path)
+    assert result.vdd == LOW and result.passed_at_low
+    finer = bisect.POINTS_PER_PERIOD * bisect.FINER_STEP
+    assert stand_in.steps == [("00_200.000mV", bisect.POINTS_PER_PERIOD), ("00_200.000mV_finer", finer),
+                              ("01_40.000mV", bisect.POINTS_PER_PERIOD), ("01_40.000mV_finer", finer)]
+    assert [run.vdd for run in result.runs] == [HIGH, LOW]
+
+
+def test_other_failure_is_not_run_again(no_models, tmp_path, monkeypatch):
+    stand_in = StoppingNgspice("singular matrix", bisect.POINTS_PER_PERIOD * bisect.FINER_STEP)
+    monkeypatch.setattr(ngspice, "run", stand_in)
+    with pytest.raises(ngspice.SimulationError, match="singular matrix"):
+        bisect.minimum_supply("sky130", "", "tt", tmp_path)
+    assert stand_in.steps == [("00_200.000mV", bisect.POINTS_PER_PERIOD)]
+
+
+def test_timestep_too_small_at_the_finer_step_fails(no_models, tmp_path, monkeypatch):
+    stand_in = StoppingNgspice("Timestep too small", 10 * bisect.POINTS_PER_PERIOD * bisect.FINER_STEP)
+    monkeypatch.setattr(ngspice, "run", stand_in)
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        bisect.minimum_supply("sky130", "", "tt", tmp_path)
+    assert [name for name, _ in stand_in.steps] == ["00_200.000mV", "00_200.000mV_finer"]

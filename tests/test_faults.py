@@ -11,7 +11,9 @@ from conftest import ROOT
 
 FAULTS = ROOT / "tests" / "faults"
 PATCHES = ("ring_ratio_doubled", "ring_stage_ratio_doubled")
-KITS = ("sky130", "sg13g2")
+# SKY130 runs both patches in the fault group of signoff run, on the same comparison, so
+# only SG13G2, which has no sign-off configuration yet, runs them here.
+KITS = ("sg13g2",)
 
 # On SG13G2 doubling the buffer's PMOS with the ring's moves the model too little to be caught.
 MISSES = {
