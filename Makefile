@@ -26,7 +26,7 @@ build/tables/%/tt_27.csv build/tables/%/ss_27.csv build/tables/%/ff_27.csv build
 	$(KICK) tables --kit $* --workers 2
 
 test: build
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q --durations=10
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

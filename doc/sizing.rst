@@ -274,7 +274,21 @@ and the model's current is 0.98 to 1.06 times the ngspice current.
 Benchmark
 ---------
 
-BENCHMARK
+``make bench`` times the ring model and a brute-force ngspice bisection over the same three
+designs and five corners in one run, each in a pool of workers, and writes
+doc/ring_benchmark.rst with the command that made it. The bisection takes no period hint from
+the model, so at every corner its first run at 200 mV starts from a period of 2.2 ms.
+
+We ran ``make bench``, which ran ``kick bench --kit sky130 sg13g2 --workers 6`` on 6 cores.
+On SKY130 the model took 116 s and the bisection 2243 s in 122 ngspice runs, 2 of them reruns,
+so the bisection took 19 times as long. The largest disagreement was +15.6 mV at sf on the ring
+with its ratio doubled (model 0.2313 V, ngspice 0.2156 V).
+
+We stopped the run during SG13G2, so it wrote no page, and doc/ring_benchmark.rst is not
+committed. The first period is far too long for the SG13G2 clock of 2.5 to 33 kHz, and at its
+coarse step ngspice stopped with "Timestep too small" in 13 of the 15 first runs. The five
+reruns at the finer step that finished took 22 to 36 minutes each, on a host whose every core
+was busy. The SG13G2 benchmark stays open in signoff/pending as kick:miss:ring_benchmark_sg13g2.
 
 What this page does not cover
 -----------------------------
