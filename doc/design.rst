@@ -129,8 +129,11 @@ signoff sim adds for the stretch row.
 
 The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
 and 30.5 minutes of processor time, most of it in the 40 mismatch samples. On a clean
-clone held to two cores with taskset, .ci/run took 16 minutes 55 seconds in all, of
-which the spec check took 15 minutes. That leaves room in CI's 60 minutes.
+clone of commit d767390 held to two cores with taskset, .ci/run took 51 minutes in all.
+The tests took 20 minutes, most of them in the ring acceptance and the SG13G2 fault
+tests, the spec check 25 minutes and the fault check 3 minutes. The same spec check on the
+same design took 15 minutes before the sizing core was added, and we have not found the
+cause of the difference. That leaves 9 minutes of CI's 60.
 
 Layout
 ------

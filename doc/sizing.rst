@@ -54,8 +54,8 @@ passes has an infinite minimum supply.
 
 The clock frequency, the swing at a given supply and the input current come from a
 backward-Euler run of the whole cell on the same tables, with the osc bench's 1 pF on
-each clock phase. It starts from alternate levels on the ring and runs six rising edges of
-ck, and the last three give the frequency, the swing and the mean current. Each device's
+each clock phase. It starts from alternate levels on the ring and runs five rising edges of
+ck, and the last three periods give the frequency, the swing and the mean current. Each device's
 capacitances are taken at half the supply, with the gate-drain coupling as an off-diagonal
 term. A DC transfer cannot see a buffer that is too weak for its load and swings short at
 a fast corner, and this run can, so the search holds the timed swing as well.
@@ -112,7 +112,9 @@ Results
 The figures in this section come from ``make search`` (doc/ring_search_sky130.rst and
 doc/ring_search_sg13g2.rst, with every candidate's static minimum supplies in the CSV files
 beside them). The grid and best-ring figures there are static minimum supplies, which rank the
-candidates. The figures of the chosen and the committed designs are the timed ones.
+candidates. The model figures of the chosen and the committed designs are the timed ones, and
+their ngspice columns come from the bisections of ``make accept`` in
+doc/ring_acceptance_sky130.csv and doc/ring_acceptance_sg13g2.csv.
 
 On SKY130 no candidate meets every constraint, so designs/sky130.toml keeps the ring of the
 first sweep. The ss floor, 3.5 kHz with the margin, stopped 39 of the 75 timed candidates.
@@ -122,37 +124,49 @@ Only two rings of the grid reach it (12 x 5/0.5 NMOS under a 3.36/0.4 PMOS pair,
 This is listed in signoff/pending as kick:miss:ring_clock_floor_sky130. The joint sizing of
 ring, buffer and pump, with tapered buffers and the pump's own bound, takes it up next.
 
-.. list-table:: Committed SKY130 ring, model at 200 mV and 27 C
+.. list-table:: Committed SKY130 ring at 27 C, clock, swing and current at 200 mV
    :header-rows: 1
 
    * - corner
-     - minimum supply, mV
-     - clock, kHz
-     - swing, share of VIN
-     - input current, nA
+     - minimum supply, model, mV
+     - minimum supply, ngspice, mV
+     - clock, model, kHz
+     - clock, ngspice, kHz
+     - swing, model, share of VIN
+     - input current, model, nA
    * - tt
      - 94.0
+     - 92.5
      - 7.41
+     - 6.3
      - 1.00
      - 14.3
    * - ss
      - 106
+     - 105.0
      - 1.41
+     - 1.25
      - 1.00
      - 2.26
    * - ff
      - 112
+     - 110.0
      - 24.5
+     - 20.3
      - 1.00
      - 80.8
    * - sf
      - 195
+     - 192.5
      - 0.603
+     - 0.547
      - 0.918
      - 1.39
    * - fs
      - 187
+     - 180.0
      - 11.5
+     - 9.68
      - 0.955
      - 188
 
@@ -163,37 +177,49 @@ probe ring that the file held before, which misses the area constraint with its 
 stacks (9216 um2 estimated). The search rewrote designs/sg13g2.toml. Among the candidates with a
 lower static minimum supply, 15 missed the area and 9 the ss floor of 2.1 kHz.
 
-.. list-table:: Chosen SG13G2 ring, model at 200 mV and 27 C
+.. list-table:: Chosen SG13G2 ring at 27 C, clock, swing and current at 200 mV
    :header-rows: 1
 
    * - corner
-     - minimum supply, mV
-     - clock, kHz
-     - swing, share of VIN
-     - input current, nA
+     - minimum supply, model, mV
+     - minimum supply, ngspice, mV
+     - clock, model, kHz
+     - clock, ngspice, kHz
+     - swing, model, share of VIN
+     - input current, model, nA
    * - tt
      - 82.8
+     - 82.5
      - 11.6
+     - 10.8
      - 1.02
      - 22.4
    * - ss
      - 78.3
+     - 80.0
      - 2.96
+     - 2.89
      - 1.02
      - 5.48
    * - ff
      - 83.9
+     - 87.5
      - 37.8
+     - 33
      - 1.01
      - 81.6
    * - sf
      - 130
+     - 130.0
      - 9.87
+     - 9.3
      - 0.976
      - 23.8
    * - fs
      - 81.3
+     - 82.5
      - 9.16
+     - 8.66
      - 1.02
      - 16.6
 
