@@ -8,7 +8,7 @@ KITS := sky130
 TABLE_KITS := sky130 sg13g2
 TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv))
 
-.PHONY: all build test signoff sweep search clean
+.PHONY: all build test signoff sweep search accept bench clean
 
 all: build
 
@@ -39,8 +39,6 @@ sweep: $(VENV)/installed
 
 clean:
 	rm -rf build
-
-.PHONY: accept bench
 
 # Both run ngspice bisections at every corner of three designs per kit, one ngspice per worker.
 accept: $(VENV)/installed $(TABLES)

@@ -227,17 +227,11 @@ def _corner_job(job):
     return item.name, corner, figures, result
 
 
-# BLAS thread counts that each worker reads when it starts
-ONE_THREAD = ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS")
-
-
 def _pool(workers):
-    """A pool of fresh worker processes with one BLAS thread each. The pool already runs one job
-    per worker, and numpy would otherwise start a thread per core in every worker."""
+    """A pool of fresh worker processes, each with the one BLAS thread that importing kumo_kick
+    sets."""
     if workers < 1:
         raise ValueError("workers must be at least 1, not %d" % workers)
-    for name in ONE_THREAD:
-        os.environ[name] = "1"
     return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
 
 
