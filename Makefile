@@ -6,9 +6,9 @@ KICK := $(VENV)/bin/kick
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KITS := sky130
 TABLE_KITS := sky130 sg13g2
-TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv))
+TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv build/tables/$(kit)/transfer_$(corner)_27.csv))
 
-.PHONY: all build test signoff sweep search accept bench clean
+.PHONY: all build test signoff sweep search accept bench transfer pump-accept pump-size datasheet clean
 
 all: build
 
@@ -21,8 +21,10 @@ $(VENV)/installed: pyproject.toml
 build: $(VENV)/installed $(TABLES)
 	for kit in $(KITS); do $(KICK) build --kit $$kit || exit 1; done
 
-# One run builds all five corners of a kit, so they are the targets of one rule.
-build/tables/%/tt_27.csv build/tables/%/ss_27.csv build/tables/%/ff_27.csv build/tables/%/sf_27.csv build/tables/%/fs_27.csv: kumo_kick/tables.py kumo_kick/kits.py | $(VENV)/installed
+# One run builds all five corners of a kit, device and transfer tables, so they are the targets of one rule.
+build/tables/%/tt_27.csv build/tables/%/ss_27.csv build/tables/%/ff_27.csv build/tables/%/sf_27.csv build/tables/%/fs_27.csv \
+build/tables/%/transfer_tt_27.csv build/tables/%/transfer_ss_27.csv build/tables/%/transfer_ff_27.csv \
+build/tables/%/transfer_sf_27.csv build/tables/%/transfer_fs_27.csv: kumo_kick/tables.py kumo_kick/kits.py | $(VENV)/installed
 	$(KICK) tables --kit $* --workers 2
 
 test: build
@@ -46,3 +48,19 @@ accept: $(VENV)/installed $(TABLES)
 
 bench: $(VENV)/installed $(TABLES)
 	$(KICK) bench --kit $(TABLE_KITS) --workers $$(nproc)
+
+# The pump's transfer stages side by side in ngspice, which rewrites doc/pump_transfer.rst.
+transfer: $(VENV)/installed
+	$(KICK) transfer --kit $(TABLE_KITS) --workers $$(nproc)
+
+# The ngspice cases that the pump model is held to, which rewrite doc/pump_acceptance_KIT.csv.
+pump-accept: $(VENV)/installed $(TABLES)
+	status=0; for kit in $(TABLE_KITS); do $(KICK) pump-accept --kit $$kit --workers $$(nproc) || status=1; done; exit $$status
+
+# The pump sizes on the model, which rewrite doc/pump_size_KIT.rst and, where a size meets every
+# figure, the [pump] tables of designs/KIT.toml.
+pump-size: $(VENV)/installed $(TABLES)
+	for kit in $(TABLE_KITS); do $(KICK) pump-size --kit $$kit --workers $$(nproc) || exit 1; done
+
+datasheet: $(VENV)/installed
+	for kit in $(TABLE_KITS); do $(KICK) datasheet --kit $$kit || exit 1; done

@@ -22,15 +22,20 @@ Ordinary operation
        stage to body effect, and PMOS diodes with the well on the source leak
        backwards at ff and fs.
      - serious
-     - The transfer device is an lvt NMOS in an isolated p-well with its body on its
-       source. The pump model carries body bias and reverse leakage.
-     - pending: kick:sizing:pump_model, kick:sizing:pump_vs_ngspice
+     - The transfer stage is chosen per kit from ngspice at all five corners: an lvt
+       NMOS in an isolated p-well with its body on its source on SKY130, and a PMOS with
+       its well on its source on SG13G2, where the NMOS diode leaks back more than it
+       pumps. The pump model's transfer tables carry the body tie and the reverse leakage.
+     - transfer-stage comparison in doc/pump_transfer.rst (every corner, with the upper
+       and middle pump nodes); tests/test_pump_acceptance.py at every corner
    * - R2
      - A pump model clocked with the full VIN overestimates the output at sf and fs,
        where the ring nodes swing only 0.6 to 0.85 of VIN.
      - serious
      - The pump model takes the buffered clock amplitude of each corner.
-     - pending: kick:sizing:pump_vs_ngspice
+     - tests/test_pump_acceptance.py, cases clocked by kick_ring at sf and fs; the committed
+       pump there is listed as kick:miss:pump_ring_load_sky130, because the buffer is not
+       modelled under the pump's load yet
    * - R3
      - A 1 nA detector budget equals the pump current at the trip at sf, so VCP stalls.
      - serious
@@ -104,8 +109,10 @@ Limits, errors and mode changes
    * - L5
      - The forward drop taken at the output current underestimates the pump loss.
      - serious
-     - The drop is taken at about twice the output current for half a period.
-     - pending: kick:sizing:pump_vs_ngspice
+     - The drop is taken at about twice the output current for half a period, with the
+       leakage of the other half added and the relaxation within the half period.
+     - tests/test_pump.py (the drop at 2I against the hand calculation);
+       tests/test_pump_acceptance.py (stage equation against ngspice with 1 nA drawn)
    * - L6
      - A PMOS cut to one eighth of a small width has no model and ends in a simulator
        error.
@@ -123,7 +130,8 @@ Limits, errors and mode changes
      - The planted pump-ratio fault was ambiguous.
      - minor
      - The fault doubles C/(C+Cp) inside the pump model.
-     - pending: kick:faults:pump_ratio_doubled
+     - [[fault]] pump_ratio_doubled in the SKY130 configuration; tests/test_faults.py on
+       SG13G2
    * - L9
      - A dead corner gives NaN, and a maximum over a list with NaN depends on order.
      - minor
@@ -156,18 +164,22 @@ Budgets
      - serious
      - Ring part: the sweep reports the slowest clock at each size and chooses the
        fastest one that keeps the swing. Pump part: the first-pulse bound per corner.
-     - ring sweep report (ring part); pending: kick:sizing:pump_model (pump part)
+     - ring sweep report (ring part); doc/pump_size_sky130.rst and
+       doc/pump_size_sg13g2.rst, the first pulse per corner with each corner's clock
+       (pump part)
    * - B2
      - Fixed detector budgets exceed the pump current at the trip when the clock is
        slow.
      - serious
      - The budget is computed per corner, with the detector's leakage counted.
-     - pending: kick:benches:detect
+     - budget figure per corner in doc/pump_size_sky130.rst and doc/pump_size_sg13g2.rst;
+       pending: kick:benches:detect (the detector's own current)
    * - B3
      - The PMOS-diode pump has no gain at fs and ff.
      - serious
      - Same as R1.
-     - pending: kick:sizing:pump_vs_ngspice
+     - doc/pump_transfer.rst, where pmos_well on SKY130 stays under 0.37 V at ff, sf and
+       fs; tests/test_pump_acceptance.py at ff and fs
    * - B4
      - Taking the whole flying capacitance as the clock load makes the buffer ten
        times too large and its fs leakage breaks the input-current row.
@@ -185,8 +197,11 @@ Budgets
      - cap_cmim on SG13G2 is about 1.5 fF/um2, so the capacitors take a third more
        area than on SKY130.
      - minor
-     - The area budget is per kit.
-     - pending: kick:layout:sg13g2, startup_sg13g2:spec:area
+     - The area budget is per kit. The pump model takes each capacitor's area at its
+       kit's density.
+     - tests/test_pump.py (capacitor area at 2 and 1.5 fF/um2); pump sizes held to
+       40000 um2 of capacitors per kit; pending: kick:layout:sg13g2,
+       startup_sg13g2:spec:area
 
 Second review
 -------------

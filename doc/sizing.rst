@@ -4,8 +4,8 @@ Sizing core: device tables, ring model and ratio search
 The sizing core turns device tables from ngspice into the sizes of the start-up chain.
 This page covers its first half on SKY130 and SG13G2: the tables, the model of the ring
 oscillator that runs on them, the search that chooses the ring's sizes, and how the model
-holds against ngspice. The pump model and the joint sizing of ring, buffer and pump come
-next.
+holds against ngspice. The pump model, its acceptance and the pump sizes are in
+doc/pump.rst. The joint sizing of ring, buffer and pump comes next.
 
 Device tables
 -------------

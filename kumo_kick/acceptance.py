@@ -298,24 +298,30 @@ def _number(text, name, where):
     return value
 
 
-def read_rows(path):
-    """The rows of an acceptance CSV, each design with every corner once."""
+def records(path, columns, error, missing):
+    """(where, fields) of each line of a CSV that starts with a comment line and the columns.
+    A missing file raises error with the text missing, and so does a line that is not whole."""
     path = Path(path)
     if not path.is_file():
-        raise AcceptanceError("no acceptance file %s; run make accept" % path)
+        raise error(missing % path)
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("#"):
-        raise AcceptanceError("%s does not start with a comment line" % path)
+        raise error("%s does not start with a comment line" % path)
     reader = csv.reader(lines[1:])
     header = next(reader, None)
-    if header is None or tuple(header) != COLUMNS:
-        raise AcceptanceError("%s has the columns %s, not %s" % (path, header, ", ".join(COLUMNS)))
-    rows = []
+    if header is None or tuple(header) != columns:
+        raise error("%s has the columns %s, not %s" % (path, header, ", ".join(columns)))
     for number, values in enumerate(reader, start=3):
         where = "%s line %d" % (path, number)
-        if len(values) != len(COLUMNS):
-            raise AcceptanceError("%s holds %d values, not %d" % (where, len(values), len(COLUMNS)))
-        fields = dict(zip(COLUMNS, values))
+        if len(values) != len(columns):
+            raise error("%s holds %d values, not %d" % (where, len(values), len(columns)))
+        yield where, dict(zip(columns, values))
+
+
+def read_rows(path):
+    """The rows of an acceptance CSV, each design with every corner once."""
+    rows = []
+    for where, fields in records(path, COLUMNS, AcceptanceError, "no acceptance file %s; run make accept"):
         if fields["corner"] not in CORNERS:
             raise AcceptanceError("%s: no corner %r" % (where, fields["corner"]))
         if fields["passed_at_low"] not in ("yes", "no"):

@@ -51,9 +51,39 @@ def accept(args):
         sys.exit(status)
 
 
+def pump_accept(args):
+    from . import pump_acceptance
+    if args.check:
+        failures = pump_acceptance.check(args.kit, workers=args.workers, kinds=args.kind)
+        for item in failures:
+            print("  " + pump_acceptance.describe(item))
+        if failures:
+            sys.exit(1)
+        return
+    status = pump_acceptance.main(args.kit, workers=args.workers)
+    if status:
+        sys.exit(status)
+
+
+def pump_size(args):
+    from . import pump_size as sizing
+    sizing.main(args.kit, workers=args.workers)
+
+
+def transfer(args):
+    from . import transfer as transfer_study
+    transfer_study.main(args.kit, workers=args.workers)
+
+
 def bench(args):
     from . import acceptance
     acceptance.bench_main(args.kit, workers=args.workers)
+
+
+def datasheet(args):
+    from . import datasheet as pages
+    path = pages.write(args.kit, Path(args.out))
+    print("wrote", path.relative_to(design.ROOT) if path.is_relative_to(design.ROOT) else path)
 
 
 def main(argv=None):
@@ -93,11 +123,38 @@ def main(argv=None):
     accept_parser.add_argument("--only", nargs="+", help="the designs to check, by name")
     accept_parser.set_defaults(run=accept)
 
+    pump_parser = commands.add_parser("pump-accept", help="hold the pump model against ngspice and write "
+                                                          "doc/pump_acceptance_KIT.csv")
+    pump_parser.add_argument("--kit", required=True)
+    pump_parser.add_argument("--workers", type=int, default=2)
+    pump_parser.add_argument("--check", action="store_true",
+                             help="hold the model against the committed file only, with no ngspice run")
+    pump_parser.add_argument("--kind", nargs="+", choices=("charge", "steady", "ring"),
+                             help="with --check, the kinds of case to hold")
+    pump_parser.set_defaults(run=pump_accept)
+
+    size_parser = commands.add_parser("pump-size", help="choose the pump sizes on the pump model and write "
+                                                        "doc/pump_size_KIT.rst")
+    size_parser.add_argument("--kit", required=True)
+    size_parser.add_argument("--workers", type=int, default=2)
+    size_parser.set_defaults(run=pump_size)
+
+    transfer_parser = commands.add_parser("transfer", help="compare the pump's transfer stages in ngspice and "
+                                                           "write doc/pump_transfer.rst")
+    transfer_parser.add_argument("--kit", nargs="+", required=True)
+    transfer_parser.add_argument("--workers", type=int, default=2)
+    transfer_parser.set_defaults(run=transfer)
+
     bench_parser = commands.add_parser("bench", help="time the ring model against the ngspice bisection and write "
                                                      "doc/ring_benchmark.rst")
     bench_parser.add_argument("--kit", nargs="+", required=True)
     bench_parser.add_argument("--workers", type=int, default=2)
     bench_parser.set_defaults(run=bench)
+
+    datasheet_parser = commands.add_parser("datasheet", help="write the datasheet skeleton doc/datasheet_KIT.rst")
+    datasheet_parser.add_argument("--kit", required=True)
+    datasheet_parser.add_argument("--out", default=str(design.ROOT / "doc"), help="the folder of the page")
+    datasheet_parser.set_defaults(run=datasheet)
 
     args = parser.parse_args(argv)
     try:

@@ -60,6 +60,26 @@ STAGES = {
 # stage types whose pull-down NMOS may be a series stack
 STACKED = ("inverter", "schmitt_p")
 
+# the transfer stages of the pump and the devices each one takes
+TRANSFERS = {
+    "nmos_isolated": ("nmos",),
+    "pmos_well": ("pmos",),
+    "cross_coupled": ("nmos", "pmos"),
+}
+
+
+@dataclass(frozen=True)
+class PumpSizes:
+    transfer: str
+    stages: int
+    flying_pf: float
+    hold_pf: float
+    nmos: Size = None
+    pmos: Size = None
+
+    def devices(self):
+        return {part: getattr(self, part) for part in TRANSFERS[self.transfer]}
+
 
 def _number(table, key, where):
     value = table.get(key)
@@ -133,15 +153,69 @@ def check_stage(sizes, where):
         raise DesignError("%s: a stage of type %s has no NMOS stack" % (where, sizes.stage))
 
 
-def load(kit_name, path=None):
-    kit = get_kit(kit_name)
+def check_pump(kit, pump, where="pump"):
+    if pump.transfer not in TRANSFERS:
+        raise DesignError("%s: transfer %r is not one the templates draw (%s)" % (where, pump.transfer, ", ".join(TRANSFERS)))
+    if isinstance(pump.stages, bool) or not isinstance(pump.stages, int) or pump.stages < 1:
+        raise DesignError("%s: a pump needs a whole stage count of 1 or more, not %r" % (where, pump.stages))
+    for name in ("flying_pf", "hold_pf"):
+        value = getattr(pump, name)
+        if not value > 0:
+            raise DesignError("%s: %s must be positive, not %r" % (where, name, value))
+    for part in ("nmos", "pmos"):
+        size = getattr(pump, part)
+        if part in TRANSFERS[pump.transfer]:
+            if size is None:
+                raise DesignError("%s: a %s pump needs sizes for [%s.%s]" % (where, pump.transfer, where, part))
+            if size.stack != 1:
+                raise DesignError("%s.%s: a transfer device has no stack" % (where, part))
+            check_size(kit, size, part, "%s.%s" % (where, part))
+        elif size is not None:
+            raise DesignError("%s: a %s pump has no %s" % (where, pump.transfer, part))
+
+
+def _read(kit, path):
     path = Path(path) if path else DESIGNS / ("%s.toml" % kit.name)
     if not path.is_file():
         raise DesignError("no design file %s" % path)
     try:
-        data = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise DesignError("%s is not valid TOML: %s" % (path, error)) from None
+
+
+def load_pump(kit_name, path=None, required=True):
+    """The pump sizes of the design file, checked against the kit, or None where the file has
+    none and none is required."""
+    kit = get_kit(kit_name)
+    path, data = _read(kit, path)
+    table = data.get("pump")
+    if table is None and not required:
+        return None
+    if not isinstance(table, dict):
+        raise DesignError("%s has no [pump] table" % path)
+    unknown = sorted(set(table) - {"transfer", "stages", "flying_pf", "hold_pf", "nmos", "pmos"})
+    if unknown:
+        raise DesignError("%s: [pump] has keys %s that we do not read" % (path, ", ".join(unknown)))
+    sizes = {part: _size(table[part], "pump." + part, stackable=False) for part in ("nmos", "pmos") if part in table}
+    pump = PumpSizes(table.get("transfer"), _count(table, "stages", "pump"), _number(table, "flying_pf", "pump"),
+                     _number(table, "hold_pf", "pump"), **sizes)
+    check_pump(kit, pump)
+    return pump
+
+
+def pump_text(pump):
+    """The [pump] tables of a design file."""
+    lines = ["[pump]", 'transfer = "%s"' % pump.transfer, "stages = %d" % pump.stages,
+             "flying_pf = %g" % pump.flying_pf, "hold_pf = %g" % pump.hold_pf]
+    for part, size in pump.devices().items():
+        lines += ["", "[pump.%s]" % part, "w = %g" % size.w, "l = %g" % size.l, "fingers = %d" % size.fingers]
+    return "\n".join(lines) + "\n"
+
+
+def load(kit_name, path=None):
+    kit = get_kit(kit_name)
+    path, data = _read(kit, path)
     for table in ("ring", "buffer"):
         if not isinstance(data.get(table), dict):
             raise DesignError("%s has no [%s] table" % (path, table))
@@ -157,7 +231,7 @@ def load(kit_name, path=None):
     return kit, ring_sizes, buffer_sizes, data
 
 
-def text(kit_name, ring, buffer, header):
+def text(kit_name, ring, buffer, header, pump=None):
     """A design file holding the given sizes, under the given comment lines."""
     lines = ["# %s" % line if line else "#" for line in header]
     lines += ["", "[ring]", 'stage = "%s"' % ring.stage, "stages = %d" % ring.stages]
@@ -171,4 +245,6 @@ def text(kit_name, ring, buffer, header):
     lines += ["", "[buffer]", 'stage = "%s"' % buffer.stage]
     for part, _ in STAGES[buffer.stage]:
         lines += table("buffer." + part, getattr(buffer, part))
+    if pump is not None:
+        lines += [""] + pump_text(pump).splitlines()
     return "\n".join(lines) + "\n"

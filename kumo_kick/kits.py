@@ -40,6 +40,17 @@ class Kit:
     table_lengths: dict = field(default_factory=dict)
     # a finger wider than this is split (the SG13G2 PSP models hold only up to 10 um per finger)
     max_finger_um: float = 100.0
+    # libraries of the passive devices and diodes beside the MOS models, (file, {corner: section})
+    passive_libraries: tuple = field(default=())
+    # the junction of an isolated p-well to the substrate, and the side of the well around a finger
+    isolation: str = ""
+    isolation_margin_um: float = 0.0
+    # capacitance of that junction at 0.3 V reverse bias, from an ngspice AC run of the kit's model
+    isolation_area_ff_um2: float = 0.0
+    isolation_perimeter_ff_um: float = 0.0
+    # one finger of each pump transfer device, at which its current tables are built
+    transfer_width_um: float = 10.0
+    transfer_lengths: dict = field(default_factory=dict)
 
     def model_path(self, pdk_root=None):
         root = pdk_root or os.environ.get("PDK_ROOT", "")
@@ -55,6 +66,16 @@ class Kit:
         if corner not in sections:
             raise KeyError("kit %s has no corner %r (has %s)" % (self.name, corner, ", ".join(sections)))
         return ".lib %s %s" % (self.model_path(pdk_root), sections[corner])
+
+    def library_lines(self, corner, mismatch=False, pdk_root=None):
+        """Every model library that a deck of the chain loads at a corner."""
+        lines = [self.lib_line(corner, mismatch, pdk_root)]
+        for library, sections in self.passive_libraries:
+            path = self.model_path(pdk_root).parent / library
+            if not path.is_file():
+                raise FileNotFoundError("model library of %s not found: %s" % (self.name, path))
+            lines.append(".lib %s %s" % (path, sections[corner]))
+        return lines
 
     def spiceinit_lines(self, pdk_root=None):
         """The .spiceinit of a run, with $PDK_ROOT written out so that no run depends on the environment."""
@@ -86,6 +107,11 @@ SKY130 = Kit(
     spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
     table_widths={"nmos": 5.0, "pmos": 3.36},
     table_lengths={"nmos": (0.5, 1.0, 2.0, 4.0), "pmos": (0.35, 0.4, 0.45, 0.5, 0.75, 1.0, 2.0)},
+    isolation="sky130_fd_pr__model__parasitic__diode_ps2dn",
+    isolation_margin_um=3.0,
+    isolation_area_ff_um2=0.062,
+    isolation_perimeter_ff_um=0.74,
+    transfer_lengths={"nmos": (0.5, 1.0), "pmos": (0.5, 1.0)},
 )
 
 SG13G2_NGSPICE = "{pdk_root}/ihp-sg13g2/libs.tech/ngspice"
@@ -114,6 +140,17 @@ SG13G2 = Kit(
     table_widths={"nmos": 2.0, "pmos": 4.0},
     table_lengths={"nmos": (0.5, 1.0, 2.0, 5.0, 10.0), "pmos": (0.5, 1.0, 2.0, 5.0)},
     max_finger_um=10.0,
+    # signoff loads the typical capacitors at every corner and the diodes of ss and ff at those
+    # corners only, and so do we
+    passive_libraries=(
+        ("cornerCAP.lib", {corner: "cap_typ" for corner in CORNERS}),
+        ("cornerDIO.lib", {corner: "dio_%s" % (corner if corner in ("ss", "ff") else "tt") for corner in CORNERS}),
+    ),
+    isolation="isolbox",
+    isolation_margin_um=3.0,
+    isolation_area_ff_um2=0.060,
+    isolation_perimeter_ff_um=0.42,
+    transfer_lengths={"nmos": (0.5, 1.0, 2.0), "pmos": (0.5, 1.0)},
 )
 
 KITS = {kit.name: kit for kit in (SKY130, SG13G2)}

@@ -86,6 +86,6 @@ def bench_deck(bench_path, kit, corner, netlist_text, params, temp=27.0, mismatc
     lines = Path(bench_path).read_text().splitlines()
     if not lines:
         raise SimulationError("bench %s is empty" % bench_path)
-    header = [kit.lib_line(corner, mismatch=mismatch), ".temp %g" % temp]
+    header = kit.library_lines(corner, mismatch=mismatch) + [".temp %g" % temp]
     header += [".param %s = %s" % (name, value) for name, value in params.items()]
     return "\n".join([lines[0]] + header + [netlist_text.rstrip()] + lines[1:]) + "\n"

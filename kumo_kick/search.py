@@ -232,8 +232,8 @@ GRIDS = {
 
 # Clock floors at 200 mV, in kHz. On SKY130 the pump probe of the tool notes reached its first
 # pulse in time with 1.5 kHz at sf and 2.8 kHz at ss; at the other corners we ask for the lower
-# of the two. SG13G2 has no pump probe yet, so it takes the same 1.5 kHz at every corner. The
-# pump model replaces these floors.
+# of the two. SG13G2 has no pump probe, so it takes the same 1.5 kHz at every corner. The pump
+# sizing gives the clock that its pump needs at each corner, which these floors do not take yet.
 FLOORS = {
     "sky130": {"tt": 1.5, "ss": 2.8, "ff": 1.5, "sf": 1.5, "fs": 1.5},
     "sg13g2": {"tt": 1.5, "ss": 1.5, "ff": 1.5, "sf": 1.5, "fs": 1.5},
@@ -574,6 +574,7 @@ def main(kit_name, workers=2):
         header = ["Sizes of the start-up chain on %s, in microns. Widths are per finger." % kit_name.upper(),
                   "Written by kumo_kick.search with `%s`, which chose them by the ring ratio" % command,
                   "search in doc/ring_search_%s.rst." % kit_name]
-        (design.DESIGNS / ("%s.toml" % kit_name)).write_text(design.text(kit_name, chosen.ring, chosen.buffer, header))
+        (design.DESIGNS / ("%s.toml" % kit_name)).write_text(
+            design.text(kit_name, chosen.ring, chosen.buffer, header, design.load_pump(kit_name, required=False)))
         return "chose %s" % chosen.label()
     return "kept the committed design %s" % holder.candidate.label()

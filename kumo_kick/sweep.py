@@ -208,7 +208,7 @@ def design_text(kit_name, point, command):
     header = ["Sizes of the start-up chain on %s, in microns. Widths are per finger." % kit_name.upper(),
               "Written by kumo_kick.sweep with `%s`, which chose them from the ring sweep" % command,
               "in doc/ring_sweep_%s.rst." % kit_name]
-    return design.text(kit_name, ring, buffer, header)
+    return design.text(kit_name, ring, buffer, header, design.load_pump(kit_name, required=False))
 
 
 def main(kit_name, workers=2, run_root=None, grid=None):

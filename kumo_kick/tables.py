@@ -23,7 +23,6 @@ from .kits import CORNERS, get_kit
 ROOT = design.ROOT
 KINDS = ("nmos", "pmos")
 COLUMNS = ("device", "w", "l", "vgs", "vds", "vsb", "id", "gm", "gds", "gm_id", "cgg", "cdd", "cgd")
-NUMERIC = COLUMNS[1:]
 
 VGS = np.round(-0.30 + 0.02 * np.arange(56), 6)
 VDS = np.round(0.01 * np.arange(71), 6)
@@ -211,6 +210,74 @@ def write_table(frame, path, kit_name, corner, temperature):
     return path
 
 
+# A transfer device of the pump is a two-terminal element, swept from one terminal with the
+# other at ground, both ways.
+TRANSFER_KINDS = {"nmos_isolated": "nmos", "pmos_well": "pmos"}
+TRANSFER_VOLTAGES = np.round(-0.70 + 0.01 * np.arange(141), 6)
+TRANSFER_COLUMNS = ("transfer", "w", "l", "v", "current")
+TRANSFER_HEADER = re.compile(r"transfer elements of kit (\S+), corner (\S+), (\S+) C")
+
+# The current of an element is interpolated as asinh(I / this), which is linear in I near zero
+# and logarithmic in it elsewhere.
+TRANSFER_SCALE = 1e-18
+
+
+def transfer_path(root, kit_name, corner, temperature):
+    return Path(root) / kit_name / ("transfer_%s_%g.csv" % (corner, temperature))
+
+
+def transfer_elements(kit):
+    """(instance, transfer, width, length) of every swept element, in microns."""
+    found = []
+    for transfer, kind in TRANSFER_KINDS.items():
+        for number, length in enumerate(kit.transfer_lengths[kind]):
+            found.append(("x%s%d" % (kind[0], number), transfer, kit.transfer_width_um, length))
+    return found
+
+
+def transfer_deck(kit, corner, temperature):
+    """The current from terminal a to terminal b of one finger of each element, b at ground.
+    The NMOS is a diode from a to b with its body on b, the PMOS a diode from a to b with its
+    well on a."""
+    lines = ["* transfer elements of %s, corner %s, %g C" % (kit.name, corner, temperature)]
+    lines += kit.library_lines(corner)
+    lines += [".temp %g" % temperature, "va a 0 0"]
+    columns = []
+    for instance, transfer, width, length in transfer_elements(kit):
+        size = "w=%s l=%s" % (kit.size(width), kit.size(length))
+        lines.append("v%s a a%s 0" % (instance, instance))
+        if transfer == "nmos_isolated":
+            lines.append("%s a%s a%s 0 0 %s %s" % (instance, instance, instance, kit.nmos.name, size))
+        else:
+            lines.append("%s 0 0 a%s a%s %s %s" % (instance, instance, instance, kit.pmos.name, size))
+        columns.append("i(v%s)" % instance)
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=9",
+              "dc va %g %g %g" % (TRANSFER_VOLTAGES[0], TRANSFER_VOLTAGES[-1], 0.01),
+              "wrdata transfer.txt v(a) %s" % " ".join(columns),
+              'echo "transfer_sweeps = 1"', ".endc", ".end"]
+    return "\n".join(lines) + "\n", columns
+
+
+def transfer_frame(kit, path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError("ngspice wrote no %s" % path)
+    with path.open() as stream:
+        names = stream.readline().split()
+    if names[1:] != ["v(a)"] + columns:
+        raise TableError("%s holds the columns %s, not v(a) %s" % (path, " ".join(names[1:]), " ".join(columns)))
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape != (len(TRANSFER_VOLTAGES), len(columns) + 2) or not np.all(np.isfinite(data)):
+        raise TableError("%s does not hold %d finite rows of %d values" % (path, len(TRANSFER_VOLTAGES), len(columns) + 2))
+    if np.abs(data[:, 1] - TRANSFER_VOLTAGES).max() > 1e-6:
+        raise TableError("%s is not on the voltage grid of the transfer tables" % path)
+    parts = []
+    for number, (instance, transfer, width, length) in enumerate(transfer_elements(kit)):
+        parts.append(pd.DataFrame({"transfer": transfer, "w": width, "l": length, "v": TRANSFER_VOLTAGES,
+                                   "current": data[:, number + 2]}))
+    return pd.concat(parts, ignore_index=True)
+
+
 def build_one(kit, corner, temperature, root, folders):
     folder = folders.get()
     try:
@@ -219,10 +286,29 @@ def build_one(kit, corner, temperature, root, folders):
         text, columns = deck(kit, corner, temperature)
         ngspice.run(text, folder, kit, expect=("table_sweeps",))
         sweeps = [read_sweep(folder / ("sweep_%d.txt" % number), columns) for number in range(len(VSB))]
+        old = folder / "transfer.txt"
+        if old.exists():
+            old.unlink()
+        text, columns = transfer_deck(kit, corner, temperature)
+        ngspice.run(text, folder, kit, expect=("transfer_sweeps",))
+        transfer = transfer_frame(kit, folder / "transfer.txt", columns)
     finally:
         folders.put(folder)
     frame = frame_from_sweeps(kit, sweeps)
+    write_transfer(transfer, transfer_path(root, kit.name, corner, temperature), kit.name, corner, temperature)
     return write_table(frame, table_path(root, kit.name, corner, temperature), kit.name, corner, temperature)
+
+
+def write_transfer(frame, path, kit_name, corner, temperature):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".partial")
+    with partial.open("w") as stream:
+        stream.write("# transfer elements of kit %s, corner %s, %g C, generated by kumo_kick.tables\n"
+                     % (kit_name, corner, temperature))
+        frame.to_csv(stream, index=False, float_format="%.6g")
+    partial.replace(path)
+    return path
 
 
 def build(kit_name, corners=CORNERS, temperatures=(27.0,), root=ROOT / "build" / "tables", workers=2):
@@ -378,32 +464,29 @@ class CornerTables:
                       group["cdd"].to_numpy().reshape(shape), group["cgd"].to_numpy().reshape(shape))
 
 
-def load(kit_name, corner, temperature=27.0, root=ROOT / "build" / "tables"):
-    kit = get_kit(kit_name)
-    path = table_path(root, kit.name, corner, temperature)
+def _read_frame(path, kit, corner, temperature, header_pattern, columns, what):
+    """The numbers of a table file whose first line names its kit, corner and temperature.
+    The first column names the device and every other column is a finite number."""
     if not path.is_file():
-        raise TableError("no table %s; run kick tables --kit %s" % (path, kit.name))
+        raise TableError("no %s %s; run kick tables --kit %s" % (what, path, kit.name))
     with path.open() as stream:
         first = stream.readline()
-    header = HEADER.search(first) if first.startswith("#") else None
+    header = header_pattern.search(first) if first.startswith("#") else None
     if header is None:
         raise TableError("%s does not start with a comment naming its kit, corner and temperature" % path)
     if header.group(1) != kit.name or header.group(2) != corner or not _same_temperature(header.group(3), temperature):
-        raise TableError("%s is the table of kit %s, corner %s, %s C" % (path, *header.groups()))
+        raise TableError("%s is the %s of kit %s, corner %s, %s C" % (path, what, *header.groups()))
 
     try:
         frame = pd.read_csv(path, comment="#")
     except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
         raise TableError("%s cannot be read: %s" % (path, error)) from None
-    missing = [name for name in COLUMNS if name not in frame.columns]
+    missing = [name for name in columns if name not in frame.columns]
     if missing:
         raise TableError("%s has no column %s" % (path, ", ".join(missing)))
     if frame.empty:
         raise TableError("%s holds no rows" % path)
-    kinds = set(frame["device"].unique()) - set(KINDS)
-    if kinds:
-        raise TableError("%s names a device %s, not nmos or pmos" % (path, ", ".join(map(str, sorted(kinds, key=str)))))
-    for name in NUMERIC:
+    for name in columns[1:]:
         values = pd.to_numeric(frame[name], errors="coerce")
         bad = ~np.isfinite(values.to_numpy(dtype=float))
         if bad.any():
@@ -411,6 +494,16 @@ def load(kit_name, corner, temperature=27.0, root=ROOT / "build" / "tables"):
             row = int(np.argmax(bad))
             raise TableError("%s line %d: %s = %r is not a finite number" % (path, row + 3, name, frame[name].iloc[row]))
         frame[name] = values.astype(float)
+    return frame
+
+
+def load(kit_name, corner, temperature=27.0, root=ROOT / "build" / "tables"):
+    kit = get_kit(kit_name)
+    path = table_path(root, kit.name, corner, temperature)
+    frame = _read_frame(path, kit, corner, temperature, HEADER, COLUMNS, "table")
+    kinds = set(frame["device"].unique()) - set(KINDS)
+    if kinds:
+        raise TableError("%s names a device %s, not nmos or pmos" % (path, ", ".join(map(str, sorted(kinds, key=str)))))
     return CornerTables(kit, corner, float(temperature), frame, path)
 
 
@@ -419,3 +512,70 @@ def _same_temperature(text, temperature):
         return math.isclose(float(text), float(temperature), abs_tol=1e-9)
     except ValueError:
         return False
+
+
+class TransferElement:
+    """One finger of a pump transfer element: the current from a to b against the voltage
+    from a to b, interpolated on the table's grid and clamped at its ends."""
+
+    def __init__(self, transfer, width, length, voltages, currents):
+        self.transfer = transfer
+        self.width = width
+        self.length = length
+        self.voltages = voltages
+        self._start = voltages[0]
+        self._step = voltages[1] - voltages[0]
+        self._shaped = np.arcsinh(currents / TRANSFER_SCALE)
+        self._slope = np.diff(self._shaped) / self._step
+
+    def _place(self, voltage):
+        place = np.clip((np.asarray(voltage, dtype=float) - self._start) / self._step, 0.0, len(self.voltages) - 1)
+        index = np.minimum(place.astype(np.intp), len(self.voltages) - 2)
+        return index, place - index
+
+    def current(self, voltage):
+        index, fraction = self._place(voltage)
+        shaped = self._shaped[index] + fraction * (self._shaped[index + 1] - self._shaped[index])
+        return TRANSFER_SCALE * np.sinh(shaped)
+
+    def current_and_slope(self, voltage):
+        """The current and its derivative against the voltage, from the same interpolation."""
+        index, fraction = self._place(voltage)
+        shaped = self._shaped[index] + fraction * (self._shaped[index + 1] - self._shaped[index])
+        return TRANSFER_SCALE * np.sinh(shaped), TRANSFER_SCALE * np.cosh(shaped) * self._slope[index]
+
+
+class TransferTables:
+    def __init__(self, kit, corner, temperature, frame, path):
+        self.kit = kit
+        self.corner = corner
+        self.temperature = temperature
+        self.path = path
+        self._elements = {}
+        for (transfer, width, length), group in frame.groupby(["transfer", "w", "l"], sort=False):
+            group = group.sort_values("v")
+            voltages = group["v"].to_numpy()
+            if len(voltages) != len(TRANSFER_VOLTAGES) or np.abs(voltages - TRANSFER_VOLTAGES).max() > 1e-6:
+                raise TableError("%s does not hold the voltage grid of %s L = %g" % (path, transfer, length))
+            self._elements[(transfer, length)] = TransferElement(transfer, width, length, voltages,
+                                                                 group["current"].to_numpy())
+
+    def lengths(self, transfer):
+        return sorted(length for (found, length) in self._elements if found == transfer)
+
+    def element(self, transfer, length):
+        for (found, found_length), element in self._elements.items():
+            if found == transfer and math.isclose(found_length, length, rel_tol=1e-6):
+                return element
+        raise TableError("%s holds no %s element of L = %g um (lengths %s)"
+                         % (self.path, transfer, length, ", ".join("%g" % l for l in self.lengths(transfer))))
+
+
+def load_transfer(kit_name, corner, temperature=27.0, root=ROOT / "build" / "tables"):
+    kit = get_kit(kit_name)
+    path = transfer_path(root, kit.name, corner, temperature)
+    frame = _read_frame(path, kit, corner, temperature, TRANSFER_HEADER, TRANSFER_COLUMNS, "transfer table")
+    unknown = set(frame["transfer"].unique()) - set(TRANSFER_KINDS)
+    if unknown:
+        raise TableError("%s names an element %s" % (path, ", ".join(map(str, sorted(unknown, key=str)))))
+    return TransferTables(kit, corner, float(temperature), frame, path)

@@ -200,5 +200,40 @@ def test_committed_sg13g2_file_is_what_the_search_writes():
     committed = (design.DESIGNS / "sg13g2.toml").read_text()
     header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
     assert "Written by kumo_kick.search" in " ".join(header)
-    assert design.text("sg13g2", ring, buffer, header) == committed
+    assert design.text("sg13g2", ring, buffer, header, design.load_pump("sg13g2")) == committed
     assert "stack = 9" in committed
+
+def test_committed_pumps_load():
+    sky130 = design.load_pump("sky130")
+    assert sky130.transfer == "nmos_isolated" and sky130.pmos is None
+    sg13g2 = design.load_pump("sg13g2")
+    assert sg13g2.transfer == "pmos_well" and sg13g2.nmos is None
+
+
+@pytest.mark.parametrize("table, old, new, message", [
+    ("pump", 'transfer = "nmos_isolated"', 'transfer = "schottky"', "transfer 'schottky' is not one"),
+    ("pump", "stages = 8", "stages = 0", "whole stage count of 1 or more"),
+    ("pump", "flying_pf = 5", "flying_pf = 0", "flying_pf must be positive"),
+    ("pump", 'transfer = "nmos_isolated"', 'transfer = "pmos_well"', "a pmos_well pump has no nmos"),
+    ("pump.nmos", "w = 10", "w = 0.41", "W = 0.41 um is under the floor of 0.42 um"),
+    ("pump.nmos", "fingers = 8", "fingers = 0", "has 0 fingers"),
+    ("pump.nmos", "fingers = 8", "fingers = 8\nstack = 2", "has keys stack"),
+])
+def test_pump_refusals(tmp_path, table, old, new, message):
+    path = edited_in(tmp_path, SKY130, table, old, new)
+    with pytest.raises(design.DesignError, match=message):
+        design.load_pump("sky130", path)
+
+
+def test_pump_at_the_width_floor_loads(tmp_path):
+    path = edited_in(tmp_path, SKY130, "pump.nmos", "w = 10", "w = 0.42")
+    assert design.load_pump("sky130", path).nmos.w == 0.42
+
+
+def test_design_without_a_pump(tmp_path):
+    text = SKY130.read_text()
+    path = tmp_path / "sky130.toml"
+    path.write_text(text[:text.index("[pump]")])
+    assert design.load_pump("sky130", path, required=False) is None
+    with pytest.raises(design.DesignError, match="has no \\[pump\\] table"):
+        design.load_pump("sky130", path)

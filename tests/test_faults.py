@@ -49,8 +49,17 @@ def copy_checkout(target):
     shutil.copytree(ROOT / "kumo_kick", target / "kumo_kick", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "designs", target / "designs")
     (target / "doc").mkdir()
-    for path in (ROOT / "doc").glob("ring_acceptance_*.csv"):
-        shutil.copy(path, target / "doc")
+    for pattern in ("ring_acceptance_*.csv", "pump_acceptance_*.csv"):
+        for path in (ROOT / "doc").glob(pattern):
+            shutil.copy(path, target / "doc")
+
+
+def copy_environment(target):
+    environment = dict(os.environ)
+    environment["PYTHONPATH"] = os.pathsep.join(
+        [str(target)] + [part for part in environment.get("PYTHONPATH", "").split(os.pathsep) if part])
+    environment[acceptance.TABLES_VARIABLE] = str(ROOT / "build" / "tables")
+    return environment
 
 
 def cases():
@@ -87,11 +96,7 @@ def test_fault_fails_the_acceptance_by_value(tmp_path, name, kit_name, ring_pred
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert "deliberate test bug" in (tmp_path / "kumo_kick" / "ring.py").read_text()
 
-    environment = dict(os.environ)
-    environment["PYTHONPATH"] = os.pathsep.join(
-        [str(tmp_path)] + [part for part in environment.get("PYTHONPATH", "").split(os.pathsep) if part])
-    environment[acceptance.TABLES_VARIABLE] = str(ROOT / "build" / "tables")
-    done = subprocess.run([sys.executable, "-c", CHECK, kit_name], cwd=tmp_path, env=environment,
+    done = subprocess.run([sys.executable, "-c", CHECK, kit_name], cwd=tmp_path, env=copy_environment(tmp_path),
                           capture_output=True, text=True)
     output = done.stdout + done.stderr
     print(output)
@@ -101,3 +106,39 @@ def test_fault_fails_the_acceptance_by_value(tmp_path, name, kit_name, ring_pred
     assert done.returncode == 1, output
     assert "over %g mV" % (acceptance.TOLERANCE * 1e3) in done.stdout
     assert disagreements(done.stdout) - baseline, "the fault adds no disagreement to %s" % sorted(baseline)
+
+
+# The charging cases, which the model meets on both kits without the fault. SKY130 runs the
+# same command in the fault group of signoff run.
+PUMP_CHECK = """
+import sys
+import kumo_kick
+print("package", kumo_kick.__file__)
+from kumo_kick import cli
+sys.exit(cli.main(["pump-accept", "--kit", sys.argv[1], "--check", "--kind", "charge", "--workers", "2"]))
+"""
+
+
+def test_pump_patch_applies_cleanly_and_says_it_is_a_planted_bug():
+    done = patch("pump_ratio_doubled", ROOT, "--dry-run")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "checking file kumo_kick/pump.py" in done.stdout
+    assert (FAULTS / "pump_ratio_doubled.patch").read_text().startswith(
+        "Deliberate test bug, planted to show that the pump acceptance")
+
+
+@pytest.mark.parametrize("kit_name", ["sg13g2"])
+def test_pump_ratio_fault_fails_the_pump_acceptance_by_value(tmp_path, kit_name):
+    copy_checkout(tmp_path)
+    applied = patch("pump_ratio_doubled", tmp_path)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "deliberate test bug" in (tmp_path / "kumo_kick" / "pump.py").read_text()
+
+    done = subprocess.run([sys.executable, "-c", PUMP_CHECK, kit_name], cwd=tmp_path, env=copy_environment(tmp_path),
+                          capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    print(output)
+    assert done.stdout.startswith("package %s\n" % (tmp_path / "kumo_kick" / "__init__.py")), output
+    assert "Traceback" not in output, output
+    assert done.returncode == 1, output
+    assert "over 15 %" in done.stdout

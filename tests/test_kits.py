@@ -72,3 +72,34 @@ def test_sg13g2_spiceinit_without_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(kits.UnknownKit, match="PDK_ROOT is not set"):
         kits.get_kit("sg13g2").spiceinit_lines()
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_library_lines_load_the_passives_of_the_kit(kit_name):
+    kit = kits.get_kit(kit_name)
+    lines = kit.library_lines("sf")
+    assert lines[0] == kit.lib_line("sf")
+    if kit_name == "sg13g2":
+        assert [line.split()[-1] for line in lines[1:]] == ["cap_typ", "dio_tt"]
+        assert kit.library_lines("ss")[-1].endswith("cornerDIO.lib dio_ss")
+    else:
+        assert lines == [kit.lib_line("sf")]
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_isolation_junction_capacitance_against_ngspice(kit_name, tmp_path):
+    # A 40 x 20 um well at 0.3 V reverse bias, by AC in ngspice, against the kit's figures
+    # per area and per perimeter, which came from two other wells.
+    from kumo_kick import ngspice
+    kit = kits.get_kit(kit_name)
+    width, length = 40.0, 20.0
+    if kit_name == "sky130":
+        well = "xwell 0 c %s area=%g perim=%g" % (kit.isolation, width * length, 2 * (width + length))
+    else:
+        well = "xwell c c 0 %s w=%s l=%s" % (kit.isolation, kit.size(width), kit.size(length))
+    deck = "\n".join(["* isolation junction"] + kit.library_lines("tt") + [
+        well, "vc c 0 dc 0.3 ac 1", ".control", "ac lin 1 1k 1k",
+        "let farads = -imag(i(vc)) / (2 * pi * 1e3)", 'echo "farads = $&farads"', ".endc", ".end"]) + "\n"
+    figures = ngspice.run(deck, tmp_path, kit, expect=("farads",))
+    expected = (width * length * kit.isolation_area_ff_um2 + 2 * (width + length) * kit.isolation_perimeter_ff_um) * 1e-15
+    assert figures["farads"] == pytest.approx(expected, rel=0.10)

@@ -210,3 +210,71 @@ def test_missing_part_handed_in_fails():
     ring, buffer = sizes("inverter")
     with pytest.raises(design.DesignError, match="buffer: a stage of type schmitt_p needs sizes for feedback"):
         netlist.render("kick_ring", "sky130", ring=ring, buffer=StageSizes("schmitt_p", buffer.nmos, buffer.pmos))
+
+
+def pump_sizes(transfer, stages=3):
+    size = Size(10.0, 0.5, 2)
+    parts = {"nmos_isolated": {"nmos": size}, "pmos_well": {"pmos": size},
+             "cross_coupled": {"nmos": size, "pmos": size}}[transfer]
+    return design.PumpSizes(transfer, stages, 5.0, 5.0, **parts)
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_committed_pump_renders(kit_name):
+    text = netlist.render("kick_pump", kit_name)
+    assert ".subckt kick_pump vin vss ck ckb vcp" in text
+    pump = design.load_pump(kit_name)
+    capacitors = [row for row in devices(text) if row[0].startswith("Xf")]
+    assert len(capacitors) == pump.stages
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_nmos_diodes_conduct_up_the_chain_with_the_body_on_the_source(kit_name):
+    kit = get_kit(kit_name)
+    rows = devices(netlist.render("kick_pump", kit_name, pump=pump_sizes("nmos_isolated")))
+    diodes = [row for row in rows if row[5] == kit.nmos.name]
+    assert len(diodes) == 4 * 2
+    for row in diodes:
+        drain, gate, source, body = row[1:5]
+        assert drain == gate and source == body
+    chain = [(row[1], row[3]) for row in diodes if row[0].endswith("_0")]
+    assert chain == [("vin", "p1"), ("p1", "p2"), ("p2", "p3"), ("p3", "vcp")]
+    wells = [row for row in rows if row[0].endswith("_well")]
+    assert [row[0] for row in wells] == ["Xt0_well", "Xt1_well", "Xt2_well", "Xt3_well"]
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_pmos_diodes_have_the_well_on_the_source(kit_name):
+    kit = get_kit(kit_name)
+    rows = devices(netlist.render("kick_pump", kit_name, pump=pump_sizes("pmos_well")))
+    for row in rows:
+        if row[5] == kit.pmos.name:
+            drain, gate, source, body = row[1:5]
+            assert drain == gate and source == body
+    chain = [(row[3], row[1]) for row in rows if row[0].endswith("_0")]
+    assert chain == [("vin", "p1"), ("p1", "p2"), ("p2", "p3"), ("p3", "vcp")]
+
+
+def test_flying_capacitor_top_plate_sits_on_the_pump_node():
+    # c0 of cap_mim_m3_1 and PLUS of cap_cmim are the top plates
+    sky130 = devices(netlist.render("kick_pump", "sky130", pump=pump_sizes("nmos_isolated")))
+    assert [row[1:3] for row in sky130 if row[0].startswith("Xf")] == [["p1", "ck"], ["p2", "ckb"], ["p3", "ck"]]
+    sg13g2 = devices(netlist.render("kick_pump", "sg13g2", pump=pump_sizes("nmos_isolated")))
+    assert [row[1:3] for row in sg13g2 if row[0].startswith("Xf")] == [["p1", "ck"], ["p2", "ckb"], ["p3", "ck"]]
+
+
+def test_flying_capacitor_holds_its_value_at_the_kit_density():
+    # 5 pF is a square of 50 um at 2 fF/um2 and of 57.74 um at 1.5 fF/um2
+    sky130 = devices(netlist.render("kick_pump", "sky130", pump=pump_sizes("nmos_isolated")))
+    assert [row for row in sky130 if row[0] == "Xf1"][0][4:] == ["w=50", "l=50"]
+    sg13g2 = devices(netlist.render("kick_pump", "sg13g2", pump=pump_sizes("nmos_isolated")))
+    assert [row for row in sg13g2 if row[0] == "Xf1"][0][4:] == ["w=5.774e-05", "l=5.774e-05"]
+
+
+def test_cross_coupled_stage_draws_two_pairs_and_two_capacitors():
+    rows = devices(netlist.render("kick_pump", "sky130", pump=pump_sizes("cross_coupled", stages=2)))
+    first = {row[0]: row[1:5] for row in rows if row[0].startswith("Xt0_") and row[0].endswith("_0")}
+    assert first["Xt0_na_0"] == ["c0_a", "c0_b", "vin", "vin"]
+    assert first["Xt0_pa_0"] == ["c0_a", "c0_b", "p1", "p1"]
+    capacitors = [row[1:3] for row in rows if row[0].startswith("Xf")]
+    assert capacitors == [["c0_a", "ck"], ["c0_b", "ckb"], ["c1_a", "ck"], ["c1_b", "ckb"]]

@@ -8,17 +8,20 @@ templates and layouts from our own laygo2 technology, and hands over the views t
 chip team needs. It targets SKY130 and IHP SG13G2.
 
 So far the ring oscillator kick_ring is built on SKY130, from its netlist to its layout
-and sign-off, and its netlist on SG13G2. The first half of the sizing core is built on
-both kits: device tables from ngspice, a ring model on those tables, and the ratio search
-that chooses the ring's sizes. The design is described in doc/design.rst and the sizing
-core in doc/sizing.rst.
+and sign-off, and its netlist on SG13G2. The Dickson pump kick_pump has its netlist on
+both kits. The sizing core is built on both kits: device and transfer tables from ngspice,
+a ring model and the ratio search that chooses the ring's sizes, and a pump model that
+predicts the pump's output and first-pulse time and chooses its sizes. kumo_kick.boost
+gives the boost converter's external parts, and the datasheet has its first sections.
+The design is described in doc/design.rst, the ring half of the sizing core in
+doc/sizing.rst and the pump half in doc/pump.rst.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine:
 
     make         # virtual environment in .venv, device tables, netlists and layouts into build/
-    make test    # the unit tests, the bench tests, the ring acceptance and the fault tests
+    make test    # the unit tests, the bench tests, the ring and pump acceptance and the fault tests
 
 Other targets:
 
@@ -29,6 +32,10 @@ Other targets:
 | make accept | the ngspice bisections that the ring model is held to, which rewrite doc/ring_acceptance_KIT.csv |
 | make bench | the ring model against a brute-force ngspice bisection, timed, which rewrites doc/ring_benchmark.rst |
 | make sweep | the first ring corner sweep, which rewrites doc/ring_sweep_sky130.rst |
+| make transfer | the pump's transfer stages compared in ngspice, which rewrites doc/pump_transfer.rst |
+| make pump-accept | the ngspice cases that the pump model is held to, which rewrite doc/pump_acceptance_KIT.csv |
+| make pump-size | the pump sizes on the pump model, which rewrite doc/pump_size_KIT.rst and, where a size meets every figure, the pump of designs/KIT.toml |
+| make datasheet | the datasheet pages doc/datasheet_KIT.rst |
 
 ## Tools that the project needs
 
