@@ -172,7 +172,7 @@ committed pump anew after ``kick pump-size`` had chosen it.
 
 On SG13G2 kick_ring's buffer sags under the pump at sf as on SKY130, and even the light pump
 reads 24 % above ngspice there. At fs ngspice stops both ring-clocked runs with "Timestep too
-small". A rerun at a ten times finer step takes over an hour, so these runs are recorded as
+small". A rerun at a ten times finer step ran for over 30 minutes before we stopped it, so these runs are recorded as
 failed, and the check counts them as disagreements. All four cases stand in signoff/pending.
 The steady cases first drew 50 nA, a load chosen for the NMOS diode. The PMOS pump cannot
 supply it, ngspice took VCP to -0.5 to -1.1 V, and the model followed within 5 mV, but a

@@ -209,7 +209,7 @@ def _run_job(job):
     error = ""
 
     # A run that ngspice stops with "Timestep too small" is repeated once with a step ten times
-    # finer. A ring-clocked run is not, because at ten times its step it takes over an hour; it
+    # finer. A ring-clocked run is not, because at ten times its step it ran for over 30 minutes; it
     # is recorded as failed, and the check counts it as a disagreement.
     try:
         figures = _simulate(testbench(kit, corner, pump_text, case, load_a, ring_text), folder, kit, expect)
