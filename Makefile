@@ -8,7 +8,7 @@ KITS := sky130
 TABLE_KITS := sky130 sg13g2
 TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv build/tables/$(kit)/transfer_$(corner)_27.csv))
 
-.PHONY: all build test signoff sweep search accept bench transfer pump-accept pump-size datasheet clean
+.PHONY: all build test signoff sweep search accept bench transfer pump-accept chain-accept joint pump-size datasheet clean
 
 all: build
 
@@ -56,6 +56,15 @@ transfer: $(VENV)/installed
 # The ngspice cases that the pump model is held to, which rewrite doc/pump_acceptance_KIT.csv.
 pump-accept: $(VENV)/installed $(TABLES)
 	status=0; for kit in $(TABLE_KITS); do $(KICK) pump-accept --kit $$kit --workers $$(nproc) || status=1; done; exit $$status
+
+# kick_ring driving kick_pump in ngspice, which rewrites doc/chain_acceptance_KIT.csv.
+chain-accept: $(VENV)/installed $(TABLES)
+	status=0; for kit in $(KITS); do $(KICK) chain-accept --kit $$kit --workers $$(nproc) || status=1; done; exit $$status
+
+# The buffer and the pump sized together on the chain model, which rewrites doc/joint_KIT.rst
+# and designs/KIT_joint.toml.
+joint: $(VENV)/installed $(TABLES)
+	for kit in $(KITS); do $(KICK) joint --kit $$kit --workers $$(nproc) || exit 1; done
 
 # The pump sizes on the model, which rewrite doc/pump_size_KIT.rst and, where a size meets every
 # figure, the [pump] tables of designs/KIT.toml.

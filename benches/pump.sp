@@ -7,6 +7,9 @@
 .param periods = 11
 * late window of the clock count
 .param window = {3 * period}
+* The clock is read over the late window unless the caller places it elsewhere.
+.param levels_start = {period * periods - window}
+.param levels_stop = {period * periods}
 .param trip = 0.5
 .param hold = 5p
 .param gate = 10p
@@ -17,7 +20,8 @@
 .csparam trip = {trip}
 .csparam period = {period}
 .csparam tstop = {period * periods}
-.csparam tstart = {period * periods - window}
+.csparam tstart = {levels_start}
+.csparam tend = {levels_stop}
 
 XRING vin 0 ck ckb kick_ring
 XPUMP vin 0 ck ckb vcp kick_pump
@@ -54,8 +58,8 @@ let reached = vecmax(hit)
 let first_hit = vecmin(hit * passing + (1 - hit) * 1e3)
 let trip_ms = 1e3 * (reached * first_hit + (1 - reached) * tstop)
 
-* clock edges over the late window
-let window = time ge tstart
+* clock levels and edges over the window
+let window = (time ge tstart) * (time le tend)
 let high = vecmax(v(ck) * window - 10 * (1 - window))
 let low = vecmin(v(ck) * window + 10 * (1 - window))
 let swing_frac = (high - low) / vdd
@@ -65,7 +69,7 @@ let middle = (high + low) / 2
 let above = v(ck) gt middle
 let later = above[1, npoints - 1]
 let earlier = above[0, npoints - 2]
-let inside = window[0, npoints - 2]
+let inside = window[0, npoints - 2] * window[1, npoints - 1]
 let rising = ((later - earlier) gt 0.5) * inside
 let edges = mean(rising) * length(rising)
 let first = vecmin(rising * ends + (1 - rising) * 1e3)

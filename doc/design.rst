@@ -91,6 +91,102 @@ ring with full and P-side Schmitt buffers and found none in its grid that meets 
 probe's clock floors with a swing of 0.92 at every corner, so these sizes stay. Sizing the
 ring, its buffer and the pump together is the next step.
 
+Buffer under the pump
+---------------------
+
+The pump is a heavy load on the buffer. Each flying capacitor passes the pumped charge on,
+and the phase that drives it sources that charge through its pull-up while it is high. We
+ran benches/osc_pump.sp, the osc bench with a copy of the committed pump, the hold
+capacitor and the 10 pF gate on the clock, with ``signoff sim`` on the extracted layout. The
+committed buffer then swings only 0.27 of VIN at sf, against 0.94 with 1 pF.
+
+The chain model (kumo_kick/chain.py) runs one period of the ring node n0 from the ring model
+and steps every buffer stage together with every pump node, so the clock levels are those
+that the buffer holds while it sources the pumped charge. ``kick joint --kit sky130`` ran it
+over six buffers and six pumps, first at sf and fs and then at all five corners for the six
+that came closest to the swing there (doc/joint_sky130.rst). It chose output stages of 108
+NMOS fingers of 5/0.5 and 48 fingers each of pu, pd and pf of 3.36/0.5, driven through a
+taper stage of a third their size (b1), and a pump of 8 stages of 3 pF with transfer devices
+of 8 fingers of 10/0.5 and a 2 pF hold capacitor. These sizes are in
+designs/sky130_joint.toml. With a taper of 3 the cell has four buffer stages. b0 drives nb,
+b1 drives nt, b2 drives ck and b3 drives ckb from ck. The layout generator draws them in
+three tiers, 139.0 by 37.0 um, and ``signoff run signoff/startup_sky130.toml --only
+drc,lvs,pex`` passed on that build.
+
+The table gives the chosen sizes at each corner. The model's figures come from ``kick
+joint``, and the ngspice figures from ``kick chain-accept --kit sky130``, which runs kick_ring
+driving kick_pump for 20 ms with benches/pump.sp and reads ck over the osc bench's window
+from 6.6 to 13.2 ms. The open-circuit output, the input current and the figure that binds
+come from the model alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clock, model / ngspice
+     - ck high, model / ngspice
+     - ck low, model / ngspice
+     - time to 0.52 V, model / ngspice
+     - open circuit
+     - input current
+     - binds
+   * - tt
+     - 7.40 / 6.30 kHz
+     - 0.199 / 0.199 V
+     - 0.001 / 0.001 V
+     - 14.4 / 13.4 ms
+     - 0.867 V
+     - 57 nA
+     - time to the trip
+   * - ss
+     - 1.41 / 1.25 kHz
+     - 0.198 / 0.198 V
+     - 0.001 / 0.001 V
+     - not within 20 ms, VCP 0.295 / 0.319 V
+     - 0.814 V
+     - 11 nA
+     - time to the trip
+   * - ff
+     - 24.5 / 20.4 kHz
+     - 0.199 / 0.199 V
+     - 0.001 / 0.000 V
+     - 6.63 / 6.03 ms
+     - 0.901 V
+     - 324 nA
+     - clock swing
+   * - sf
+     - 0.604 / 0.548 kHz
+     - 0.188 / 0.191 V
+     - 0.000 / 0.000 V
+     - not within 20 ms, VCP 0.191 / 0.224 V
+     - 0.547 V
+     - 8 nA
+     - time to the trip
+   * - fs
+     - 11.5 / 9.73 kHz
+     - 0.198 / 0.198 V
+     - 0.017 / 0.010 V
+     - not within 20 ms, VCP 0.260 / 0.297 V
+     - 0.769 V
+     - 851 nA
+     - time to the trip
+
+VCP reaches 0.52 V within 15 ms at tt and ff only, in the model and in ngspice. At sf the
+0.6 kHz clock gives too few periods, and the open-circuit output of 0.547 V is close to
+the trip. At ss and fs the open-circuit output is high enough, but the transfer devices
+charge VCP too slowly. Over the chosen sizes and two neighbours (the next smaller buffer,
+and 2 pF flying capacitors) the model's ck high level agrees with ngspice within 2.9 mV
+and its time to the trip within 11.7 %. VCP after 20 ms agrees within 15 % in 13 of 15
+cases. The model reads 15.1 % low for the chosen sizes at sf and 17.3 % low for the smaller
+buffer at fs, and both are listed in signoff/pending.
+
+On the extracted layout of the chosen sizes, benches/osc_pump.sp gave a swing of 0.963 of
+VIN at sf and 0.946 at fs, with 854 nA of input current at fs. One run took 9.3 minutes at
+sf and 12.3 minutes at fs on a host whose 8 cores were all busy, against 31 to 47 seconds
+for the osc bench on the committed cell on an idle host. With 40 mismatch samples that
+does not fit CI's 60 minutes on two cores, so designs/sky130.toml and signoff's osc bench
+stay as they are, and both items stand in signoff/pending.
+
 Osc bench
 ---------
 

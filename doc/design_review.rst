@@ -82,9 +82,11 @@ Limits, errors and mode changes
      - The ratio search holds a clock floor at every corner, taken from the pump probe
        until the pump model gives the per-corner bound, and reports the constraint
        that binds. On SKY130 no ring of its grid meets the floors with a swing that
-       clears 0.92 at every corner, so the committed ring stays.
-     - ring search report per kit; tests/test_search.py;
-       pending: kick:miss:ring_clock_floor_sky130
+       clears 0.92 at every corner, so the committed ring stays. The joint search of
+       buffer and pump keeps that ring, and on the chain model its 0.60 kHz at sf binds
+       the time to the trip there.
+     - ring search report per kit; tests/test_search.py; doc/joint_sky130.rst;
+       pending: kick:miss:ring_clock_floor_sky130, kick:miss:joint_first_pulse_sky130
    * - L2
      - A detector that never resets, or a one-shot that never ends, passes on the
        first pulse alone.
@@ -142,18 +144,13 @@ Limits, errors and mode changes
    * - L10
      - A swing met on the ring alone could drop once the pump loads the clock.
      - minor
-     - The osc bench loads each clock phase with 1 pF, the pump's pumped charge and
-       bottom-plate capacitance rounded up, and moves to kick_startup once the chain
-       exists.
-     - benches/osc.sp in ``signoff run``
-
-Budgets
--------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 40 10 30 30
-
+     - It does. Under a copy of the pump, the committed buffer swings 0.27 of VIN at sf
+       on the extracted layout. The chain model steps the buffer with the pump, and
+       the joint search chose a tapered buffer that keeps 0.96 at sf and 0.95 at fs
+       under the pump there. signoff's osc bench keeps 1 pF per phase until those sizes
+       and the pump-loaded bench fit CI's time.
+     - benches/osc_pump.sp; doc/joint_sky130.rst; pending: kick:benches:osc_pump_load,
+       kick:sizing:joint_sky130
    * - id
      - failing case
      - severity
@@ -163,10 +160,12 @@ Budgets
      - At a slow sf clock the first pulse comes far later than 20 ms.
      - serious
      - Ring part: the sweep reports the slowest clock at each size and chooses the
-       fastest one that keeps the swing. Pump part: the first-pulse bound per corner.
-     - ring sweep report (ring part); doc/pump_size_sky130.rst and
-       doc/pump_size_sg13g2.rst, the first pulse per corner with each corner's clock
-       (pump part)
+       fastest one that keeps the swing. Pump part: the first-pulse bound per corner,
+       now on the chain model with the loaded clock. With the joint sizes VCP reaches
+       0.52 V within 20 ms at tt and ff only.
+     - ring sweep report (ring part); doc/joint_sky130.rst and
+       doc/chain_acceptance_sky130.csv (pump part); pending:
+       kick:miss:joint_first_pulse_sky130
    * - B2
      - Fixed detector budgets exceed the pump current at the trip when the clock is
        slow.
@@ -184,9 +183,10 @@ Budgets
      - Taking the whole flying capacitance as the clock load makes the buffer ten
        times too large and its fs leakage breaks the input-current row.
      - minor
-     - The osc bench loads each phase with 1 pF. The sweep reports the input
-       current at every corner with that load.
-     - ring sweep report; benches/osc.sp
+     - The chain model takes the pump itself as the load, and the joint search bounds
+       the input current at every corner. The joint sizes draw 851 nA at fs on the
+       model and 854 nA in the extracted osc bench under the pump.
+     - doc/joint_sky130.rst; benches/osc_pump.sp
    * - B5
      - The benches at all five corners may not fit CI's 60 minutes on two cores.
      - serious
@@ -240,3 +240,33 @@ Second review
      - The pulse bench prints as its amplitude the pulse farthest from 0.525 V, the
        middle of the limits, tested with a high and a low pulse in both orders.
      - pending: kick:miss:review_amplitude_extreme
+
+Review of the detector and chain plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - C1
+     - An ideal pulse source hides the pumped charge that a CMOS buffer sources
+       through its PMOS, so the clock sags under the pump at sf.
+     - serious
+     - The chain model steps every buffer stage with every pump node, and the joint
+       search sizes the buffer's output stages and a taper stage with the pump. The
+       clock's high level agrees with ngspice within 2.9 mV in all 15 cases.
+     - doc/chain_acceptance_sky130.csv; tests/test_chain_acceptance.py; pending:
+       kick:miss:chain_vcp_sf_sky130, kick:benches:osc_pump_load
+   * - C3
+     - With few stages the open-circuit output at ss and fs sits close to the trip.
+     - serious
+     - The joint search holds the open-circuit output with the loaded clock to 0.65 V
+       at every corner. With the joint sizes it is 0.81 and 0.77 V at ss and fs, and
+       0.547 V at sf, where the slow clock binds.
+     - doc/joint_sky130.rst; pending: kick:miss:joint_first_pulse_sky130
+

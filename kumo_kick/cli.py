@@ -65,6 +65,23 @@ def pump_accept(args):
         sys.exit(status)
 
 
+def chain_accept(args):
+    from . import chain_acceptance
+    if args.check:
+        if chain_acceptance.check(args.kit, workers=args.workers):
+            sys.exit(1)
+        return
+    # a case that disagrees fails the command after the file is written
+    status = chain_acceptance.main(args.kit, workers=args.workers)
+    if status:
+        sys.exit(status)
+
+
+def joint(args):
+    from . import joint as joint_search
+    joint_search.main(args.kit, workers=args.workers)
+
+
 def pump_size(args):
     from . import pump_size as sizing
     sizing.main(args.kit, workers=args.workers)
@@ -132,6 +149,20 @@ def main(argv=None):
     pump_parser.add_argument("--kind", nargs="+", choices=("charge", "steady", "ring"),
                              help="with --check, the kinds of case to hold")
     pump_parser.set_defaults(run=pump_accept)
+
+    chain_parser = commands.add_parser("chain-accept", help="hold the chain model against kick_ring driving kick_pump "
+                                                            "in ngspice and write doc/chain_acceptance_KIT.csv")
+    chain_parser.add_argument("--kit", required=True)
+    chain_parser.add_argument("--workers", type=int, default=2)
+    chain_parser.add_argument("--check", action="store_true",
+                              help="hold the model against the committed file only, with no ngspice run")
+    chain_parser.set_defaults(run=chain_accept)
+
+    joint_parser = commands.add_parser("joint", help="size the ring's buffer and the pump together on the chain "
+                                                     "model and write doc/joint_KIT.rst")
+    joint_parser.add_argument("--kit", required=True)
+    joint_parser.add_argument("--workers", type=int, default=2)
+    joint_parser.set_defaults(run=joint)
 
     size_parser = commands.add_parser("pump-size", help="choose the pump sizes on the pump model and write "
                                                         "doc/pump_size_KIT.rst")

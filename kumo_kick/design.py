@@ -1,7 +1,7 @@
 """Chosen sizes of the chain, read from designs/KIT.toml and checked against the kit."""
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .kits import get_kit
@@ -38,6 +38,17 @@ class StageSizes:
     pmos: Size
     feedback: Size = None
     nfeedback: Size = None
+    # A buffer with a taper of T > 1 drives its output stages through a stage of the same type
+    # with 1/T of their fingers, so that the ring node sees a small gate.
+    taper: int = 1
+
+    def tapered(self):
+        """The stage between the ring and the output stages, with 1/taper of their fingers."""
+        def smaller(size):
+            return None if size is None else replace(size, fingers=max(1, round(size.fingers / self.taper)))
+
+        return StageSizes(self.stage, smaller(self.nmos), smaller(self.pmos), smaller(self.feedback),
+                          smaller(self.nfeedback))
 
 
 @dataclass(frozen=True)
@@ -226,8 +237,11 @@ def load(kit_name, path=None):
     ring_parts = _stage(kit, ring, "ring", ("stage", "stages"))
     ring_sizes = RingSizes(ring["stage"], stages, **ring_parts)
     buffer = data["buffer"]
-    buffer_parts = _stage(kit, buffer, "buffer")
-    buffer_sizes = StageSizes(buffer["stage"], **buffer_parts)
+    buffer_parts = _stage(kit, buffer, "buffer", ("stage", "taper"))
+    taper = _count(buffer, "taper", "buffer", 1)
+    if taper < 1:
+        raise DesignError("%s: a buffer taper is 1 or more, not %d" % (path, taper))
+    buffer_sizes = StageSizes(buffer["stage"], taper=taper, **buffer_parts)
     return kit, ring_sizes, buffer_sizes, data
 
 
@@ -243,6 +257,8 @@ def text(kit_name, ring, buffer, header, pump=None):
     for part, _ in STAGES[ring.stage]:
         lines += table("ring." + part, getattr(ring, part))
     lines += ["", "[buffer]", 'stage = "%s"' % buffer.stage]
+    if buffer.taper > 1:
+        lines += ["taper = %d" % buffer.taper]
     for part, _ in STAGES[buffer.stage]:
         lines += table("buffer." + part, getattr(buffer, part))
     if pump is not None:

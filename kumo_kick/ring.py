@@ -380,9 +380,9 @@ class _EdgeCounter:
         return len(self.times) >= self.edges
 
 
-def run_cell(netlist, corner_tables, supply, clock_load):
-    """Clock frequency in kHz, swing of ck as a share of VIN and mean input current in nA of the
-    whole cell, from a backward-Euler run that starts from alternate levels on the ring."""
+def _cell_transient(netlist, corner_tables, supply, clock_load, edge_node):
+    """A backward-Euler run of the whole cell from alternate levels on the ring, up to the
+    EDGES-th rising edge of edge_node."""
     models = table_models(corner_tables)
     circuit = Circuit(netlist.transistors, SUPPLIES, models)
     capacitance = _capacitance_matrix(circuit, models, supply, {"ck": clock_load, "ckb": clock_load})
@@ -400,15 +400,51 @@ def run_cell(netlist, corner_tables, supply, clock_load):
         for node in inner:
             start[circuit.free.index(node)] = solved[held.position(node)]
 
-    counter = _EdgeCounter(circuit.position("ck"), supply / 2, EDGES)
+    counter = _EdgeCounter(circuit.position(edge_node), supply / 2, EDGES)
     times, history = circuit.transient([supply, 0.0], start, capacitance, counter,
                                        first_step=1e-9, largest_change=supply / 12, steps=TRANSIENT_STEPS)
-    edges = counter.times
+    return circuit, models, times, history, counter.times
+
+
+def _mean_current(netlist, circuit, models, times, history, window, counted):
+    """Mean current from VIN over a window, of the whole cell or of the named stages alone."""
+    if counted is not None:
+        stages = {stage.name for stage in netlist.ring + netlist.buffer}
+        unknown = sorted(set(counted) - stages)
+        if unknown:
+            raise ModelError("the cell has no stage %s" % ", ".join(unknown))
+        part = Circuit([t for t in netlist.transistors if t.name.split("_")[0] in counted], SUPPLIES, models)
+        history = history[:, [circuit.position(node) for node in part.nodes]]
+        circuit = part
+    current, _ = circuit.evaluate(history[window])
+    supplied = current[:, circuit.position("vin")]
+    return np.trapezoid(supplied, times[window]) / (times[window][-1] - times[window][0])
+
+
+def run_cell(netlist, corner_tables, supply, clock_load, counted=None):
+    """Clock frequency in kHz, swing of ck as a share of VIN and mean input current in nA of the
+    whole cell, from a backward-Euler run that starts from alternate levels on the ring. With
+    counted, a list of stage names, the current is that of those stages alone."""
+    circuit, models, times, history, edges = _cell_transient(netlist, corner_tables, supply, clock_load, "ck")
     begin, end = edges[-1 - AVERAGED_EDGES], edges[-1]
     frequency = AVERAGED_EDGES / (end - begin)
     window = (times >= begin) & (times <= end)
     clock = history[window, circuit.position("ck")]
-    current, _ = circuit.evaluate(history[window])
-    supplied = current[:, circuit.position("vin")]
-    mean_current = np.trapezoid(supplied, times[window]) / (times[window][-1] - times[window][0])
+    mean_current = _mean_current(netlist, circuit, models, times, history, window, counted)
     return frequency / 1e3, (clock.max() - clock.min()) / supply, mean_current * 1e9
+
+
+def ring_period(netlist, corner_tables, supply, node="n0", counted=None):
+    """The frequency in Hz, one period of a ring node from one of its rising crossings of half
+    the supply (times from 0, and the node's voltages), and the mean current in A of the counted
+    stages, from the same run as run_cell with the edges counted on that node."""
+    circuit, models, times, history, edges = _cell_transient(netlist, corner_tables, supply, 0.0, node)
+    begin, end = edges[-1 - AVERAGED_EDGES], edges[-1]
+    frequency = AVERAGED_EDGES / (end - begin)
+    window = (times >= begin) & (times <= end)
+    mean_current = _mean_current(netlist, circuit, models, times, history, window, counted)
+    last = (times >= edges[-2]) & (times <= edges[-1])
+    phase = np.concatenate([[0.0], times[last] - edges[-2], [edges[-1] - edges[-2]]])
+    values = history[last, circuit.position(node)]
+    values = np.concatenate([[supply / 2], values, [supply / 2]])
+    return frequency, phase, values, mean_current

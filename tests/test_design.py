@@ -1,6 +1,7 @@
 import pytest
 
-from kumo_kick import design, sweep
+from kumo_kick import design, joint, sweep
+from kumo_kick.design import Size, StageSizes
 
 from conftest import CASES
 
@@ -237,3 +238,28 @@ def test_design_without_a_pump(tmp_path):
     assert design.load_pump("sky130", path, required=False) is None
     with pytest.raises(design.DesignError, match="has no \\[pump\\] table"):
         design.load_pump("sky130", path)
+
+
+def test_joint_file_is_what_the_joint_search_writes():
+    path = joint.design_path("sky130")
+    _, ring, buffer, _ = design.load("sky130", path)
+    committed = path.read_text()
+    header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
+    assert "kick joint --kit sky130" in " ".join(header)
+    assert design.text("sky130", ring, buffer, header, design.load_pump("sky130", path)) == committed
+    assert buffer.taper == 3
+
+
+@pytest.mark.parametrize("taper, message", [("0", "taper is 1 or more"), ("1.5", "whole number taper"),
+                                            ('"3"', "whole number taper")])
+def test_bad_taper_fails(tmp_path, taper, message):
+    path = tmp_path / "sky130.toml"
+    path.write_text(joint.design_path("sky130").read_text().replace("taper = 3", "taper = %s" % taper))
+    with pytest.raises(design.DesignError, match=message):
+        design.load("sky130", path)
+
+
+def test_taper_rounds_fingers_and_keeps_one():
+    size = Size(3.36, 0.5, 4)
+    tapered = StageSizes("schmitt_p", Size(5, 0.5, 1), size, size, taper=3).tapered()
+    assert (tapered.nmos.fingers, tapered.pmos.fingers, tapered.feedback.fingers, tapered.nfeedback) == (1, 1, 1, None)

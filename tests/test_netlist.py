@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -127,10 +128,14 @@ def test_committed_sky130_device_count_and_sizes():
     text = netlist.render("kick_ring", "sky130")
     rows = devices(text)
     ring_stage = ring.nmos.fingers + 2 * ring.pmos.fingers + ring.feedback.fingers
-    buffer_stage = buffer.nmos.fingers + 2 * buffer.pmos.fingers + buffer.feedback.fingers
-    if buffer.stage == "schmitt":
-        buffer_stage += buffer.nmos.fingers + buffer.nfeedback.fingers
-    assert len(rows) == (ring.stages + 1) * ring_stage + 2 * buffer_stage
+    def stage_count(sizes):
+        count = sizes.nmos.fingers + 2 * sizes.pmos.fingers + sizes.feedback.fingers
+        if sizes.stage == "schmitt":
+            count += sizes.nmos.fingers + sizes.nfeedback.fingers
+        return count
+
+    taper_stage = stage_count(buffer.tapered()) if buffer.taper > 1 else 0
+    assert len(rows) == (ring.stages + 1) * ring_stage + taper_stage + 2 * stage_count(buffer)
     for row in rows:
         model = row[5]
         sizes = dict(item.split("=") for item in row[6:])
@@ -278,3 +283,20 @@ def test_cross_coupled_stage_draws_two_pairs_and_two_capacitors():
     assert first["Xt0_pa_0"] == ["c0_a", "c0_b", "p1", "p1"]
     capacitors = [row[1:3] for row in rows if row[0].startswith("Xf")]
     assert capacitors == [["c0_a", "ck"], ["c0_b", "ckb"], ["c1_a", "ck"], ["c1_b", "ckb"]]
+
+
+def test_tapered_buffer_drives_its_output_stages_through_a_smaller_stage():
+    ring, buffer = sizes("schmitt_p", 1, 1)
+    buffer = replace(buffer, taper=3, nmos=replace(buffer.nmos, fingers=36), pmos=replace(buffer.pmos, fingers=7),
+                     feedback=replace(buffer.feedback, fingers=7))
+    text = netlist.render("kick_ring", "sky130", ring=ring, buffer=buffer)
+    found = by_stage(text)
+    assert set(found) == {"s%d" % index for index in range(11)} | {"b0", "b1", "b2", "b3"}
+    counts = {name: {part: len(instances) for part, instances in found[name].items()} for name in ("b1", "b2", "b3")}
+    # 7 / 3 rounds to 2 fingers and 36 / 3 to 12
+    assert counts["b1"] == {"pu": 2, "pd": 2, "pf": 2, "n": 12}
+    assert counts["b2"] == counts["b3"] == {"pu": 7, "pd": 7, "pf": 7, "n": 36}
+    rows = {row[0]: row for row in devices(text)}
+    assert rows["Xb1_n_0"][1:3] == ["nt", "nb"] and rows["Xb2_n_0"][1:3] == ["ck", "nt"]
+    assert rows["Xb3_n_0"][1:3] == ["ckb", "ck"]
+    assert "tapered by 3" in text

@@ -92,3 +92,29 @@ def test_unknown_parameter_fails(tmp_path):
 def test_unknown_kit_fails(tmp_path):
     with pytest.raises(ValueError, match="nokit"):
         pump_bench.run("nokit", "tt", tmp_path, SHORT)
+
+
+# ck swings 0.1 to 0.2 V up to 2 ms and 0 to 0.1 V after, at 2 kHz
+STEPPED_CLOCK = """* stand-in for kick_ring: a 2 kHz clock whose levels drop by 0.1 V at 2 ms
+.subckt kick_ring vin vss ck ckb
+VCK ck step pulse(0 0.1 0 10u 10u 240u 500u)
+VSTEP step vss pwl(0 0.1 2m 0.1 2.01m 0)
+VCKB ckb vss pulse(0.1 0 0 10u 10u 240u 500u)
+.ends kick_ring
+"""
+
+
+def test_clock_read_over_late_window_by_default(tmp_path):
+    figures = pump_bench.run("sky130", "tt", tmp_path, SHORT, STEPPED_CLOCK, case("pump_dead.spice"))
+    assert figures["ck_high_v"] == pytest.approx(0.1, abs=0.002)
+    assert figures["ck_low_v"] == pytest.approx(0.0, abs=0.002)
+    assert figures["freq_khz"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_clock_read_over_placed_window(tmp_path):
+    # the window ends before the drop, so the late levels must not reach it
+    params = {**SHORT, "levels_start": "0.4m", "levels_stop": "1.9m"}
+    figures = pump_bench.run("sky130", "tt", tmp_path, params, STEPPED_CLOCK, case("pump_dead.spice"))
+    assert figures["ck_high_v"] == pytest.approx(0.2, abs=0.002)
+    assert figures["ck_low_v"] == pytest.approx(0.1, abs=0.002)
+    assert figures["freq_khz"] == pytest.approx(2.0, rel=0.01)

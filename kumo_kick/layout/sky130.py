@@ -48,6 +48,7 @@ class Rules:
     mcon_space: int
     met1_width: int
     met1_mcon_enclosure: int
+    met1_space: int
     via: int
     via_enclosure: int
     via_end_enclosure: int

@@ -1,0 +1,85 @@
+import math
+from dataclasses import replace
+
+import pytest
+
+from kumo_kick import joint
+
+MET = joint.CornerResult("tt", 5.0, 0.19, 0.0, 0.95, 10.0, 0.6, 0.8, 100.0)
+
+
+@pytest.mark.parametrize("change, figure", [
+    ({"trip_ms": 15.01}, "time to the trip"),
+    ({"open_circuit_v": 0.649}, "open-circuit output"),
+    ({"swing": 0.899}, "clock swing"),
+    ({"iin_na": 1000.1}, "input current"),
+])
+def test_a_figure_just_past_its_limit_misses_and_binds(change, figure):
+    result = replace(MET, **change)
+    assert result.missed() == [figure]
+    assert result.binding() == figure
+
+
+def test_figures_at_their_limits_are_met():
+    result = replace(MET, trip_ms=15.0, open_circuit_v=0.65, swing=0.90, iin_na=1000.0)
+    assert result.missed() == []
+
+
+def test_binding_is_the_least_margin_in_either_order():
+    swing_first = replace(MET, swing=0.91, iin_na=950.0)
+    current_first = replace(MET, swing=0.95, iin_na=995.0)
+    assert swing_first.binding() == "clock swing"
+    assert current_first.binding() == "input current"
+
+
+def test_a_corner_never_reaching_the_trip_misses_the_time():
+    assert "time to the trip" in replace(MET, trip_ms=math.inf).missed()
+
+
+def test_a_figure_that_is_not_a_number_fails():
+    with pytest.raises(joint.JointError, match="not a number"):
+        replace(MET, swing=math.nan).binding()
+
+
+def outcome(swing, trip_ms, area=1000.0):
+    return joint.Outcome(None, area, (replace(MET, swing=swing, trip_ms=trip_ms), replace(MET, corner="sf")))
+
+
+def test_best_ranks_the_swing_first_in_either_order():
+    holds = outcome(0.91, math.inf)
+    fast = outcome(0.89, 5.0)
+    assert joint.best([holds, fast]) is holds
+    assert joint.best([fast, holds]) is holds
+
+
+def test_best_takes_the_earlier_worst_trip_in_either_order():
+    early, late = outcome(0.95, 11.0), outcome(0.95, 12.0)
+    assert joint.best([early, late]) is early
+    assert joint.best([late, early]) is early
+    assert joint.best([]) is None
+
+
+def test_capacitor_area_past_its_limit_misses():
+    assert outcome(0.95, 10.0, joint.CAPACITOR_AREA_UM2 + 1).missed() == ["capacitor area"]
+    assert outcome(0.95, 10.0, joint.CAPACITOR_AREA_UM2).missed() == []
+
+
+def test_osc_window_is_three_to_six_periods(tmp_path):
+    bench = tmp_path / "osc.sp"
+    bench.write_text("* osc\n.param period = 2.2m\n")
+    assert joint.osc_window(bench) == pytest.approx((6.6e-3, 13.2e-3))
+
+
+@pytest.mark.parametrize("text", ["* osc\n", "* osc\n.param period = {1/f}\n", "* osc\n.param period = 2.2k\n"])
+def test_osc_window_without_a_readable_period_fails(tmp_path, text):
+    bench = tmp_path / "osc.sp"
+    bench.write_text(text)
+    with pytest.raises(joint.JointError, match="period"):
+        joint.osc_window(bench)
+
+
+def test_committed_design_is_on_the_grid():
+    grid = list(joint.candidates("sky130"))
+    assert len(grid) == len(joint.BUFFERS) * len(joint.PUMPS)
+    labels = {item.label() for item in grid}
+    assert "buffer p 48 n 108 taper 3, pump 8 x 3 pF, 8 fingers, hold 2 pF" in labels
