@@ -182,7 +182,7 @@ buffer at fs, and both are listed in signoff/pending.
 
 On the extracted layout of the chosen sizes, benches/osc_pump.sp gave a swing of 0.963 of
 VIN at sf and 0.946 at fs, with 854 nA of input current at fs. One run took 9.3 minutes at
-sf and 12.3 minutes at fs on a host whose 8 cores were all busy, against 31 to 47 seconds
+sf and 12.3 minutes at fs on a host whose 8 cores were all busy, against 30 to 47 seconds
 for the osc bench on the committed cell on an idle host. With 40 mismatch samples that
 does not fit CI's 60 minutes on two cores, so designs/sky130.toml and signoff's osc bench
 stay as they are, and both items stand in signoff/pending.
