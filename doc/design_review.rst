@@ -149,8 +149,8 @@ Limits, errors and mode changes
        the joint search chose a tapered buffer that keeps 0.96 at sf and 0.95 at fs
        under the pump there. signoff's osc bench keeps 1 pF per phase until those sizes
        and the pump-loaded bench fit CI's time.
-     - benches/osc_pump.sp; doc/joint_sky130.rst; pending: kick:benches:osc_pump_load,
-       kick:sizing:joint_sky130
+     - benches/osc_pump.sp; doc/joint_sky130.rst; pending: kick:miss:osc_pump_load_sky130,
+       kick:miss:joint_sizes_sky130
    * - id
      - failing case
      - severity
@@ -261,7 +261,7 @@ Review of the detector and chain plan
        search sizes the buffer's output stages and a taper stage with the pump. The
        clock's high level agrees with ngspice within 2.9 mV in all 15 cases.
      - doc/chain_acceptance_sky130.csv; tests/test_chain_acceptance.py; pending:
-       kick:miss:chain_vcp_sf_sky130, kick:benches:osc_pump_load
+       kick:miss:chain_vcp_sf_sky130, kick:miss:osc_pump_load_sky130
    * - C3
      - With few stages the open-circuit output at ss and fs sits close to the trip.
      - serious
