@@ -13,14 +13,11 @@ from functools import lru_cache
 
 import numpy as np
 
-from . import design, netlist, pump, ring, tables
-from .circuit import Circuit, Transistor
+from . import netlist, pump, ring
+from .circuit import Circuit
 from .kits import get_kit
 
 VIN = 0.2
-
-# ring model's clock load, which moves the ring's frequency by nothing we can read
-RING_CLOCK_LOAD_F = 1e-12
 
 # The time step adapts so that no node moves more than LARGEST_CHANGE_V in one step, and never
 # exceeds a period over STEPS_PER_PERIOD, so that the ring node's waveform is followed.
