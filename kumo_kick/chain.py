@@ -36,6 +36,12 @@ TOLERANCE_V = 1e-6
 # the input-current row's averaging window
 CURRENT_WINDOW_S = 1e-3
 
+# Counts that end a run whose time has stopped advancing. A run steps one period per pass or
+# skips ahead, and its last pass may end early at the stop.
+SPARE_PERIODS = 2
+# 20 ms SKY130 runs of the committed and acceptance designs at every corner tried 156 at most
+TRIED_STEPS_PER_PERIOD = 3000
+
 
 class ChainError(ValueError):
     pass
@@ -238,7 +244,12 @@ class Chain:
         trace = _Trace(voltages, trip_v, self.vcp)
         time, step = 0.0, period / STEPS_PER_PERIOD / 100
         boundaries = [voltages.copy()]
+        passes, most_passes = 0, math.ceil(stop_s / period) + SPARE_PERIODS
         while time < stop_s * (1 - 1e-12):
+            passes += 1
+            if passes > most_passes:
+                raise ChainError("the chain run at %s stopped at %.4g s of %.4g s after %d passes of a period"
+                                 % (self.corner, time, stop_s, most_passes))
             end = min(time + period, stop_s)
             voltages, step, mean_supply = self._periods(voltages, time, end, step, load.current_a, trace)
             time = end
@@ -275,7 +286,12 @@ class Chain:
         smallest = largest * 1e-7
         fixed = np.array([self.vin, 0.0, 0.0])
         start, charge = time, 0.0
+        tried = 0
         while time < end * (1 - 1e-12):
+            tried += 1
+            if tried > TRIED_STEPS_PER_PERIOD:
+                raise ChainError("the chain run at %s stopped at %.4g s after %d tried steps in one period"
+                                 % (self.corner, time, TRIED_STEPS_PER_PERIOD))
             step = min(step, end - time)
             fixed[2] = self.feed_at(time + step)
             try:

@@ -294,7 +294,13 @@ class RingModel:
     def timed_minimum_supply(self, clock_load, static=None):
         """The minimum supply with the swing of a timed run as well. It is the static minimum
         supply unless a buffer too weak for its load swings short there, and then the lowest
-        VIN above it at which the timed swing reaches 0.90, found by bisection."""
+        VIN above it at which the timed swing reaches 0.90, found by bisection.
+
+        The bracket runs from the static minimum to 200 mV, or from the higher of the two to
+        400 mV where the swing still falls short at 200 mV. After TIMED_STEPS = 5 halvings the
+        search returns the passing end, which lies at most a 32nd of the bracket above the supply
+        where the swing reaches 0.90. That is 3.75 mV for a static minimum of 80 mV and 6.25 mV
+        between 200 and 400 mV, and the tolerance of the ring acceptance has to allow for it."""
         static = self.minimum_supply() if static is None else static
         if math.isinf(static):
             return static
@@ -328,7 +334,11 @@ def _buffer_chain(netlist):
     ring_nodes = {stage.output for stage in netlist.ring}
     chain = []
     node = next((stage.input for stage in netlist.buffer if stage.input in ring_nodes), None)
-    while node in by_input and node != "ck":
+
+    # A garbled netlist may lead the buffer back into itself, so the walk passes no stage twice.
+    for _ in netlist.buffer:
+        if node not in by_input or node == "ck":
+            break
         stage = by_input[node]
         chain.append(stage)
         node = stage.output

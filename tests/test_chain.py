@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 
 import numpy as np
@@ -81,3 +82,74 @@ def test_committed_chain_charges_and_holds_its_clock_at_tt():
     # VCP rises from 0 V while the pump charges the hold capacitor and the gate
     assert 0.02 < run.vcp[-1] < 0.52 and run.vcp[len(run.vcp) // 2] < run.vcp[-1]
     assert 0 < run.input_current_a() < 1e-6
+
+
+# bounds of the run's loops
+
+class Stepper:
+    """Stands in for a chain in Chain._periods, with a period of 1 ms, a flat ring node and
+    trial steps that move every node by trial_v."""
+    corner = "tt"
+    vin = 0.2
+    period_s = 1e-3
+
+    def __init__(self, trial_v):
+        self.trial_v = trial_v
+        self.trials = 0
+
+    def feed_at(self, time):
+        return 0.0
+
+    def _newton(self, previous, fixed, step, load_current):
+        self.trials += 1
+        return previous + self.trial_v, 0.0
+
+
+def step_period(stepper, start_s, step_s):
+    voltages = np.zeros(2)
+    trace = chain._Trace(voltages, None, 1)
+    return chain.Chain._periods(stepper, voltages, start_s, start_s + stepper.period_s, step_s, 0.0, trace)
+
+
+def test_a_step_that_never_advances_fails_at_the_count():
+    # a zero step is accepted over and over while the time stands still
+    stepper = Stepper(0.01)
+    message = "at tt stopped at 0.002 s after %d tried steps in one period" % chain.TRIED_STEPS_PER_PERIOD
+    with pytest.raises(chain.ChainError, match=re.escape(message)):
+        step_period(stepper, 2e-3, 0.0)
+    assert stepper.trials == chain.TRIED_STEPS_PER_PERIOD
+
+
+def test_rejected_steps_shrink_until_the_step_collapses():
+    # Each trial moves the nodes by 1 V and is rejected, so the step halves from a 30th of the
+    # period to below 1e-7 of that in 24 trials.
+    stepper = Stepper(1.0)
+    with pytest.raises(chain.ChainError, match="time step collapsed at 0.002 s at tt"):
+        step_period(stepper, 2e-3, stepper.period_s / chain.STEPS_PER_PERIOD)
+    assert stepper.trials == 24
+
+
+def held_run(monkeypatch, spare):
+    """The ends of the periods that a run of the committed chain at tt steps over 9.5 periods,
+    with SPARE_PERIODS at spare and every node held while a period is stepped."""
+    sizes = design.load_pump("sky130")
+    model = chain.Chain("sky130", netlist.render("kick_ring", "sky130"), sizes, "tt")
+    ends = []
+
+    def hold(voltages, time, end, step, load_current, trace):
+        ends.append(end)
+        return voltages, step, 0.0
+
+    monkeypatch.setattr(model, "_periods", hold)
+    monkeypatch.setattr(chain, "SPARE_PERIODS", spare)
+    model.run(pump.chain_load(sizes), 9.5 * model.period_s)
+    return model.period_s, ends
+
+
+def test_a_run_takes_one_pass_per_period_and_fails_one_short_of_that(monkeypatch):
+    period, ends = held_run(monkeypatch, 0)
+    assert ends == pytest.approx(period * np.array([1, 2, 3, 4, 5, 6, 7, 8, 9, 9.5]), rel=1e-12)
+
+    message = "the chain run at tt stopped at %.4g s of %.4g s after 9 passes" % (9 * period, 9.5 * period)
+    with pytest.raises(chain.ChainError, match=re.escape(message)):
+        held_run(monkeypatch, -1)

@@ -63,6 +63,14 @@ def test_parse_refuses_fingers_that_differ():
         ring.parse(text.replace(line, line.replace("w=5", "w=4.5")), KIT)
 
 
+def test_a_buffer_that_leads_back_into_itself_fails():
+    # b1 drives the ring node n0 that feeds b0, in place of ck
+    text = netlist.render("kick_ring", "sky130")
+    looped = "\n".join(line.replace(" ck ", " n0 ") if line.startswith("Xb1_") else line for line in text.splitlines())
+    with pytest.raises(ring.ModelError, match="no chain of buffer stages"):
+        ring._buffer_chain(ring.parse(looped, KIT))
+
+
 # the nodal solver
 
 def test_inverter_rails_and_residual(typical):
@@ -125,3 +133,31 @@ def test_ring_that_never_starts_has_an_infinite_minimum_supply():
     assert not starts.any() and np.all(np.abs(gain) < 1)
     assert math.isinf(model.minimum_supply())
     assert math.isinf(model.timed_minimum_supply(1e-12))
+
+
+class TimedSwing:
+    """Stands in for run_cell, with a swing of 0.95 of VIN at and above a threshold supply and
+    of 0.5 below it."""
+
+    def __init__(self, threshold):
+        self.threshold = threshold
+        self.supplies = []
+
+    def __call__(self, netlist, corner_tables, supply, clock_load, counted=None):
+        self.supplies.append(supply)
+        return 10.0, 0.95 if supply >= self.threshold else 0.5, 100.0
+
+
+@pytest.mark.parametrize("static, threshold, expected, runs", [
+    # from 72 to 200 mV five halvings leave 4 mV, with thresholds just below 92 and above 96 mV
+    (0.072, 0.092 - 1e-6, 0.092, 7),
+    (0.072, 0.096 + 1e-6, 0.100, 7),
+    # the swing falls short at 200 mV as well, so the halvings leave 6.25 mV of 200 to 400 mV
+    (0.150, 0.300 + 1e-6, 0.30625, 8),
+])
+def test_timed_minimum_supply_halves_its_bracket_five_times(typical, monkeypatch, static, threshold, expected, runs):
+    timed = TimedSwing(threshold)
+    monkeypatch.setattr(ring, "run_cell", timed)
+    model = ring.RingModel(committed_netlist(), typical, "tt")
+    assert model.timed_minimum_supply(1e-12, static) == pytest.approx(expected, abs=1e-9)
+    assert len(timed.supplies) == runs
