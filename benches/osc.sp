@@ -3,52 +3,126 @@
 * 12-stage probe pump was 0.5 nA at 10 kHz and 0.19 V, about 0.3 pF. The met3
 * bottom plates of 20 pF of flying capacitors per phase add 0.12 pF at the 12 aF/um2
 * of the kit's Magic rules. We round the sum up to 1 pF.
-* The run is counted in clock periods of the slowest corner, sf, which runs at
-* 0.46 kHz after extraction.
+*
+* signoff gives a deck its VIN but not its corner, and the clock moves by a factor of 40
+* between corners, so the deck finds its own time step. A probe run at a coarse step
+* measures the clock period up to the third rising edge of ck. The main run then takes
+* its step from that period and stops at its sixth rising edge. The first three edges
+* settle the ring, and the figures are read over the three whole periods after them.
+* A ring that gives no such edges before the cap, or swings less than 0.1 of VIN, is
+* read over the late half of its run with a frequency of 0.
+*
+* period is the clock period of the slowest corner at 200 mV, sf at 0.46 kHz after
+* extraction. The cap is six such periods, and the probe takes 440 points in one.
+* Both follow VIN by the ring's period against VIN relative to 200 mV, taken between a
+* subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV.
+* The cap takes the slower of the two and the probe step the faster.
 .param period = 2.2m
-.param settle = {3 * period}
-.param window = {3 * period}
-.param step = 0.5u
+.param probe_points = 440
+.param points = 200
+.param settle_edges = 3
+.param window_edges = 3
+.param steep = {(vdd / 0.2) * exp((0.2 - vdd) / 0.036)}
+.param mild = {(vdd / 0.2) * exp((0.2 - vdd) / 0.060)}
+.param cap = {6 * period * max(steep, mild)}
+.param probe_step = {period / probe_points * min(steep, mild)}
 .csparam vdd = {vdd}
-.csparam tstart = {settle}
-.csparam tstop = {settle + window}
+.csparam cap = {cap}
+.csparam probe_step = {probe_step}
+.csparam points = {points}
+.csparam settle_edges = {settle_edges}
+.csparam window_edges = {window_edges}
 
 XDUT vin 0 ck ckb kick_ring
 VIN vin 0 pwl(0 0 10u {vdd})
 CCK ck 0 1p
 CCKB ckb 0 1p
 
-.tran {step} {settle + window} 0 {step}
-
 .control
 set num_threads = 1
-run
 
-* swing, edges and input current over the fixed late window
-linearize v(ck) vin#branch
-let npoints = length(time)
-let window = time ge tstart
-let high = vecmax(v(ck) * window - 10 * (1 - window))
-let low = vecmin(v(ck) * window + 10 * (1 - window))
+* Every vector that outlives a run is made here, in the constant plot. A run that stops
+* at its first point and then resumes starts a new plot, which drops the vectors made
+* in the plot before.
+let level = vdd / 2
+let wanted = settle_edges + window_edges
+let counted = 0
+let edges = 0
+let clock = 0
+let main_step = 0
+let limit = 0
+
+* probe run up to the third rising edge of ck
+stop when v(ck) < $&level
+tran $&probe_step $&cap
+while counted lt 3
+  if vecmax(time) ge cap * 0.999
+    break
+  end
+  delete all
+  stop when v(ck) > $&level
+  resume
+  if vecmax(time) ge cap * 0.999
+    break
+  end
+  let counted = counted + 1
+  delete all
+  stop when v(ck) < $&level
+  resume
+end
+delete all
+if counted ge 3
+  meas tran probe_first when v(ck)=$&level rise=1
+  meas tran probe_third when v(ck)=$&level rise=3
+  let clock = (probe_third - probe_first) / 2
+  let main_step = clock / points
+  let limit = probe_first + 2 * wanted * clock
+  if limit gt cap
+    let limit = cap
+  end
+end
+
+* main run at a step set by the probed period, up to the last edge of the window
+if clock gt 0
+  stop when v(ck) < $&level
+  tran $&main_step $&limit
+  while edges lt wanted
+    if vecmax(time) ge limit * 0.999
+      break
+    end
+    delete all
+    stop when v(ck) > $&level
+    resume
+    if vecmax(time) ge limit * 0.999
+      break
+    end
+    let edges = edges + 1
+    delete all
+    stop when v(ck) < $&level
+    resume
+  end
+  delete all
+end
+
+* window of whole periods after settling, or the late half of the run
+if edges ge wanted
+  let settled_edge = settle_edges
+  meas tran tstart when v(ck)=$&level rise=$&settled_edge
+  meas tran tstop when v(ck)=$&level rise=$&wanted
+  let freq_khz = window_edges / (tstop - tstart) / 1e3
+else
+  let tstop = vecmax(time)
+  let tstart = tstop / 2
+  let freq_khz = 0
+end
+meas tran high max v(ck) from=$&tstart to=$&tstop
+meas tran low min v(ck) from=$&tstart to=$&tstop
+meas tran supplied avg i(vin) from=$&tstart to=$&tstop
 let swing_frac = (high - low) / vdd
-let iin_na = -1e9 * mean(vin#branch * window) / mean(window)
-let middle = (high + low) / 2
-* An edge counts only with both its samples in the window. A clock that is high at
-* the window's start would otherwise show a false edge there.
-let above = v(ck) gt middle
-let later = above[1, npoints - 1]
-let earlier = above[0, npoints - 2]
-let inside = window[0, npoints - 2]
-let rising = ((later - earlier) gt 0.5) * inside
-let times = time[1, npoints - 1]
-let edges = mean(rising) * length(rising)
-let first = vecmin(rising * times + (1 - rising) * 1e3)
-let last = vecmax(rising * times)
+let iin_na = -1e9 * supplied
 
 * Edges of a dead ring are noise about a flat level, so its frequency is 0.
-if edges ge 2 and swing_frac ge 0.1
-  let freq_khz = (edges - 1) / (last - first) / 1e3
-else
+if swing_frac lt 0.1
   let freq_khz = 0
 end
 let oscillates = swing_frac ge 0.9
@@ -57,5 +131,6 @@ echo "swing_frac = $&swing_frac"
 echo "freq_khz = $&freq_khz"
 echo "oscillates = $&oscillates"
 echo "iin_na = $&iin_na"
+echo "edges = $&edges"
 .endc
 .end
