@@ -8,7 +8,7 @@ KITS := sky130
 TABLE_KITS := sky130 sg13g2
 TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv build/tables/$(kit)/transfer_$(corner)_27.csv))
 
-.PHONY: all build test signoff sweep search accept bench transfer pump-accept chain-accept joint pump-size datasheet clean
+.PHONY: all build test signoff sweep search accept bench transfer pump-accept chain-accept joint pump-size datasheet bench-steps clean
 
 all: build
 
@@ -60,6 +60,13 @@ pump-accept: $(VENV)/installed $(TABLES)
 # kick_ring driving kick_pump in ngspice, which rewrites doc/chain_acceptance_KIT.csv.
 chain-accept: $(VENV)/installed $(TABLES)
 	status=0; for kit in $(KITS); do $(KICK) chain-accept --kit $$kit --workers $$(nproc) || status=1; done; exit $$status
+
+# Every bench with its own time step and a ten times finer one at every corner, on the extracted
+# kick_ring and on the pump design's schematic, which rewrites doc/bench_steps_KIT.csv.
+KIT ?= sky130
+bench-steps: build
+	signoff extract signoff/startup_$(KIT).toml kick_ring
+	$(KICK) bench-steps --kit $(KIT) --extracted build/extracted/kick_ring.spice --workers $$(nproc)
 
 # The buffer and the pump sized together on the chain model, which rewrites doc/joint_KIT.rst
 # and designs/KIT_joint.toml.

@@ -13,7 +13,9 @@
 * read over the late half of its run with a frequency of 0.
 *
 * period is the clock period of the slowest corner at 200 mV, sf at 0.46 kHz after
-* extraction. The cap is six such periods, and the probe takes 440 points in one.
+* extraction. The cap holds four such periods more than the edges that the run counts, which
+* leaves room for the start and for a ring almost twice as slow as sf. The probe takes 440
+* points in one such period.
 * Both follow VIN by the ring's period against VIN relative to 200 mV, taken between a
 * subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV.
 * The cap takes the slower of the two and the probe step the faster.
@@ -24,7 +26,7 @@
 .param window_edges = 3
 .param steep = {(vdd / 0.2) * exp((0.2 - vdd) / 0.036)}
 .param mild = {(vdd / 0.2) * exp((0.2 - vdd) / 0.060)}
-.param cap = {6 * period * max(steep, mild)}
+.param cap = {(settle_edges + window_edges + 4) * period * max(steep, mild)}
 .param probe_step = {period / probe_points * min(steep, mild)}
 .csparam vdd = {vdd}
 .csparam cap = {cap}

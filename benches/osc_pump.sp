@@ -1,25 +1,40 @@
 * osc_pump: buffered clock swing and frequency of the ring oscillator under the pump
-* This is the osc bench with the pump as its load. signoff does not run it yet, because with
-* it the spec check does not fit CI's time on two cores. The clock phases drive a copy of
+* This is the osc bench with the pump as its load. The clock phases drive a copy of
 * kick_pump with the hold capacitor and the 10 pF gate of the start-up switch on VCP. Each
 * flying capacitor passes the pumped charge on, and the buffer sources that charge through
 * its pull-up while its phase is high, so the pump loads the clock far more than its
-* capacitance alone. The input current includes what the pump
-* draws from VIN through its first transfer element.
+* capacitance alone. The input current includes what the pump draws from VIN through its
+* first transfer element.
 * vdd has no default here. ngspice keeps the last definition of a parameter, so a default
 * would override the vdd that the caller puts in front of the deck.
-* The run is counted in clock periods of the slowest corner, sf, which runs at 0.46 kHz
-* after extraction.
+*
+* The window has to lie inside the pump's charging, so the run is counted in clock periods
+* of the slowest corner, sf, at 0.46 kHz after extraction. It settles for three such periods
+* and reads the next three. The time step follows the corner's own clock. A probe run at a
+* coarse step measures the period of ring node n0 up to its third rising edge, and the main
+* run takes a step of that period over points. n0 is probed rather than ck, because under
+* the pump ck can sag so far that it never crosses half of VIN. Where the probe finds no
+* period, the main run keeps the probe's step.
+*
+* Both lengths follow VIN by the ring's period against VIN relative to 200 mV, taken between
+* a subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV. The run
+* takes the slower of the two and the probe step the faster.
 .param period = 2.2m
-.param settle = {3 * period}
-.param window = {3 * period}
-.param step = 0.5u
+.param probe_points = 440
+.param points = 100
+.param steep = {(vdd / 0.2) * exp((0.2 - vdd) / 0.036)}
+.param mild = {(vdd / 0.2) * exp((0.2 - vdd) / 0.060)}
+.param settle = {3 * period * max(steep, mild)}
+.param window = {3 * period * max(steep, mild)}
+.param probe_step = {period / probe_points * min(steep, mild)}
 * SKY130's hold capacitor, hold_pf in the [pump] table of its design file
 .param hold = 5p
 .param gate = 10p
 .csparam vdd = {vdd}
 .csparam tstart = {settle}
 .csparam tstop = {settle + window}
+.csparam probe_step = {probe_step}
+.csparam points = {points}
 
 XDUT vin 0 ck ckb kick_ring
 XPUMP vin 0 ck ckb vcp kick_pump
@@ -28,32 +43,70 @@ VIN vin 0 pwl(0 0 10u {vdd})
 * The hold capacitor belongs to kick_startup, which is not built yet, so it sits here.
 CVCP vcp 0 {hold + gate}
 
-.tran {step} {settle + window} 0 {step}
+* The pump's net current into VCP near the trip at sf is below a nanoampere, so the
+* absolute current tolerance stays at ngspice's 1 pA.
+.option abstol = 1e-12
 
 .control
 set num_threads = 1
-run
 
-* swing, edges and input current over the fixed late window
-linearize v(ck) vin#branch
-let npoints = length(time)
-let window = time ge tstart
-let high = vecmax(v(ck) * window - 10 * (1 - window))
-let low = vecmin(v(ck) * window + 10 * (1 - window))
+* Every vector that outlives a run is made here, in the constant plot. A run that stops
+* at its first point and then resumes starts a new plot, which drops the vectors made
+* in the plot before.
+let level = vdd / 2
+let counted = 0
+let clock = 0
+let main_step = probe_step
+
+* probe run up to the third rising edge of n0
+stop when v(xdut.n0) < $&level
+tran $&probe_step $&tstop
+while counted lt 3
+  if vecmax(time) ge tstop * 0.999
+    break
+  end
+  delete all
+  stop when v(xdut.n0) > $&level
+  resume
+  if vecmax(time) ge tstop * 0.999
+    break
+  end
+  let counted = counted + 1
+  delete all
+  stop when v(xdut.n0) < $&level
+  resume
+end
+delete all
+if counted ge 3
+  meas tran probe_first when v(xdut.n0)=$&level rise=1
+  meas tran probe_third when v(xdut.n0)=$&level rise=3
+  let clock = (probe_third - probe_first) / 2
+  let main_step = clock / points
+end
+
+* main run over the whole length
+tran $&main_step $&tstop
+
+* levels and input current over the late window, on the simulator's own points
+meas tran high max v(ck) from=$&tstart to=$&tstop
+meas tran low min v(ck) from=$&tstart to=$&tstop
+meas tran supplied avg i(vin) from=$&tstart to=$&tstop
 let swing_frac = (high - low) / vdd
-let iin_na = -1e9 * mean(vin#branch * window) / mean(window)
+let iin_na = -1e9 * supplied
+
+* rising crossings of the swing's middle between neighbouring points inside the window
 let middle = (high + low) / 2
-* An edge counts only with both its samples in the window. A clock that is high at
-* the window's start would otherwise show a false edge there.
-let above = v(ck) gt middle
-let later = above[1, npoints - 1]
-let earlier = above[0, npoints - 2]
-let inside = window[0, npoints - 2]
-let rising = ((later - earlier) gt 0.5) * inside
-let times = time[1, npoints - 1]
+let npoints = length(time)
+let before = v(ck)[0, npoints - 2]
+let after = v(ck)[1, npoints - 1]
+let starts = time[0, npoints - 2]
+let ends = time[1, npoints - 1]
+let rising = (before lt middle) * (after ge middle) * (starts ge tstart)
+let rise = rising * (after - before) + (1 - rising)
+let crossing = starts + rising * (middle - before) / rise * (ends - starts)
 let edges = mean(rising) * length(rising)
-let first = vecmin(rising * times + (1 - rising) * 1e3)
-let last = vecmax(rising * times)
+let first = vecmin(rising * crossing + (1 - rising) * 1e3)
+let last = vecmax(rising * crossing)
 
 * Edges of a dead ring are noise about a flat level, so its frequency is 0.
 if edges ge 2 and swing_frac ge 0.1

@@ -3,6 +3,13 @@
 * would override the vdd that signoff puts in front of the deck.
 * The run is counted in clock periods of the slowest corner, sf, where the committed
 * SKY130 ring runs at 0.547 kHz (Ring sweep on SKY130, from make sweep), about 1.8 ms.
+* The time step follows the corner's own clock. A probe run at a coarse step measures the
+* period of ring node n0 up to its third rising edge, and the main run takes a step of
+* that period over points. n0 is probed rather than ck, because under the pump ck can sag
+* so far that it never crosses half of VIN. Where the probe finds no period, the main run
+* keeps the probe's step, 1/440 of the slowest period. The probe step follows VIN by the
+* ring's period against VIN relative to 200 mV for a subthreshold slope of 36 mV, which
+* is the steepest that the ring shows.
 .param period = 1.8m
 .param periods = 11
 * late window of the clock count
@@ -13,15 +20,17 @@
 .param trip = 0.5
 .param hold = 5p
 .param gate = 10p
-* The maximum step of 1 us gives 30 samples per period at 33 kHz, above the 20 kHz that the
-* committed ring runs at ff, the fastest corner.
-.param step = 1u
+.param probe_points = 440
+.param points = 100
+.param probe_step = {period / probe_points * min((vdd / 0.2) * exp((0.2 - vdd) / 0.036), 1)}
 .csparam vdd = {vdd}
 .csparam trip = {trip}
 .csparam period = {period}
 .csparam tstop = {period * periods}
 .csparam tstart = {levels_start}
 .csparam tend = {levels_stop}
+.csparam probe_step = {probe_step}
+.csparam points = {points}
 
 XRING vin 0 ck ckb kick_ring
 XPUMP vin 0 ck ckb vcp kick_pump
@@ -29,26 +38,62 @@ VIN vin 0 pwl(0 0 10u {vdd})
 * The hold capacitor belongs to kick_startup, which is not built yet, so it sits here.
 CVCP vcp 0 {hold + gate}
 
-.tran {step} {period * periods} 0 {step}
+* The pump's net current into VCP near the trip at sf is below a nanoampere, so the
+* absolute current tolerance stays at ngspice's 1 pA.
+.option abstol = 1e-12
 
 .control
 set num_threads = 1
-run
 
-linearize v(ck) v(vcp)
+* Every vector that outlives a run is made here, in the constant plot. A run that stops
+* at its first point and then resumes starts a new plot, which drops the vectors made
+* in the plot before.
+let level = vdd / 2
+let counted = 0
+let clock = 0
+let main_step = probe_step
+
+* probe run up to the third rising edge of n0
+stop when v(xring.n0) < $&level
+tran $&probe_step $&tstop
+while counted lt 3
+  if vecmax(time) ge tstop * 0.999
+    break
+  end
+  delete all
+  stop when v(xring.n0) > $&level
+  resume
+  if vecmax(time) ge tstop * 0.999
+    break
+  end
+  let counted = counted + 1
+  delete all
+  stop when v(xring.n0) < $&level
+  resume
+end
+delete all
+if counted ge 3
+  meas tran probe_first when v(xring.n0)=$&level rise=1
+  meas tran probe_third when v(xring.n0)=$&level rise=3
+  let clock = (probe_third - probe_first) / 2
+  let main_step = clock / points
+end
+
+* main run over the whole length
+tran $&main_step $&tstop
 let npoints = length(time)
+let starts = time[0, npoints - 2]
+let ends = time[1, npoints - 1]
 
-* mean VCP over the last clock period
-let last_period = time ge tstop - period
-let vcp_v = mean(v(vcp) * last_period) / mean(last_period)
+* mean VCP over the last clock period, on the simulator's own points
+let last_start = tstop - period
+meas tran vcp_v avg v(vcp) from=$&last_start to=$&tstop
 
-* first crossing of the trip, interpolated between samples, or the start when VCP is
+* first crossing of the trip between neighbouring points, or the start when VCP is
 * already there
 let level = v(vcp)
 let low_side = level[0, npoints - 2]
 let high_side = level[1, npoints - 1]
-let starts = time[0, npoints - 2]
-let ends = time[1, npoints - 1]
 let crossing = (low_side lt trip) * (high_side ge trip)
 let opening = (starts le 0) * (low_side ge trip)
 let hit = crossing + opening
@@ -59,21 +104,18 @@ let first_hit = vecmin(hit * passing + (1 - hit) * 1e3)
 let trip_ms = 1e3 * (reached * first_hit + (1 - reached) * tstop)
 
 * clock levels and edges over the window
-let window = (time ge tstart) * (time le tend)
-let high = vecmax(v(ck) * window - 10 * (1 - window))
-let low = vecmin(v(ck) * window + 10 * (1 - window))
+meas tran high max v(ck) from=$&tstart to=$&tend
+meas tran low min v(ck) from=$&tstart to=$&tend
 let swing_frac = (high - low) / vdd
 let middle = (high + low) / 2
-* An edge counts only with both its samples in the window. A clock that is high at
-* the window's start would otherwise show a false edge there.
-let above = v(ck) gt middle
-let later = above[1, npoints - 1]
-let earlier = above[0, npoints - 2]
-let inside = window[0, npoints - 2] * window[1, npoints - 1]
-let rising = ((later - earlier) gt 0.5) * inside
+let before = v(ck)[0, npoints - 2]
+let after = v(ck)[1, npoints - 1]
+let rising = (before lt middle) * (after ge middle) * (starts ge tstart) * (ends le tend)
+let step_rise = rising * (after - before) + (1 - rising)
+let edge_times = starts + rising * (middle - before) / step_rise * (ends - starts)
 let edges = mean(rising) * length(rising)
-let first = vecmin(rising * ends + (1 - rising) * 1e3)
-let last = vecmax(rising * ends)
+let first = vecmin(rising * edge_times + (1 - rising) * 1e3)
+let last = vecmax(rising * edge_times)
 
 * Edges of a dead clock are noise about a flat level, so its frequency is 0.
 if edges ge 2 and swing_frac ge 0.1

@@ -24,7 +24,7 @@ from .circuit import ConvergenceError
 from .kits import CORNERS, get_kit
 
 ROOT = design.ROOT
-OSC_BENCH = ROOT / "benches" / "osc.sp"
+OSC_BENCH = ROOT / "benches" / "osc_pump.sp"
 
 TIME_TOLERANCE = 0.15
 CK_HIGH_TOLERANCE_V = 0.010
@@ -38,7 +38,7 @@ STOP_S = 20e-3
 # of 2 ms make the run. The model reads VCP over its own last clock period.
 BENCH_PERIODS = 10
 
-# the osc bench's window, in periods of that bench
+# the window of the osc bench under the pump, in periods of that bench
 LEVELS_START_PERIODS = 3
 LEVELS_STOP_PERIODS = 6
 
@@ -111,7 +111,7 @@ def spice_number(text):
 
 
 def osc_period(path=OSC_BENCH):
-    """The default of the osc bench's period parameter, in seconds."""
+    """The default of the period parameter of the osc bench under the pump, in seconds."""
     path = Path(path)
     if not path.is_file():
         raise AcceptanceError("no osc bench %s" % path)

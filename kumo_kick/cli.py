@@ -77,6 +77,13 @@ def chain_accept(args):
         sys.exit(status)
 
 
+def bench_steps(args):
+    from . import bench_steps as steps
+    status = steps.main(args.kit, args.extracted, workers=args.workers)
+    if status:
+        sys.exit(status)
+
+
 def joint(args):
     from . import joint as joint_search
     joint_search.main(args.kit, workers=args.workers)
@@ -157,6 +164,13 @@ def main(argv=None):
     chain_parser.add_argument("--check", action="store_true",
                               help="hold the model against the committed file only, with no ngspice run")
     chain_parser.set_defaults(run=chain_accept)
+
+    steps_parser = commands.add_parser("bench-steps", help="run every bench with its own time step and a finer one "
+                                                           "and write doc/bench_steps_KIT.csv")
+    steps_parser.add_argument("--kit", required=True)
+    steps_parser.add_argument("--extracted", required=True, help="the extracted kick_ring that the osc bench runs on")
+    steps_parser.add_argument("--workers", type=int, default=2)
+    steps_parser.set_defaults(run=bench_steps)
 
     joint_parser = commands.add_parser("joint", help="size the ring's buffer and the pump together on the chain "
                                                      "model and write doc/joint_KIT.rst")

@@ -19,7 +19,7 @@ from . import chain, design, netlist, pump, pump_size
 from .kits import CORNERS, get_kit
 
 ROOT = design.ROOT
-OSC_BENCH = ROOT / "benches" / "osc.sp"
+OSC_BENCH = ROOT / "benches" / "osc_pump.sp"
 
 TRIP_V = pump_size.TRIP_V
 FIRST_PULSE_S = pump_size.FIRST_PULSE_S
@@ -45,8 +45,8 @@ class JointError(ValueError):
 
 
 def osc_window(path=OSC_BENCH):
-    """The osc bench's late window in seconds, from its period default: three periods to settle
-    and three to read."""
+    """The late window of the osc bench under the pump, in seconds, from its period default:
+    three periods to settle and three to read."""
     text = path.read_text()
     match = re.search(r"^\.param\s+period\s*=\s*([0-9.]+)(m|u)?\s*$", text, re.MULTILINE)
     if not match:
