@@ -27,8 +27,10 @@ build/tables/%/transfer_tt_27.csv build/tables/%/transfer_ss_27.csv build/tables
 build/tables/%/transfer_sf_27.csv build/tables/%/transfer_fs_27.csv: kumo_kick/tables.py kumo_kick/kits.py | $(VENV)/installed
 	$(KICK) tables --kit $* --workers 2
 
+# One test process per core. A file's tests stay in one process, so that the model figures
+# that its tests share are computed once.
 test: build
-	$(VENV)/bin/python -m pytest -q --durations=10
+	$(VENV)/bin/python -m pytest -q -n $$(nproc) --dist loadfile --durations=10
 
 signoff: build
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

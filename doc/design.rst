@@ -192,36 +192,39 @@ Osc bench
 
 benches/osc.sp steps vin from 0 to the corner's supply and loads each clock phase with
 1 pF, which stands for the pump's pumped charge and the bottom plates of its flying
-capacitors. It runs three periods of the slowest clock, sf at 0.46 kHz after
-extraction, to settle and reads the next three, 13.2 ms in all. Over that late window
-it takes the peak-to-peak swing of ck as a share of VIN, the frequency from the first
-and last rising crossings of the swing's middle, and the mean input current. An edge
-counts only when both of its samples lie in the window. The bench uses vector
-arithmetic and no measure that can fail, so a dead ring prints a swing near 0, a
-frequency of 0 and oscillates = 0 instead of voiding the run. oscillates is 1 when the
-swing is at least 0.90.
+capacitors. signoff gives a deck its VIN but not its corner, and the clock moves by a
+factor of 40 between corners, so the bench finds its own time step. A probe run at a
+coarse step, 1/440 of the sf period, stops at the third rising crossing of half of VIN
+on ck and takes the clock period from its first and third crossings. The main run
+takes a step of 1/200 of that period and stops at its sixth rising crossing. The first
+three crossings settle the ring, and the figures are read over the three whole periods
+after them: the peak-to-peak swing of ck as a share of VIN with meas MAX and MIN on the
+simulator's own points, the frequency from the crossings that bound the window, and
+the mean input current with meas AVG. oscillates is 1 when the swing is at least 0.90.
 
-The wall time of one extracted run of the bench per corner, measured with
-``signoff sim signoff/startup_sky130.toml osc --corner CORNER --samples 0`` one corner
-at a time on an otherwise idle machine, is given below. Each time includes the
-extraction that signoff does first and a second run of the corner at 120 mV, which
-signoff sim adds for the stretch row.
+Both runs stop from the control script at their edges, so a corner pays for its own
+six periods and not for the slowest corner's. The cap on both runs is ten periods of
+the sf clock at 200 mV. A ring that gives no such edges before the cap, or swings less
+than 0.1 of VIN, is read over the late half of its run with a frequency of 0, so a dead
+ring prints a failing swing and never voids the run. The cap and the probe step follow
+VIN by the ring's period against VIN relative to 200 mV, taken between a subthreshold
+slope of 36 mV and the milder 60 mV that the ring shows above 200 mV. The cap takes the
+slower of the two and the probe step the faster, so the 400 mV clock, 30 to 50 times
+faster than at 200 mV, is sampled as finely as the 200 mV one.
 
-.. list-table::
-   :header-rows: 1
+The bench with the pump as its load, benches/osc_pump.sp, and the pump bench,
+benches/pump.sp, take their step the same way, from ring node n0, which crosses half of
+VIN even where ck sags under the pump. Their length stays counted in periods of the sf
+clock, because their window has to lie inside the pump's charging. They take 100
+points per period.
 
-   * - corner
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - seconds
-     - 39
-     - 30
-     - 47
-     - 31
-     - 42
+``make bench-steps`` runs each of the three benches with its own settings and with a
+step ten times finer on the same netlist at every corner, the osc bench on the
+extracted kick_ring and with ten settling edges in its fine run, and writes the figures
+of both to doc/bench_steps_sky130.csv. tests/test_bench_steps.py holds every figure of
+the chosen settings to the fine run: the swing within 0.005 of VIN, the clock and the
+time to the trip within 1 %, the input current within 2 %, and VCP and the clock levels
+within 3 mV.
 
 The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
 and 30.5 minutes of processor time, most of it in the 40 mismatch samples. On a clean

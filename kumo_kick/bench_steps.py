@@ -221,8 +221,9 @@ def _number(text, name, where):
     return value
 
 
-def read_rows(path):
-    """The rows of a bench-step file, each case with every figure of its bench once."""
+def read_rows(path, expected=None):
+    """The rows of a bench-step file, each case with every figure of its bench once. The cases
+    expected are those of `kick bench-steps` unless others are given."""
     rows = []
     for where, fields in records(path, COLUMNS, StepError, "no bench-step file %s; run make bench-steps"):
         if fields["bench"] not in FINE:
@@ -238,7 +239,7 @@ def read_rows(path):
     found = {(row.bench, row.corner, row.vdd, row.figure) for row in rows}
     if len(found) != len(rows):
         raise StepError("%s names a figure of one case twice" % path)
-    for case in cases():
+    for case in (cases() if expected is None else expected):
         for name in case.figures:
             if (case.bench, case.corner, case.vdd, name) not in found:
                 raise StepError("%s holds no %s of the %s bench at %s and %g V" % (path, name, case.bench,

@@ -21,7 +21,7 @@ doc/sizing.rst and the pump half in doc/pump.rst.
 Two commands do all the set-up on a fresh machine:
 
     make         # virtual environment in .venv, device tables, netlists and layouts into build/
-    make test    # the unit tests, the bench tests, the ring and pump acceptance and the fault tests
+    make test    # the unit tests, the bench tests, the ring and pump acceptance and the fault tests, one process per core
 
 Other targets:
 
@@ -38,6 +38,7 @@ Other targets:
 | make chain-accept | kick_ring driving kick_pump in ngspice for the joint sizes and two neighbours, which rewrite doc/chain_acceptance_KIT.csv |
 | make pump-size | the pump sizes on the pump model, which rewrite doc/pump_size_KIT.rst and, where a size meets every figure, the pump of designs/KIT.toml |
 | make datasheet | the datasheet pages doc/datasheet_KIT.rst |
+| make bench-steps | each bench with its own time step and with a ten times finer one at every corner, which rewrites doc/bench_steps_sky130.csv |
 
 ## Tools that the project needs
 
