@@ -229,13 +229,14 @@ Model against ngspice
 ``make accept`` runs an ngspice bisection of the minimum supply on the osc bench for the
 committed design of each kit and for two others whose ring has its width ratio doubled and
 halved, at every corner, from 40 to 200 mV in six steps (2.5 mV), and writes the figures to
-doc/ring_acceptance_sky130.csv and doc/ring_acceptance_sg13g2.csv. Each run lasts a number of
-clock periods, never a fixed time, and its largest step is a thousandth of a period. A run
-that ngspice stops with "Timestep too small" is repeated once with a step ten times finer. The
-acceptance test (tests/test_ring_acceptance.py) computes the model's minimum supply again from
-the tables, holds it within 20 mV of the committed figure at every corner of every design,
-prints the largest gap per corner, and fails where the file does not hold the designs that the
-design files now give.
+doc/ring_acceptance_sky130.csv and doc/ring_acceptance_sg13g2.csv. Each run lasts six
+estimated clock periods with a margin, never a fixed time. The bench's probe takes 660 points
+in such a period and its main run a thousand in each probed period, so both steps follow the
+estimate at every VIN. A run that ngspice stops with "Timestep too small" is repeated once
+with both steps ten times finer. The acceptance test (tests/test_ring_acceptance.py)
+computes the model's minimum supply again from the tables, holds it within 20 mV of the
+committed figure at every corner of every design, prints the largest gap per corner, and
+fails where the file does not hold the designs that the design files now give.
 
 .. list-table:: Largest gap per corner, model less ngspice, from the acceptance test
    :header-rows: 1

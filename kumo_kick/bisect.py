@@ -3,8 +3,9 @@
 This is the ngspice reference that the ring model's prediction is held against, so its
 verdicts take nothing from the model. Every run is as long as a few clock periods,
 estimated from the last measured period (or from a caller's hint before any is measured)
-with a margin, and a run whose window caught too few edges is repeated at the same VIN
-with a longer period. A run whose clock hardly moves is a dead ring and fails at once.
+with a margin, and the bench's probe steps by the same estimate. A run that counted fewer
+rising edges than the bench settles and reads over is repeated at the same VIN with twice
+the length. A run whose clock hardly moves is a dead ring and fails at once.
 """
 
 import math
@@ -20,12 +21,19 @@ OSC_BENCH = sweep.OSC_BENCH
 
 STEPS = 6
 RERUNS = 3
-MIN_EDGES = 3
+
+# points of the main run in one probed clock period
 POINTS_PER_PERIOD = 1000
+
+# The probe steps by the run's period rather than by the bench's own rule, which is too
+# coarse for the SG13G2 ring and, below 200 mV, finer than the estimate needs. At this many
+# points the first run, at the margin times 2.2 ms, probes at the bench's own 5 us.
+PROBE_POINTS_PER_PERIOD = 660
 
 # ngspice can stop with "Timestep too small" on a Schmitt stage's inner node when the step is
 # coarse against the real clock, as on SG13G2 from the first, slow period estimate. Such a run
-# is repeated once at the same VIN and length with a step this many times finer.
+# is repeated once at the same VIN and length with the probe's and the main run's steps this
+# many times finer.
 FINER_STEP = 10
 
 # the top of the upward search when the ring fails at the given high end
@@ -37,16 +45,20 @@ FIRST_PERIOD = 2.2e-3
 # n kT/q of a subthreshold stage, for scaling a measured period to another VIN
 SLOPE = 0.036
 
-# Each run is this many times the estimated period, so that a ring slightly slower than
-# estimated still leaves MIN_EDGES edges in the window.
+# A run's period is this many times the estimated period, and the run lasts one such period
+# for each edge that the bench counts. A ring up to this much slower than estimated then
+# still gives all its edges, when its first comes within one of its periods.
 PERIOD_MARGIN = 1.5
 
 # Under this swing the osc bench takes the ring as dead and prints no frequency, so the
-# run fails its VIN with no rerun. A live ring whose half period outlasts the whole window
-# would read as dead too, which takes a ring about nine times slower than estimated.
+# run fails its VIN with no rerun. A live ring whose half period outlasts the late half of
+# the run would read as dead too, which takes a ring about nine times slower than estimated.
 DEAD_SWING = 0.1
 
-WINDOW = re.compile(r"^\.param\s+window\s*=\s*\{\s*([0-9.]+)\s*\*\s*period\s*\}\s*$", re.M)
+# the bench's counts of rising edges to settle and to read over
+EDGE_COUNTS = ("settle_edges", "window_edges")
+
+FIGURES = sweep.OSC_FIGURES + ("edges",)
 
 
 class BenchError(ValueError):
@@ -83,16 +95,26 @@ def _set_param(deck, name, value):
     return deck
 
 
-def osc_deck(kit, corner, netlist_text, vdd, period, temperature=27.0, points=POINTS_PER_PERIOD):
-    """The osc bench at one VIN with its length set by the period and its step by the points
-    per period, and the number of periods in its window."""
+def _count_param(deck, name):
+    values = [value.strip() for value in re.findall(r"^\.param\s+%s\s*=(.*)$" % name, deck, re.M)]
+    if len(values) != 1 or not values[0].isdigit() or int(values[0]) < 1:
+        found = "; ".join(".param %s = %s" % (name, value) for value in values) or "no such line"
+        raise BenchError("the osc bench needs one .param %s line with a whole number of edges, not %s"
+                         % (name, found))
+    return int(values[0])
+
+
+def osc_deck(kit, corner, netlist_text, vdd, period, temperature=27.0, points=POINTS_PER_PERIOD,
+             probe_points=PROBE_POINTS_PER_PERIOD):
+    """The osc bench at one VIN, capped at one period for each edge that it counts, probed at
+    probe_points per period and stepped at points per probed clock period, and the number of
+    rising edges that a whole run counts."""
     deck = ngspice.bench_deck(OSC_BENCH, kit, corner, netlist_text, {"vdd": vdd}, temp=temperature)
-    deck = _set_param(deck, "period", "%.6g" % period)
-    deck = _set_param(deck, "step", "{period / %d}" % points)
-    windows = WINDOW.findall(deck)
-    if len(windows) != 1:
-        raise BenchError("the osc bench needs one window line of the form .param window = {N * period}")
-    return deck, float(windows[0])
+    edges = sum(_count_param(deck, name) for name in EDGE_COUNTS)
+    deck = _set_param(deck, "cap", "%.6g" % (edges * period))
+    deck = _set_param(deck, "probe_step", "%.6g" % (period / probe_points))
+    deck = _set_param(deck, "points", "%d" % points)
+    return deck, edges
 
 
 class _Search:
@@ -117,32 +139,37 @@ class _Search:
         return PERIOD_MARGIN * period
 
     def simulate(self, vdd, period):
+        """The run at vdd with the given period, and whether it counted all the bench's edges."""
         name = "%02d_%.3fmV" % (len(self.runs), vdd * 1e3)
-        for points, suffix in ((POINTS_PER_PERIOD, ""), (POINTS_PER_PERIOD * FINER_STEP, "_finer")):
-            deck, window_periods = osc_deck(self.kit, self.corner, self.netlist_text, vdd, period,
-                                            self.temperature, points)
+        for finer, suffix in ((1, ""), (FINER_STEP, "_finer")):
+            deck, wanted = osc_deck(self.kit, self.corner, self.netlist_text, vdd, period, self.temperature,
+                                    POINTS_PER_PERIOD * finer, PROBE_POINTS_PER_PERIOD * finer)
             folder = self.folder / (name + suffix)
             try:
-                figures = ngspice.run(deck, folder, self.kit, expect=sweep.OSC_FIGURES)
+                figures = ngspice.run(deck, folder, self.kit, expect=FIGURES)
                 break
             except ngspice.SimulationError as error:
                 if suffix or "Timestep too small" not in str(error):
                     raise
         if figures["oscillates"] not in (0.0, 1.0):
             raise ngspice.SimulationError("ngspice in %s printed oscillates = %g" % (folder, figures["oscillates"]))
+        edges = figures["edges"]
+        if edges not in range(wanted + 1):
+            raise ngspice.SimulationError("ngspice in %s printed edges = %g, not a count from 0 to %d"
+                                          % (folder, edges, wanted))
         run = Run(vdd, figures["swing_frac"], figures["freq_khz"], figures["iin_na"],
                   figures["oscillates"] == 1.0, period)
         self.runs.append(run)
-        return run, figures["freq_khz"] * 1e3 * window_periods * period
+        return run, edges == wanted
 
     def passes(self, vdd):
-        # The last run decides, also when its window still held too few edges.
+        # The last run decides, also when it still counted too few edges.
         period = self.estimate(vdd)
         for _ in range(1 + RERUNS):
-            run, edges = self.simulate(vdd, period)
+            run, whole = self.simulate(vdd, period)
             if run.freq_khz > 0:
                 self.measured = (1e-3 / run.freq_khz, vdd)
-            if edges >= MIN_EDGES or run.swing_frac < DEAD_SWING:
+            if whole or run.swing_frac < DEAD_SWING:
                 break
             period *= 2
         return run.passed

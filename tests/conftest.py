@@ -15,6 +15,15 @@ def run_folder(tmp_path):
     return tmp_path
 
 
+@pytest.fixture
+def no_models(monkeypatch):
+    """Stand-ins of ideal sources hold no kit device, so their decks carry the model library
+    line as a comment. Loading the library takes about 4 s of every run."""
+    from kumo_kick.kits import Kit
+    lib_line = Kit.lib_line
+    monkeypatch.setattr(Kit, "lib_line", lambda self, *args, **kwargs: "* " + lib_line(self, *args, **kwargs))
+
+
 def pytest_configure(config):
     # every simulation in the tests is one ngspice thread
     os.environ.setdefault("OMP_NUM_THREADS", "1")

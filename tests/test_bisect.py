@@ -1,9 +1,10 @@
 import math
+import re
 
 import pytest
 
 from kumo_kick import bisect, ngspice
-from kumo_kick.kits import Kit, UnknownKit, get_kit
+from kumo_kick.kits import UnknownKit, get_kit
 
 from conftest import CASES
 
@@ -12,13 +13,8 @@ HIGH = 0.20
 RESOLUTION = (HIGH - LOW) / 2 ** bisect.STEPS
 UPWARD_RESOLUTION = (bisect.UPPER - HIGH) / 2 ** bisect.STEPS
 
-
-@pytest.fixture
-def no_models(monkeypatch):
-    """The stand-ins hold no kit device, so their decks carry the model library line as a
-    comment. Loading the library takes about 4 s of every run."""
-    lib_line = Kit.lib_line
-    monkeypatch.setattr(Kit, "lib_line", lambda self, *args, **kwargs: "* " + lib_line(self, *args, **kwargs))
+# rising edges of a whole run of the osc bench, three to settle and three to read over
+EDGES = 6
 
 
 def case(name):
@@ -64,6 +60,24 @@ def run_folders(folder):
     return sorted(path.name for path in folder.iterdir() if path.is_dir())
 
 
+def param(deck, name):
+    values = re.findall(r"^\.param\s+%s\s*=\s*(\S+)\s*$" % name, deck, re.M)
+    assert len(values) == 1, "the deck has %d .param %s lines" % (len(values), name)
+    return float(values[0])
+
+
+def assert_decks_follow_the_periods(folder, runs):
+    """Each run's deck is capped at one run period per edge and probed at the bisection's
+    points per run period, at every VIN."""
+    names = run_folders(folder)
+    assert len(names) == len(runs)
+    for name, run in zip(names, runs):
+        deck = (folder / name / "deck.sp").read_text()
+        assert param(deck, "cap") == pytest.approx(EDGES * run.period, rel=1e-5)
+        assert param(deck, "probe_step") == pytest.approx(run.period / bisect.PROBE_POINTS_PER_PERIOD, rel=1e-5)
+        assert param(deck, "points") == bisect.POINTS_PER_PERIOD
+
+
 def test_threshold_found_within_one_resolution(no_models, tmp_path):
     result = bisect.minimum_supply("sky130", ring_with_threshold(0.123), "tt", tmp_path)
     assert 0.123 < result.vdd <= 0.123 + RESOLUTION
@@ -78,7 +92,7 @@ def test_threshold_found_within_one_resolution(no_models, tmp_path):
     assert max(run.vdd for run in result.runs if not run.passed) == pytest.approx(result.vdd - RESOLUTION)
     assert min(run.vdd for run in result.runs if run.passed) == result.vdd
 
-    # The stand-in's period changes by up to 1.12 times more than the estimate between VINs,
+    # The stand-in's period changes by up to 1.25 times more than the estimate between VINs,
     # inside the margin, so no VIN is run twice.
     assert [run.vdd for run in result.runs[:2]] == [HIGH, LOW]
     assert [run.period for run in result.runs] == pytest.approx(expected_periods(result.runs), rel=1e-6)
@@ -87,7 +101,7 @@ def test_threshold_found_within_one_resolution(no_models, tmp_path):
     for run in result.runs:
         if run.freq_khz > 0:
             assert run.freq_khz == pytest.approx(1e-3 / stand_in_period(run.vdd), rel=0.01)
-    assert len(run_folders(tmp_path)) == len(result.runs)
+    assert_decks_follow_the_periods(tmp_path, result.runs)
 
 
 def test_period_hint_sets_the_length_until_a_period_is_measured(no_models, tmp_path):
@@ -103,6 +117,7 @@ def test_period_hint_sets_the_length_until_a_period_is_measured(no_models, tmp_p
     assert calls == [HIGH]
     assert [run.period for run in result.runs] == pytest.approx(expected_periods(result.runs, hint=hint), rel=1e-6)
     assert not reruns(result.runs)
+    assert_decks_follow_the_periods(tmp_path, result.runs)
 
 
 def test_period_hint_serves_every_run_of_a_dead_ring(no_models, tmp_path):
@@ -113,10 +128,11 @@ def test_period_hint_serves_every_run_of_a_dead_ring(no_models, tmp_path):
         [bisect.PERIOD_MARGIN * stand_in_period(HIGH), bisect.PERIOD_MARGIN * stand_in_period(bisect.UPPER)], rel=1e-9)
 
 
-@pytest.mark.parametrize("slower, runs_at_high", [(1.4, 1), (1.6, 2)])
+@pytest.mark.parametrize("slower, runs_at_high", [(1.7, 1), (1.9, 2)])
 def test_margin_takes_a_ring_slightly_slower_than_estimated(no_models, tmp_path, slower, runs_at_high):
-    # The window holds 3 x 1.5 estimated periods, so a ring up to 1.5 times slower than the
-    # estimate leaves 3 edges in it and is not run again.
+    # The run lasts 6 x 1.5 estimated periods. The stand-in's first rising edge comes at the
+    # end of the VIN ramp and its sixth five of its periods later, so a ring up to 1.8 times
+    # slower than the estimate gives all six edges and is not run again.
     result = bisect.minimum_supply("sky130", ring_with_threshold(0.123), "tt", tmp_path,
                                    period_hint=lambda vdd: stand_in_period(vdd) / slower)
     at_high = [run for run in result.runs if run.vdd == HIGH]
@@ -130,7 +146,8 @@ def test_margin_takes_a_ring_slightly_slower_than_estimated(no_models, tmp_path,
 
 @pytest.mark.parametrize("share, runs_at_high", [(0.098, 1), (0.102, 2)])
 def test_swing_under_the_dead_mark_is_not_run_again(no_models, tmp_path, share, runs_at_high):
-    # The stand-in's one step lies inside the first window at 200 mV and before the second.
+    # The stand-in's one step lies in the late half of the first run at 200 mV, from 9.9 to
+    # 19.8 ms, and before the late half of the second.
     text = case("osc_step.spice")
     line = ".param share = 0.098\n"
     assert line in text
@@ -185,8 +202,8 @@ def test_slow_ring_is_run_again_with_longer_periods(no_models, tmp_path):
     first = result.runs[0]
     assert (first.vdd, first.freq_khz) == (HIGH, 0)
     assert first.period == pytest.approx(bisect.PERIOD_MARGIN * bisect.FIRST_PERIOD)
-    # the window holds less than half a period, so the first swing reads short, but not
-    # under the dead mark
+    # The first run, 19.8 ms long, counts no edge past the VIN ramp and reads half a period
+    # in its late half, so its swing reads short, but not under the dead mark.
     assert not first.passed
     assert first.swing_frac > bisect.DEAD_SWING
 
@@ -196,6 +213,7 @@ def test_slow_ring_is_run_again_with_longer_periods(no_models, tmp_path):
     assert at_high[-1].freq_khz == pytest.approx(0.05, rel=0.01)
     assert result.vdd == LOW
     assert result.runs[-1].period == pytest.approx(expected_periods(result.runs)[-1], rel=1e-6)
+    assert_decks_follow_the_periods(tmp_path, result.runs)
 
 
 def test_garbled_netlist_raises(tmp_path):
@@ -224,16 +242,30 @@ def test_minimum_supplies_rejects_a_corner_named_twice(tmp_path):
         bisect.minimum_supplies("sky130", "", ["tt", "sf", "tt"], tmp_path)
 
 
-def test_deck_sets_period_and_step(no_models):
-    deck, window_periods = bisect.osc_deck(get_kit("sky130"), "tt", "", 0.1, 0.5e-3)
-    assert ".param period = 0.0005\n" in deck
-    assert ".param step = {period / 1000}\n" in deck
-    assert "2.2m" not in deck and "0.5u" not in deck
-    assert window_periods == 3
+def test_deck_sets_cap_probe_step_and_points(no_models):
+    deck, edges = bisect.osc_deck(get_kit("sky130"), "tt", "", 0.1, 0.5e-3)
+    assert edges == EDGES
+    assert ".param cap = 0.003\n" in deck
+    assert ".param probe_step = %.6g\n" % (0.5e-3 / bisect.PROBE_POINTS_PER_PERIOD) in deck
+    assert ".param points = 1000\n" in deck
+    assert "max(steep, mild)" not in deck and "min(steep, mild)" not in deck
 
 
-@pytest.mark.parametrize("line", [".param period = 2.2m", ".param step = 0.5u", ".param window = {3 * period}"])
-def test_bench_without_a_length_line_fails(no_models, tmp_path, monkeypatch, line):
+def test_finer_deck_sets_finer_steps(no_models):
+    deck, _ = bisect.osc_deck(get_kit("sky130"), "tt", "", 0.1, 0.5e-3, points=10000, probe_points=6600)
+    assert ".param cap = 0.003\n" in deck
+    assert ".param probe_step = %.6g\n" % (0.5e-3 / 6600) in deck
+    assert ".param points = 10000\n" in deck
+
+
+@pytest.mark.parametrize("line", [
+    ".param cap = {6 * period * max(steep, mild)}",
+    ".param probe_step = {period / probe_points * min(steep, mild)}",
+    ".param points = 200",
+    ".param settle_edges = 3",
+    ".param window_edges = 3",
+])
+def test_bench_without_a_line_that_the_bisection_sets_fails(no_models, tmp_path, monkeypatch, line):
     text = bisect.OSC_BENCH.read_text()
     assert line in text
     bench = tmp_path / "osc.sp"
@@ -244,20 +276,58 @@ def test_bench_without_a_length_line_fails(no_models, tmp_path, monkeypatch, lin
     assert not (tmp_path / "runs").exists()
 
 
-def test_bench_with_two_period_lines_fails(no_models):
-    text = case("osc_swing_everywhere.spice") + ".param period = 1m\n"
-    with pytest.raises(bisect.BenchError, match="period"):
+@pytest.mark.parametrize("line", [".param cap = 1m", ".param probe_step = 1u", ".param points = 50",
+                                  ".param window_edges = 2"])
+def test_bench_with_two_such_lines_fails(no_models, line):
+    name = line.split()[1]
+    text = case("osc_swing_everywhere.spice") + line + "\n"
+    with pytest.raises(bisect.BenchError, match=name):
         bisect.osc_deck(get_kit("sky130"), "tt", text, 0.1, 0.5e-3)
 
 
-def test_garbled_oscillates_flag_fails(no_models, tmp_path, monkeypatch):
+@pytest.mark.parametrize("count", ["{3}", "2.5", "0", "-3", "three", ""])
+def test_bench_with_a_garbled_edge_count_fails(no_models, tmp_path, monkeypatch, count):
+    text = bisect.OSC_BENCH.read_text()
+    line = ".param settle_edges = 3\n"
+    assert line in text
     bench = tmp_path / "osc.sp"
-    bench.write_text("* osc stand-in printing fixed figures\n"
-                     ".param period = 2.2m\n.param step = 0.5u\n.param window = {3 * period}\n"
-                     ".control\necho \"swing_frac = 0.95\"\necho \"freq_khz = 2\"\n"
-                     "echo \"oscillates = 0.5\"\necho \"iin_na = 1\"\n.endc\n.end\n")
+    bench.write_text(text.replace(line, ".param settle_edges = %s\n" % count))
     monkeypatch.setattr(bisect, "OSC_BENCH", bench)
-    with pytest.raises(ngspice.SimulationError, match="oscillates = 0.5"):
+    with pytest.raises(bisect.BenchError, match="settle_edges"):
+        bisect.osc_deck(get_kit("sky130"), "tt", "", 0.1, 0.5e-3)
+
+
+def printing_bench(folder, oscillates="1", edges="6"):
+    """A stand-in of the osc bench that holds the lines the bisection sets and prints fixed
+    figures, edges left out when it is None."""
+    lines = ["* osc stand-in printing fixed figures", ".param cap = 1m", ".param probe_step = 1u",
+             ".param points = 200", ".param settle_edges = 3", ".param window_edges = 3", ".control",
+             'echo "swing_frac = 0.95"', 'echo "freq_khz = 2"', 'echo "oscillates = %s"' % oscillates,
+             'echo "iin_na = 1"']
+    if edges is not None:
+        lines.append('echo "edges = %s"' % edges)
+    bench = folder / "osc.sp"
+    bench.write_text("\n".join(lines + [".endc", ".end"]) + "\n")
+    return bench
+
+
+def test_printing_bench_passes_everywhere(no_models, tmp_path, monkeypatch):
+    monkeypatch.setattr(bisect, "OSC_BENCH", printing_bench(tmp_path))
+    result = bisect.minimum_supply("sky130", "", "tt", tmp_path / "runs")
+    assert result.vdd == LOW and result.passed_at_low
+    assert [run.vdd for run in result.runs] == [HIGH, LOW]
+
+
+@pytest.mark.parametrize("oscillates, edges, message", [
+    ("0.5", "6", "oscillates = 0.5"),
+    ("1", "2.5", "edges = 2.5"),
+    ("1", "7", "edges = 7"),
+    ("1", "-1", "edges = -1"),
+    ("1", None, "printed no edges"),
+])
+def test_garbled_figures_fail(no_models, tmp_path, monkeypatch, oscillates, edges, message):
+    monkeypatch.setattr(bisect, "OSC_BENCH", printing_bench(tmp_path, oscillates, edges))
+    with pytest.raises(ngspice.SimulationError, match=message):
         bisect.minimum_supply("sky130", "", "tt", tmp_path / "runs")
 
 
@@ -294,11 +364,11 @@ class StoppingNgspice:
         self.steps = []
 
     def __call__(self, deck, folder, kit, expect=()):
-        points = int(deck.split(".param step = {period / ")[1].split("}")[0])
-        self.steps.append((folder.name, points))
+        points = int(param(deck, "points"))
+        self.steps.append((folder.name, points, param(deck, "probe_step"), param(deck, "cap")))
         if points < self.finest_points:
             raise ngspice.SimulationError("ngspice failed in %s: %s" % (folder, self.reason))
-        return {"swing_frac": 0.95, "freq_khz": 2.0, "oscillates": 1.0, "iin_na": 10.0}
+        return {"swing_frac": 0.95, "freq_khz": 2.0, "oscillates": 1.0, "iin_na": 10.0, "edges": float(EDGES)}
 
 
 def test_timestep_too_small_is_run_again_with_a_finer_step(no_models, tmp_path, monkeypatch):
@@ -307,9 +377,16 @@ def test_timestep_too_small_is_run_again_with_a_finer_step(no_models, tmp_path, 
     result = bisect.minimum_supply("sky130", "", "tt", tmp_path)
     assert result.vdd == LOW and result.passed_at_low
     finer = bisect.POINTS_PER_PERIOD * bisect.FINER_STEP
-    assert stand_in.steps == [("00_200.000mV", bisect.POINTS_PER_PERIOD), ("00_200.000mV_finer", finer),
-                              ("01_40.000mV", bisect.POINTS_PER_PERIOD), ("01_40.000mV_finer", finer)]
+    names, points, probe_steps, caps = zip(*stand_in.steps)
+    assert names == ("00_200.000mV", "00_200.000mV_finer", "01_40.000mV", "01_40.000mV_finer")
+    assert points == (bisect.POINTS_PER_PERIOD, finer) * 2
     assert [run.vdd for run in result.runs] == [HIGH, LOW]
+
+    # the probe's step is finer by the same factor, at the same length
+    first_period = bisect.PERIOD_MARGIN * bisect.FIRST_PERIOD
+    assert probe_steps[0] == pytest.approx(first_period / bisect.PROBE_POINTS_PER_PERIOD, rel=1e-5)
+    assert probe_steps[1::2] == pytest.approx([step / bisect.FINER_STEP for step in probe_steps[0::2]], rel=1e-5)
+    assert caps[1::2] == caps[0::2]
 
 
 def test_other_failure_is_not_run_again(no_models, tmp_path, monkeypatch):
@@ -317,7 +394,7 @@ def test_other_failure_is_not_run_again(no_models, tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run", stand_in)
     with pytest.raises(ngspice.SimulationError, match="singular matrix"):
         bisect.minimum_supply("sky130", "", "tt", tmp_path)
-    assert stand_in.steps == [("00_200.000mV", bisect.POINTS_PER_PERIOD)]
+    assert [step[:2] for step in stand_in.steps] == [("00_200.000mV", bisect.POINTS_PER_PERIOD)]
 
 
 def test_timestep_too_small_at_the_finer_step_fails(no_models, tmp_path, monkeypatch):
@@ -325,4 +402,4 @@ def test_timestep_too_small_at_the_finer_step_fails(no_models, tmp_path, monkeyp
     monkeypatch.setattr(ngspice, "run", stand_in)
     with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
         bisect.minimum_supply("sky130", "", "tt", tmp_path)
-    assert [name for name, _ in stand_in.steps] == ["00_200.000mV", "00_200.000mV_finer"]
+    assert [step[0] for step in stand_in.steps] == ["00_200.000mV", "00_200.000mV_finer"]

@@ -1,6 +1,6 @@
-from dataclasses import replace
-
+import math
 import re
+from dataclasses import replace
 
 import pytest
 
@@ -13,21 +13,46 @@ KIT = get_kit("sky130")
 PUMPED_BENCH = ROOT / "benches" / "osc_pump.sp"
 
 
-def run_osc(netlist_text, folder, corner="tt"):
-    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, corner, netlist_text, {"vdd": 0.2})
-    return ngspice.run(deck, folder, KIT, expect=sweep.OSC_FIGURES)
+# the rising edges that a whole run counts, three to settle and three to read over
+EDGES = 6
+
+# The cap at a VIN is six periods of 2.2 ms scaled by the bench's milder slope above 200 mV
+# and its steeper slope below.
+CAP_200MV = 6 * 2.2e-3
+CAP_400MV = CAP_200MV * 2 * math.exp(-0.2 / 0.060)
+
+
+def run_osc(netlist_text, folder, corner="tt", vdd=0.2):
+    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, corner, netlist_text, {"vdd": vdd})
+    return ngspice.run(deck, folder, KIT, expect=sweep.OSC_FIGURES + ("edges",))
 
 
 def case(name):
     return (CASES / name).read_text()
 
 
+def sine(frequency, middle=0.5, amplitude=0.475):
+    """The sine stand-in at a frequency in Hz, with its middle and amplitude as shares of VIN.
+    It starts low, so its k-th rising edge through VIN/2 comes k - 0.75 periods in."""
+    text = case("osc_sine.spice")
+    for name, default, value in (("middle", "0.5", middle), ("amplitude", "0.475", amplitude),
+                                 ("frequency", "2k", frequency)):
+        line = ".param %s = %s\n" % (name, default)
+        assert line in text
+        text = text.replace(line, ".param %s = %r\n" % (name, value))
+    return text
+
+
+def sixth_edge(frequency):
+    return 5.25 / frequency
+
+
 def test_swing_just_above_limit(tmp_path):
     figures = run_osc(case("osc_swing_above.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.905, abs=0.002)
     assert figures["oscillates"] == 1
-    # The sine is high where the window opens, so an edge counted there would show.
     assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
+    assert figures["edges"] == EDGES
 
 
 def test_swing_just_below_limit(tmp_path):
@@ -35,6 +60,7 @@ def test_swing_just_below_limit(tmp_path):
     assert figures["swing_frac"] == pytest.approx(0.895, abs=0.002)
     assert figures["oscillates"] == 0
     assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
+    assert figures["edges"] == EDGES
 
 
 def test_flat_clock_reads_dead(tmp_path):
@@ -52,6 +78,104 @@ def test_dead_ring_reads_dead(tmp_path):
     assert figures["swing_frac"] < 0.05
     assert figures["freq_khz"] == 0
     assert figures["oscillates"] == 0
+
+
+# the bench's own logic on stand-ins of ideal sources
+
+@pytest.mark.parametrize("vdd, frequency", [(0.2, 2e3), (0.4, 5.65e3), (0.4, 300e3)])
+def test_clock_is_read_over_three_whole_periods(no_models, tmp_path, vdd, frequency):
+    figures = run_osc(sine(frequency), tmp_path, vdd=vdd)
+    assert figures["edges"] == EDGES
+    assert figures["freq_khz"] == pytest.approx(frequency / 1e3, rel=0.005)
+    assert figures["swing_frac"] == pytest.approx(0.95, abs=0.002)
+    assert figures["oscillates"] == 1
+
+
+def test_window_runs_from_the_third_rising_edge_to_the_sixth(no_models, tmp_path):
+    figures = run_osc(sine(2e3), tmp_path)
+    assert figures["tstart"] == pytest.approx(2.25 / 2e3, rel=0.001)
+    assert figures["tstop"] == pytest.approx(sixth_edge(2e3), rel=0.001)
+
+
+@pytest.mark.xfail(strict=True, reason="kick:miss:osc_vin_ramp")
+def test_fast_clock_at_400mv_is_read_after_the_vin_ramp(no_models, tmp_path):
+    # The third rising edge of a 1 MHz clock comes within VIN's 10 us ramp.
+    figures = run_osc(sine(1e6), tmp_path, vdd=0.4)
+    assert figures["edges"] == EDGES
+    assert figures["freq_khz"] == pytest.approx(1e3, rel=0.005)
+    assert figures["swing_frac"] == pytest.approx(0.95, abs=0.002)
+
+
+@pytest.mark.parametrize("vdd, cap, inside, past", [
+    (0.2, CAP_200MV, 405.0, 390.0),
+    (0.4, CAP_400MV, 5.65e3, 5.5e3),
+])
+def test_clock_past_the_cap_reads_its_late_half_with_no_frequency(no_models, tmp_path, vdd, cap, inside, past):
+    assert sixth_edge(inside) < 0.999 * cap < sixth_edge(past)
+    figures = run_osc(sine(inside), tmp_path / "inside", vdd=vdd)
+    assert figures["edges"] == EDGES
+    assert figures["freq_khz"] == pytest.approx(inside / 1e3, rel=0.005)
+
+    # The late half of the cap holds more than two periods, so the whole swing.
+    figures = run_osc(sine(past), tmp_path / "past", vdd=vdd)
+    assert figures["edges"] == EDGES - 1
+    assert figures["freq_khz"] == 0
+    assert figures["swing_frac"] == pytest.approx(0.95, abs=0.002)
+    assert figures["oscillates"] == 1
+
+
+def test_clock_far_slower_than_the_cap_reads_its_late_half(no_models, tmp_path):
+    # Between 6.6 and 13.2 ms the 50 Hz clock rises from 118.8 degrees to its top at 180
+    # degrees and falls to 237.6 degrees, with no rising edge through VIN/2.
+    figures = run_osc(sine(50.0), tmp_path)
+    assert figures["edges"] == 0
+    assert figures["freq_khz"] == 0
+    start = 2 * math.pi * 50 * CAP_200MV / 2
+    assert figures["swing_frac"] == pytest.approx(0.475 * (1 + math.cos(start)), abs=0.002)
+    assert figures["oscillates"] == 0
+
+
+@pytest.mark.parametrize("amplitude, edges, freq_khz", [(0.199, 0, 0.0), (0.201, EDGES, 2.0)])
+def test_clock_that_never_reaches_half_of_vin_reads_no_frequency(no_models, tmp_path, amplitude, edges, freq_khz):
+    # about 0.3 of VIN, so its top lies just under or just over VIN/2
+    figures = run_osc(sine(2e3, middle=0.3, amplitude=amplitude), tmp_path)
+    assert figures["edges"] == edges
+    assert figures["freq_khz"] == pytest.approx(freq_khz, rel=0.005)
+    assert figures["swing_frac"] == pytest.approx(2 * amplitude, abs=0.002)
+    assert figures["oscillates"] == 0
+
+
+@pytest.mark.parametrize("amplitude, freq_khz", [(0.049, 0.0), (0.051, 2.0)])
+def test_swing_just_under_the_dead_mark_reads_no_frequency(no_models, tmp_path, amplitude, freq_khz):
+    figures = run_osc(sine(2e3, amplitude=amplitude), tmp_path)
+    assert figures["edges"] == EDGES
+    assert figures["swing_frac"] == pytest.approx(2 * amplitude, abs=0.002)
+    assert figures["freq_khz"] == pytest.approx(freq_khz, rel=0.005)
+    assert figures["oscillates"] == 0
+
+
+@pytest.mark.parametrize("middle", [0.3, 0.8])
+def test_flat_clock_off_the_middle_reads_dead(no_models, tmp_path, middle):
+    figures = run_osc(sine(2e3, middle=middle, amplitude=0.0), tmp_path)
+    assert figures["swing_frac"] < 0.001
+    assert figures["freq_khz"] == 0
+    assert figures["oscillates"] == 0
+    assert figures["edges"] == 0
+
+
+@pytest.mark.xfail(strict=True, reason="kick:miss:osc_aborted_run")
+def test_aborted_run_prints_no_figures(no_models, tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
+        run_osc(case("osc_abort.spice"), tmp_path)
+    printed = ngspice.parse_figures((tmp_path / "deck.log").read_text())
+    assert not set(printed) & set(sweep.OSC_FIGURES)
+
+
+@pytest.mark.parametrize("params", [{}, {"vdd": "abc"}, {"vdd": 0}, {"vdd": -0.2}])
+def test_missing_or_garbled_vin_fails(no_models, tmp_path, params):
+    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, "tt", sine(2e3), params)
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+        ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES)
 
 
 def test_garbled_netlist_fails(tmp_path):
