@@ -133,20 +133,27 @@ class Pump:
         leaks, so the charge is integrated by backward Euler and can never exceed the series
         capacitance times the bias."""
         first = np.maximum(np.asarray(reverse_v, dtype=float), 0.0)
-        voltage = first.copy()
-        start = first.copy()
+        series = np.broadcast_to(np.asarray(series, dtype=float), first.shape)
+        element = _ScalarElement(self.element)
+        voltages = first.reshape(-1).tolist()
+        start = list(voltages)
+        zeros = [0.0] * len(voltages)
         weights = SUBSTEP_RATIO ** np.arange(SUBSTEPS)
-        for step in duration * weights / weights.sum():
-            rate = step / series
+        for step in (duration * weights / weights.sum()).tolist():
+            rates = [step / value for value in series.reshape(-1).tolist()]
             for _ in range(NEWTON_ITERATIONS):
-                current, slope = self.element.current_and_slope(-voltage)
-                current, slope = -self.scale * current, self.scale * slope
-                update = (voltage - start + rate * current) / (1.0 + rate * slope)
-                voltage = np.maximum(voltage - update, 0.0)
-                if np.abs(update).max() < 1e-7:
+                # each element reverse biased by the voltage left on it
+                currents, slopes = element.currents_and_slopes(zeros, voltages, self.scale)
+                largest = 0.0
+                for number, voltage in enumerate(voltages):
+                    rate = rates[number]
+                    update = (voltage - start[number] - rate * currents[number]) / (1.0 + rate * slopes[number])
+                    voltages[number] = max(voltage - update, 0.0)
+                    largest = max(largest, abs(update))
+                if largest < 1e-7:
                     break
-            start = voltage
-        return series * (first - voltage) / duration
+            start = list(voltages)
+        return series * (first - np.reshape(voltages, first.shape)) / duration
 
     def series_f(self, load_f):
         """The capacitance that each element discharges while it conducts, its two nodes in series."""
@@ -231,28 +238,27 @@ class Pump:
         clock.check()
         load.check()
         half = 0.5 / clock.freq_hz
-        nodes = self.stages + 1
-        capacitance = np.concatenate([self.flying_f + self.parasitic_f,
-                                      [load.capacitance_f + self.output_parasitic_f]])
-        jump = np.concatenate([clock.swing_v * self.ratio, [0.0]])
+        capacitance = (self.flying_f + self.parasitic_f).tolist() + [load.capacitance_f + self.output_parasitic_f]
+        jump = (clock.swing_v * self.ratio).tolist()
+        element = _ScalarElement(self.element)
 
         # odd nodes hang on ck, even ones on ckb, and ck starts low
-        on_ck = np.array([(node + 1) % 2 == 1 for node in range(self.stages)] + [False])
-        on_ckb = np.array([(node + 1) % 2 == 0 for node in range(self.stages)] + [False])
-        voltages = np.zeros(nodes)
+        on_ck = [(node + 1) % 2 == 1 for node in range(self.stages)]
+        voltages = [0.0] * (self.stages + 1)
 
         weights = SUBSTEP_RATIO ** np.arange(SUBSTEPS)
-        steps = half * weights / weights.sum()
+        steps = (half * weights / weights.sum()).tolist()
         times, levels = [0.0], [0.0]
         reached = None
         time = 0.0
         for number in range(2 * periods):
             if number > 0:
-                rising_ck = number % 2 == 1
-                sign_ck = 1.0 if rising_ck else -1.0
-                voltages = voltages + sign_ck * jump * on_ck - sign_ck * jump * on_ckb
+                sign_ck = 1.0 if number % 2 == 1 else -1.0
+                for node in range(self.stages):
+                    moved = sign_ck * jump[node]
+                    voltages[node] = voltages[node] + moved if on_ck[node] else voltages[node] - moved
             for step in steps:
-                voltages = self._step(voltages, capacitance, step, load.current_a)
+                voltages = self._step(voltages, capacitance, step, load.current_a, element)
                 time += step
                 if trip is not None and reached is None and voltages[-1] >= trip:
                     reached = time
@@ -262,23 +268,37 @@ class Pump:
                 break
         return np.array(times), np.array(levels), reached
 
-    def _step(self, previous, capacitance, step, load_current):
-        voltages = previous.copy()
-        nodes = len(voltages)
+    def _step(self, previous, capacitance, step, load_current, element):
+        """One backward Euler step of the node voltages, as lists, by Newton on the tridiagonal
+        system of the chain of elements."""
+        nodes = len(previous)
+        voltages = list(previous)
         for _ in range(NEWTON_ITERATIONS):
-            below = np.concatenate([[self.vin], voltages[:-1]])
-            current, slope = self.element.current_and_slope(below - voltages)
-            current, slope = self.scale * current, self.scale * slope
-            inflow = current.copy()
-            outflow = np.concatenate([current[1:], [load_current]])
-            residual = capacitance * (voltages - previous) / step - inflow + outflow
-            jacobian = np.diag(capacitance / step + slope + np.concatenate([slope[1:], [0.0]]))
-            jacobian[np.arange(1, nodes), np.arange(nodes - 1)] = -slope[1:]
-            jacobian[np.arange(nodes - 1), np.arange(1, nodes)] = -slope[1:]
-            update = np.linalg.solve(jacobian, residual)
-            update = np.clip(update, -LARGEST_UPDATE_V, LARGEST_UPDATE_V)
-            voltages = voltages - update
-            if np.abs(update).max() < 1e-7:
+            # each element fed from the node below it
+            currents, slopes = element.currents_and_slopes([self.vin] + voltages[:-1], voltages, self.scale)
+            currents.append(load_current)
+            slopes.append(0.0)
+
+            # tridiagonal solve for the Newton update
+            pivots, residuals = [], []
+            for node in range(nodes):
+                residual = (capacitance[node] * (voltages[node] - previous[node]) / step
+                            - currents[node] + currents[node + 1])
+                pivot = capacitance[node] / step + slopes[node] + slopes[node + 1]
+                if node > 0:
+                    share = slopes[node] / pivots[-1]
+                    pivot -= share * slopes[node]
+                    residual += share * residuals[-1]
+                pivots.append(pivot)
+                residuals.append(residual)
+            above = 0.0
+            largest = 0.0
+            for node in range(nodes - 1, -1, -1):
+                above = (residuals[node] + slopes[node + 1] * above) / pivots[node]
+                update = min(max(above, -LARGEST_UPDATE_V), LARGEST_UPDATE_V)
+                voltages[node] -= update
+                largest = max(largest, abs(update))
+            if largest < 1e-7:
                 break
         return voltages
 
@@ -291,6 +311,35 @@ class Pump:
         """VCP averaged over the last period of a run of periods."""
         _, levels, _ = self.charge(clock, load, periods)
         return float(np.mean(levels[-2:]))
+
+
+class _ScalarElement:
+    """A transfer element's interpolation, read from plain lists one voltage at a time. The
+    Newton loops of the model solve a few nodes at once, where numpy's overhead on small arrays
+    costs far more than the arithmetic. It repeats TransferElement.current_and_slope step for
+    step, so a change there must be made here too."""
+
+    def __init__(self, element):
+        self.start = float(element._start)
+        self.step = float(element._step)
+        self.last = float(len(element.voltages) - 1)
+        self.top = len(element.voltages) - 2
+        self.shaped = element._shaped.tolist()
+        self.slope = element._slope.tolist()
+
+    def currents_and_slopes(self, sources, sinks, scale):
+        """Currents and slopes of elements of the given scale that run from each of sources to its sink."""
+        start, pitch, last, top = self.start, self.step, self.last, self.top
+        shaped, gradient, current_scale = self.shaped, self.slope, tables.TRANSFER_SCALE
+        currents, slopes = [], []
+        for source, sink in zip(sources, sinks):
+            place = (source - sink - start) / pitch
+            place = 0.0 if place < 0.0 else (last if place > last else place)
+            index = min(int(place), top)
+            level = shaped[index] + (place - index) * (shaped[index + 1] - shaped[index])
+            currents.append(scale * (current_scale * math.sinh(level)))
+            slopes.append(scale * (current_scale * math.cosh(level) * gradient[index]))
+        return currents, slopes
 
 
 _TABLES = {}

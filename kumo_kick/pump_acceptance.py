@@ -384,19 +384,30 @@ def describe(item):
         "" if item.agrees else "  over %g %%" % (100 * TOLERANCE))
 
 
-def _predict_job(job):
-    kit_name, row, root = job
-    return predict(kit_name, row, root)
+def _predict_group(job):
+    kit_name, rows, root = job
+    return [predict(kit_name, row, root) for row in rows]
 
 
 def compare(kit_name, rows, root=None, workers=1):
-    work = [(kit_name, row, root) for row in rows]
+    # The ring cases of a corner share the ring model's clock, which takes longer than most
+    # rows and is kept only by the process that works it out. So they go as one job, and those
+    # jobs go first.
+    groups = [[index for index, row in enumerate(rows) if row.kind == "ring" and row.corner == corner]
+              for corner in CORNERS]
+    groups = [group for group in groups if group] + [[index] for index, row in enumerate(rows) if row.kind != "ring"]
+    work = [(kit_name, [rows[index] for index in group], root) for group in groups]
     if workers > 1:
         context = multiprocessing.get_context("spawn")
         with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
-            predicted = list(pool.map(_predict_job, work))
+            found = list(pool.map(_predict_group, work))
     else:
-        predicted = [_predict_job(job) for job in work]
+        found = [_predict_group(job) for job in work]
+
+    predicted = [None] * len(rows)
+    for group, values in zip(groups, found):
+        for index, value in zip(group, values):
+            predicted[index] = value
     return [Comparison(row.case, row.corner, value, row.simulated_v) for row, value in zip(rows, predicted)]
 
 

@@ -111,6 +111,20 @@ def test_charging_approaches_the_open_circuit_and_counts_periods():
     assert found.first_pulse(clock, load, found.open_circuit(clock) + 0.01, 100) == math.inf
 
 
+def test_list_reading_of_an_element_matches_its_table_inside_and_past_both_ends():
+    element = diode(leaky=True)
+    voltages = [-1.0, -0.7, -0.2345, 0.0, 0.0349, 0.7, 1.2]
+    currents, slopes = pump._ScalarElement(element).currents_and_slopes(voltages, [0.0] * len(voltages), 3.0)
+    expected_currents, expected_slopes = element.current_and_slope(np.array(voltages))
+    assert currents == pytest.approx(3.0 * expected_currents, rel=1e-12)
+    assert slopes == pytest.approx(3.0 * expected_slopes, rel=1e-12)
+
+
+def test_list_reading_of_a_voltage_that_is_not_a_number_fails():
+    with pytest.raises(ValueError):
+        pump._ScalarElement(diode()).currents_and_slopes([math.nan], [0.0], 1.0)
+
+
 @pytest.mark.parametrize("clock, message", [
     (pump.Clock(0.0, 0.186), "positive frequency"),
     (pump.Clock(-1e3, 0.186), "positive frequency"),
