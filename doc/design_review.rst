@@ -270,3 +270,39 @@ Review of the detector and chain plan
        0.547 V at sf, where the slow clock binds.
      - doc/joint_sky130.rst; pending: kick:miss:joint_first_pulse_sky130
 
+
+Review of the pump-stage plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 10 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - P2
+     - Bench steps and caps set in 200 mV terms sample a 400 mV clock about once a
+       period, a linearized grid reads a short overshoot low, and a chain stuck high at
+       400 mV would run the whole cap on the extracted netlist.
+     - serious
+     - Every bench takes its time step from the clock period that a probe run measures
+       at its own corner and VIN, and the osc bench also counts its length in its own
+       clock's edges. The cap and the probe step follow VIN by the ring's period against
+       VIN. Peaks, levels and crossings are read with meas or between neighbouring points
+       of the simulator's own run, never from a linearized grid.
+     - doc/bench_steps_sky130.csv from ``make bench-steps``, read by
+       tests/test_bench_steps.py, with the osc bench at 400 mV at every corner; the
+       pulse bench's 400 mV runs join it when that bench is written
+   * - P4
+     - A looser tolerance or a coarser step in the pump bench and the osc bench under
+       the pump, which the chain acceptance and the joint search are held to, would shift
+       the time to the trip at sf without anyone seeing it.
+     - serious
+     - Both benches keep ngspice's absolute current tolerance of 1 pA and are held to a
+       run with a ten times finer step at every corner, within 1 % on the time to the
+       trip and 3 mV on the final VCP.
+     - doc/bench_steps_sky130.csv from ``make bench-steps``, read by
+       tests/test_bench_steps.py
