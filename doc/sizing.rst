@@ -60,6 +60,13 @@ capacitances are taken at half the supply, with the gate-drain coupling as an of
 term. A DC transfer cannot see a buffer that is too weak for its load and swings short at
 a fast corner, and this run can, so the search holds the timed swing as well.
 
+The corners of one design make their timed runs side by side, one round of each corner's
+bisection at a time, and each run is solved as it would be alone. The refinement of the static
+minimum supply judges in one batch all 63 supplies that its six halvings could try, and then
+walks them. Each corner's device tables, with any stack solved on them, are built once per
+process. With these the minimum supplies of the acceptance designs on both kits are the same as
+before to the last digit.
+
 Ratio search
 ------------
 
@@ -235,7 +242,8 @@ that ngspice stops with "Timestep too small" is repeated once with a step ten ti
 acceptance test (tests/test_ring_acceptance.py) computes the model's minimum supply again from
 the tables, holds it within 20 mV of the committed figure at every corner of every design,
 prints the largest gap per corner, and fails where the file does not hold the designs that the
-design files now give.
+design files now give. ``kick accept --kit KIT --check`` makes the same comparison with no
+ngspice run, and ``--only`` and ``--corner`` limit it to some designs and corners.
 
 .. list-table:: Largest gap per corner, model less ngspice, from the acceptance test
    :header-rows: 1
@@ -267,7 +275,9 @@ within 16 mV.
 The minimum supply moves little with the ring's width ratio, so a ratio error of 2 in the
 model moves it by only 20 to 30 mV. Two planted faults test the comparison on the committed
 design. Each is a patch applied to a copy of the package, by the fault group of ``signoff run``
-on SKY130 and by tests/test_faults.py on SG13G2, which has no sign-off configuration yet.
+on SKY130 and by tests/test_faults.py on SG13G2, which has no sign-off configuration yet. The
+test checks each SG13G2 copy at sf alone, the one corner where the first fault is caught and
+the corner where the second moves the model most.
 
 .. list-table:: Planted ratio faults, largest gap on the committed design
    :header-rows: 1
@@ -315,6 +325,15 @@ committed. The first period is far too long for the SG13G2 clock of 2.5 to 33 kH
 coarse step ngspice stopped with "Timestep too small" in 13 of the 15 first runs. The five
 reruns at the finer step that finished took 22 to 36 minutes each, on a host whose every core
 was busy. The SG13G2 benchmark stays open in signoff/pending as kick:miss:ring_benchmark_sg13g2.
+
+Since then the model runs a design's corners side by side and builds each corner's tables once
+(see Ring model above). We timed the model again with
+``kick bench --kit sky130 sg13g2 --workers 2 --model-only``, which times the model as the
+benchmark does and runs no bisection. It ran on 2 cores of an 8-core host shared with other
+work, whose load average was 6.1 when the run started and 6.5 when it ended. The model took
+31.5 s on SKY130 and 48.7 s on SG13G2. We did not run the bisection again. Against its 2243 s
+on SKY130 from the earlier run, the bisection takes 71 times as long as the model. The two runs
+differ in workers and host load, so this ratio is a rough figure.
 
 What this page does not cover
 -----------------------------

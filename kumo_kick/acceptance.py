@@ -198,22 +198,39 @@ def _supply_job(job):
     return name, model_supplies(kit_name, candidate, root)
 
 
+def chosen_corners(corners):
+    """The corners named, in the order of CORNERS. A name that is no corner fails, and so does
+    an empty choice."""
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        raise AcceptanceError("no corner %s (the corners are %s)" % (", ".join(map(str, unknown)), ", ".join(CORNERS)))
+    chosen = tuple(corner for corner in CORNERS if corner in corners)
+    if not chosen:
+        raise AcceptanceError("no corner is named")
+    return chosen
+
+
 def _prediction_job(job):
-    kit_name, name, candidate, corner, root = job
-    return (name, corner), model_supplies(kit_name, candidate, root, corners=(corner,))[corner]
+    kit_name, name, candidate, corners, root = job
+    return {(name, corner): supply for corner, supply in model_supplies(kit_name, candidate, root, corners).items()}
 
 
-def predictions(kit_name, only=None, root=None, workers=1):
+def predictions(kit_name, only=None, root=None, workers=1, corners=CORNERS):
     """The model's minimum supply of each design and corner, {(design, corner): volts}, for the
-    designs named in only or all of them, a design and corner to a worker process."""
-    jobs = [(kit_name, item.name, item.candidate, corner, root) for item in designs(kit_name)
-            if only is None or item.name in only for corner in CORNERS]
+    designs named in only or all of them at the corners named in corners. Each design goes to a
+    worker process, which runs its corners side by side."""
+    corners = chosen_corners(corners)
+    jobs = [(kit_name, item.name, item.candidate, corners, root) for item in designs(kit_name)
+            if only is None or item.name in only]
     if not jobs:
         raise AcceptanceError("no design of %s is named %s" % (kit_name, ", ".join(only)))
+    workers = min(workers, len(jobs))
     if workers <= 1:
-        return dict(_prediction_job(job) for job in jobs)
-    with _pool(workers) as pool:
-        return dict(pool.map(_prediction_job, jobs))
+        found = [_prediction_job(job) for job in jobs]
+    else:
+        with _pool(workers) as pool:
+            found = list(pool.map(_prediction_job, jobs))
+    return {key: supply for supplies in found for key, supply in supplies.items()}
 
 
 def _corner_job(job):
@@ -437,16 +454,17 @@ def describe(item):
         "" if item.agrees else "  over %g mV" % (TOLERANCE * 1e3))
 
 
-def check(kit_name, root=None, path=None, out=print, only=None, workers=1, predicted=None):
+def check(kit_name, root=None, path=None, out=print, only=None, workers=1, predicted=None, corners=CORNERS):
     """Hold the model's minimum supplies, computed now or given as predicted, against the
-    committed ngspice figures, for the designs named in only or all of them. Prints the largest
-    gap per corner and returns the comparisons that disagree."""
+    committed ngspice figures, for the designs named in only or all of them at the corners named
+    in corners. Prints the largest gap per corner and returns the comparisons that disagree."""
+    corners = chosen_corners(corners)
     path = Path(path) if path else csv_path(kit_name)
     rows = read_rows(path)
     check_designs(rows, designs(kit_name), path)
     if predicted is None:
-        predicted = predictions(kit_name, only, root, workers)
-    rows = [row for row in rows if only is None or row.design in only]
+        predicted = predictions(kit_name, only, root, workers, corners)
+    rows = [row for row in rows if (only is None or row.design in only) and row.corner in corners]
     compared = compare(rows, predicted)
     out("largest gap per corner, %s:" % kit_name)
     for item in largest_by_corner(compared).values():
@@ -511,6 +529,17 @@ def largest(compared):
     return found
 
 
+def model_benchmark(kit_name, workers=2):
+    """Wall time of the model's minimum supplies of the benchmark's designs at every corner, a
+    design to a worker process, and the supplies, {design: {corner: volts}}."""
+    kit = get_kit(kit_name)
+    start = time.monotonic()
+    with _pool(workers) as pool:
+        supplies = dict(pool.map(_supply_job, [(kit.name, item.name, item.candidate, None)
+                                               for item in designs(kit.name)]))
+    return time.monotonic() - start, supplies
+
+
 def benchmark(kit_name, workers=2, run_root=None):
     """Wall time of the model's minimum supplies and of the bisections over the same designs and
     corners, each in a pool of the same size. The bisections take no period hint, because the hint
@@ -519,10 +548,7 @@ def benchmark(kit_name, workers=2, run_root=None):
     found = designs(kit.name)
     run_root = Path(run_root) if run_root else ROOT / "build" / "bench" / kit.name
 
-    start = time.monotonic()
-    with _pool(workers) as pool:
-        supplies = dict(pool.map(_supply_job, [(kit.name, item.name, item.candidate, None) for item in found]))
-    model_seconds = time.monotonic() - start
+    model_seconds, supplies = model_benchmark(kit.name, workers)
 
     start = time.monotonic()
     with _pool(workers) as pool:
@@ -592,7 +618,15 @@ def benchmark_page(marks, workers, cores):
     return "\n".join(lines) + "\n"
 
 
-def bench_main(kit_names, workers=2, path=BENCHMARK, out=print):
+def bench_main(kit_names, workers=2, path=BENCHMARK, out=print, model_only=False):
+    """Run the benchmark of each kit and write its page, or with model_only time the model alone
+    and write nothing."""
+    if model_only:
+        for kit_name in kit_names:
+            seconds, _ = model_benchmark(kit_name, workers)
+            out("%s: model %.1f s with %d workers on %d cores" % (kit_name, seconds, workers,
+                                                                  len(os.sched_getaffinity(0))))
+        return 0
     marks = []
     for kit_name in kit_names:
         mark = benchmark(kit_name, workers=workers)

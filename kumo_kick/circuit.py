@@ -25,6 +25,10 @@ ITERATIONS = 200
 RELAX_ITERATIONS = 2000
 FAINT_CURRENT = 1e-12
 
+# A device whose VDS is below 0 is seen with drain and source swapped. Its VGS then loses that
+# VDS and its VSB gains it.
+SWAP = np.array([-1.0, 0.0, 1.0])
+
 
 class ConvergenceError(RuntimeError):
     pass
@@ -61,58 +65,68 @@ class DeviceSet:
         self.starts = np.array([axis[0] for axis in self.axes])
         self.steps = np.array([axis[1] - axis[0] for axis in self.axes])
         self.counts = np.array([len(axis) for axis in self.axes])
+        self.top, self.last = self.counts - 1, self.counts - 2
         self.thermal_voltage = first.thermal_voltage
-        strides = np.array([self.counts[1] * self.counts[2], self.counts[2], 1])
-        self.offsets = np.array([x * strides[0] + y * strides[1] + z * strides[2]
+        self.strides = np.array([self.counts[1] * self.counts[2], self.counts[2], 1])
+        self.size = int(np.prod(self.counts))
+        self.offsets = np.array([x * self.strides[0] + y * self.strides[1] + z * self.strides[2]
                                  for x in (0, 1) for y in (0, 1) for z in (0, 1)])
 
-    def _position(self, values, axis):
-        count = self.counts[axis]
-        place = (values - self.starts[axis]) / self.steps[axis]
-        inside = (place >= 0) & (place <= count - 1)
-        place = np.clip(place, 0.0, count - 1)
-        index = np.minimum(place.astype(np.intp), count - 2)
-        return index, place - index, inside / self.steps[axis]
+    def forward(self, model, biases):
+        """Current of the devices for VDS of 0 or more, and its slopes against VGS, VDS and VSB,
+        from one array whose last axis holds the three, so that all three axes of the grid are
+        placed at once."""
+        place = (biases - self.starts) / self.steps
+        inside = (place >= 0) & (place <= self.top)
+        place = np.minimum(np.maximum(place, 0.0), self.top)
+        index = np.minimum(place.astype(np.intp), self.last)
+        fraction = place - index
+        scaled = inside / self.steps
+        base = model * self.size + index @ self.strides
+        values = self.flat[base[..., None] + self.offsets]
+        a, b, c = fraction[..., 0], fraction[..., 1, None], fraction[..., 2, None]
 
-    def forward(self, model, vgs, vds, vsb):
-        """Current of the devices for VDS of 0 or more, and its slopes against VGS, VDS and VSB."""
-        i, a, da = self._position(vgs, 0)
-        j, b, db = self._position(vds, 1)
-        k, c, dc = self._position(vsb, 2)
-        base = ((model * self.counts[0] + i) * self.counts[1] + j) * self.counts[2] + k
-        values = self.flat[base[None] + self.offsets.reshape((8,) + (1,) * base.ndim)]
         # corners in the order (vgs, vds, vsb) = 000, 001, 010, 011, 100, 101, 110, 111
-        along_c = values[1::2] - values[0::2]
-        mixed_c = values[0::2] + c * along_c
-        along_b = mixed_c[1::2] - mixed_c[0::2]
-        mixed_b = mixed_c[0::2] + b * along_b
-        value = mixed_b[0] + a * (mixed_b[1] - mixed_b[0])
-        slope_a = mixed_b[1] - mixed_b[0]
-        slope_b = along_b[0] + a * (along_b[1] - along_b[0])
-        slope_bc = along_c[0::2] + b * (along_c[1::2] - along_c[0::2])
-        slope_c = slope_bc[0] + a * (slope_bc[1] - slope_bc[0])
+        along_c = values[..., 1::2] - values[..., 0::2]
+        mixed_c = values[..., 0::2] + c * along_c
+        along_b = mixed_c[..., 1::2] - mixed_c[..., 0::2]
+        mixed_b = mixed_c[..., 0::2] + b * along_b
+        slope_a = mixed_b[..., 1] - mixed_b[..., 0]
+        value = mixed_b[..., 0] + a * slope_a
+        slope_b = along_b[..., 0] + a * (along_b[..., 1] - along_b[..., 0])
+        slope_bc = along_c[..., 0::2] + b * (along_c[..., 1::2] - along_c[..., 0::2])
+        slope_c = slope_bc[..., 0] + a * (slope_bc[..., 1] - slope_bc[..., 0])
 
-        vds = np.minimum(vds, self.axes[1][-1])
+        vds = np.minimum(biases[..., 1], self.axes[1][-1])
         scale = np.exp(value)
         decay = np.exp(-vds / self.thermal_voltage)
         current = scale * (1 - decay)
-        return (current, current * slope_a * da, current * slope_b * db + scale * decay / self.thermal_voltage,
-                current * slope_c * dc)
+        return (current, current * slope_a * scaled[..., 0],
+                current * slope_b * scaled[..., 1] + scale * decay / self.thermal_voltage,
+                current * slope_c * scaled[..., 2])
 
     def current(self, model, vgs, vds, vsb):
         """Current and slopes in the device's own sense; for VDS below 0 drain and source swap."""
+        return self.current_at(model, np.stack(np.broadcast_arrays(vgs, vds, vsb), axis=-1))
+
+    def current_at(self, model, biases):
+        """current on one array whose last axis holds VGS, VDS and VSB."""
+        vds = biases[..., 1]
         reverse = vds < 0
-        current, slope_gs, slope_ds, slope_sb = self.forward(
-            model, np.where(reverse, vgs - vds, vgs), np.abs(vds), np.where(reverse, vsb + vds, vsb))
-        return (np.where(reverse, -current, current),
-                np.where(reverse, -slope_gs, slope_gs),
-                np.where(reverse, slope_gs + slope_ds - slope_sb, slope_ds),
-                np.where(reverse, -slope_sb, slope_sb))
+        shift = np.minimum(vds, 0.0)
+        swapped = biases + shift[..., None] * SWAP
+        swapped[..., 1] = np.abs(vds)
+        current, slope_gs, slope_ds, slope_sb = self.forward(model, swapped)
+        sign = np.where(reverse, -1.0, 1.0)
+        return (sign * current, sign * slope_gs, np.where(reverse, slope_gs + slope_ds - slope_sb, slope_ds),
+                sign * slope_sb)
 
 
 class Circuit:
     def __init__(self, transistors, fixed, models):
-        """models(kind, length, width, stack) gives the table device of one finger."""
+        """models(kind, length, width, stack) gives the table device of one finger. A list of such
+        functions gives a table set each, such as the corners of one kit, and each point of a
+        batch then names the set that it takes its devices from."""
         self.fixed = list(fixed)
         nodes = list(fixed)
         for transistor in transistors:
@@ -131,12 +145,20 @@ class Circuit:
             key = (transistor.kind, transistor.length, transistor.width, transistor.stack)
             if key not in keys:
                 keys.append(key)
-        self.devices = DeviceSet([models(*key) for key in keys]) if keys else None
-        self.model = np.array([keys.index((t.kind, t.length, t.width, t.stack)) for t in transistors], dtype=np.intp)
-        self.negative = np.array([t.kind == "pmos" for t in transistors])
+        table_sets = list(models) if isinstance(models, (list, tuple)) else [models]
+        self.devices = DeviceSet([table_set(*key) for table_set in table_sets for key in keys]) if keys else None
+        model = np.array([keys.index((t.kind, t.length, t.width, t.stack)) for t in transistors], dtype=np.intp)
+        # the device of each transistor in each table set
+        self.models = model + len(keys) * np.arange(len(table_sets))[:, None]
+        self.model = self.models[0]
+        self.polarity = np.array([-1.0 if t.kind == "pmos" else 1.0 for t in transistors])
         self.count = np.array([t.count for t in transistors], dtype=float)
         self.terminals = np.array([[self.index[t.drain], self.index[t.gate], self.index[t.source], self.index[t.body]]
                                    for t in transistors], dtype=np.intp).reshape(-1, 4)
+
+        # VGS, VDS and VSB of an NMOS are gate, drain and source less source, source and body
+        self.bias_from = self.terminals[:, [1, 0, 2]]
+        self.bias_to = self.terminals[:, [2, 2, 3]]
 
         # Incidence of each channel current on the node equations, and the places in the Jacobian
         # that each slope of each device adds to, with its sign.
@@ -154,29 +176,34 @@ class Circuit:
         self.slope_place = np.concatenate([self.terminals[device, 0] * size + columns,
                                            self.terminals[device, 2] * size + columns])
 
+        # the same places in the Jacobian of the free nodes alone, which Newton solves
+        rows = np.concatenate([self.terminals[device, 0], self.terminals[device, 2]])
+        columns = np.concatenate([columns, columns])
+        inside = (rows >= len(self.fixed)) & (columns >= len(self.fixed))
+        self.free_slope = (self.slope_device[inside], self.slope_terminal[inside], self.slope_sign[inside])
+        self.free_slope_place = (rows[inside] - len(self.fixed)) * len(self.free) + columns[inside] - len(self.fixed)
+        self.current_place = np.concatenate([self.terminals[:, 0], self.terminals[:, 2]])
+
     def position(self, node):
         return self.index[node]
 
-    def channel_currents(self, voltages):
-        """Current into each drain, and its slopes against drain, gate, source and body."""
-        drain, gate, source, body = np.moveaxis(voltages[:, self.terminals], -1, 0)
-        negative = self.negative
-        vgs = np.where(negative, source - gate, gate - source)
-        vds = np.where(negative, source - drain, drain - source)
-        vsb = np.where(negative, body - source, source - body)
-        current, slope_gs, slope_ds, slope_sb = self.devices.current(self.model, vgs, vds, vsb)
+    def channel_currents(self, voltages, sets=None):
+        """Current into each drain, and its slopes against drain, gate, source and body. sets names
+        the table set of each point, or the first set serves them all."""
+        model = self.model if sets is None else self.models[sets]
+        biases = (voltages[:, self.bias_from] - voltages[:, self.bias_to]) * self.polarity[:, None]
+        current, slope_gs, slope_ds, slope_sb = self.devices.current_at(model, biases)
         # A PMOS turns both its voltages and its current, so its slopes against the terminal
         # voltages take the same form as those of an NMOS.
-        sign = np.where(negative, -1.0, 1.0)
         slopes = np.stack([slope_ds, slope_gs, slope_sb - slope_gs - slope_ds, -slope_sb], axis=-1)
-        return sign * current * self.count, slopes * self.count[..., None]
+        return self.polarity * current * self.count, slopes * self.count[..., None]
 
-    def evaluate(self, voltages):
+    def evaluate(self, voltages, sets=None):
         """Net current from each node into the devices, and its derivative against every node voltage."""
         batch, size = voltages.shape
         if self.devices is None:
             return np.zeros((batch, size)), np.zeros((batch, size, size))
-        current, slopes = self.channel_currents(voltages)
+        current, slopes = self.channel_currents(voltages, sets)
         net = current @ self.incidence
         values = slopes[:, self.slope_device, self.slope_terminal] * self.slope_sign
         places = (np.arange(batch)[:, None] * size * size + self.slope_place[None, :]).ravel()
@@ -186,9 +213,32 @@ class Circuit:
         jacobian[:, free, free] += GMIN
         return net, jacobian
 
-    def _newton(self, voltages, extra=None, iterations=ITERATIONS, tolerance=TOLERANCE):
-        """Solve the free nodes in place. extra(voltages) adds (current, jacobian) terms of the free
-        nodes, as the capacitors of a time step do. Returns a mask of the points that converged."""
+    def _free_system(self, voltages, sets=None):
+        """evaluate with the Jacobian of the free nodes alone, built in place of the whole one,
+        as Newton takes it. Both sums run by bincount, which adds the terms of each point in the
+        same order whatever the batch, so that a point solves the same beside any others."""
+        batch, nodes = voltages.shape
+        free = self.free_index
+        size = len(free)
+        if self.devices is None:
+            return np.zeros((batch, nodes)), np.zeros((batch, size, size))
+        current, slopes = self.channel_currents(voltages, sets)
+        places = (np.arange(batch)[:, None] * nodes + self.current_place[None, :]).ravel()
+        net = np.bincount(places, weights=np.concatenate([current, -current], axis=1).ravel(),
+                          minlength=batch * nodes).reshape(batch, nodes)
+        device, terminal, sign = self.free_slope
+        values = slopes[:, device, terminal] * sign
+        places = (np.arange(batch)[:, None] * size * size + self.free_slope_place[None, :]).ravel()
+        matrix = np.bincount(places, weights=values.ravel(), minlength=batch * size * size).reshape(batch, size, size)
+        net[:, free] += GMIN * voltages[:, free]
+        diagonal = np.arange(size)
+        matrix[:, diagonal, diagonal] += GMIN
+        return net, matrix
+
+    def _newton(self, voltages, extra=None, iterations=ITERATIONS, tolerance=TOLERANCE, sets=None):
+        """Solve the free nodes in place. extra(voltages, rows) adds (current, jacobian) terms of
+        the free nodes of those rows of the batch, as the capacitors of a time step do. Returns a
+        mask of the points that converged."""
         free = self.free_index
         done = np.zeros(voltages.shape[0], dtype=bool)
         # A circuit of transistors alone holds every node between its lowest and highest fixed
@@ -202,11 +252,10 @@ class Circuit:
         active = np.arange(voltages.shape[0])
         for _ in range(iterations):
             points = voltages[active]
-            current, jacobian = self.evaluate(points)
+            current, matrix = self._free_system(points, None if sets is None else sets[active])
             residual = current[:, free]
-            matrix = jacobian[:, free][:, :, free]
             if extra is not None:
-                added_current, added_matrix = extra(points)
+                added_current, added_matrix = extra(points, active)
                 residual = residual + added_current
                 matrix = matrix + added_matrix
             step = -np.linalg.solve(matrix, residual[..., None])[..., 0]
@@ -221,7 +270,7 @@ class Circuit:
                 break
         return done
 
-    def _relax(self, voltages, iterations=RELAX_ITERATIONS):
+    def _relax(self, voltages, iterations=RELAX_ITERATIONS, sets=None):
         """Pseudo-transient continuation for points where Newton cycles: each step adds a
         conductance g from every free node to its last value, which starts well above the
         circuit's own and shrinks while the residual falls. The point settles on a stable
@@ -229,8 +278,7 @@ class Circuit:
         free = self.free_index
         floor = voltages[:, self.fixed_index].min(axis=1, keepdims=True)
         ceiling = voltages[:, self.fixed_index].max(axis=1, keepdims=True)
-        current, jacobian = self.evaluate(voltages)
-        matrix = jacobian[:, free][:, :, free]
+        current, matrix = self._free_system(voltages, sets)
         residual = current[:, free]
         start = 10 * np.max(np.abs(np.diagonal(matrix, axis1=1, axis2=2)), axis=1)
         conductance = start.copy()
@@ -241,8 +289,7 @@ class Circuit:
             step = -np.linalg.solve(matrix + conductance[:, None, None] * identity, residual[..., None])[..., 0]
             step[done] = 0.0
             voltages[:, free] = np.clip(voltages[:, free] + step, floor, ceiling)
-            current, jacobian = self.evaluate(voltages)
-            matrix = jacobian[:, free][:, :, free]
+            current, matrix = self._free_system(voltages, sets)
             residual = current[:, free]
             new_norm = np.max(np.abs(residual), axis=1)
             # Near a saddle the residual grows while the point runs off it, as a real node would,
@@ -261,12 +308,21 @@ class Circuit:
         faint = (rails < FAINT_CURRENT) & (np.max(np.abs(residual), axis=1) <= 0.1 * rails)
         return done | faint
 
-    def solve(self, fixed_values, guess):
-        """Free node voltages for each row of fixed values (batch, fixed), from a guess (batch, free)."""
+    def solve(self, fixed_values, guess, sets=None):
+        """Free node voltages for each row of fixed values (batch, fixed), from a guess (batch, free),
+        each row on the table set that sets names for it, or all on the first."""
+        voltages, done = self.solve_points(fixed_values, guess, sets)
+        if not done.all():
+            raise ConvergenceError("the operating point of %d of %d points did not converge"
+                                   % (np.count_nonzero(~done), done.size))
+        return voltages
+
+    def solve_points(self, fixed_values, guess, sets=None):
+        """solve without the error: the node voltages and a mask of the points that converged."""
         fixed_values = np.atleast_2d(np.asarray(fixed_values, dtype=float))
         guess = np.broadcast_to(np.asarray(guess, dtype=float), (fixed_values.shape[0], len(self.free)))
         voltages = np.concatenate([fixed_values, guess], axis=1)
-        done = self._newton(voltages)
+        done = self._newton(voltages, sets=sets)
         # Points where Newton cycles are relaxed from the guess, then from every free node
         # at the lowest and at the highest fixed voltage, which lie on the outer branches.
         low = np.broadcast_to(fixed_values.min(axis=1, keepdims=True), guess.shape)
@@ -276,13 +332,10 @@ class Circuit:
                 break
             stuck = np.flatnonzero(~done)
             retry = np.concatenate([fixed_values[stuck], start[stuck]], axis=1)
-            settled = self._relax(retry)
+            settled = self._relax(retry, sets=None if sets is None else sets[stuck])
             voltages[stuck[settled]] = retry[settled]
             done[stuck[settled]] = True
-        if not done.all():
-            raise ConvergenceError("the operating point of %d of %d points did not converge"
-                                   % (np.count_nonzero(~done), done.size))
-        return voltages
+        return voltages, done
 
     def sensitivity(self, voltages):
         """d(free node voltages)/d(fixed node voltages) at a solved operating point."""
@@ -295,46 +348,63 @@ class Circuit:
         current, _ = self.evaluate(voltages)
         return current[:, self.index[node]]
 
-    def transient(self, fixed_values, start, capacitance, stop, first_step, largest_change, steps):
-        """Backward-Euler run of one operating point.
+    def transients(self, fixed_values, start, capacitance, stops, first_step, largest_change, steps, sets=None):
+        """Backward-Euler runs of a batch of operating points side by side, each on its own time step.
 
-        capacitance is the capacitance matrix of the free nodes in farads. stop(time, voltages) is
-        called with each accepted step's time and node voltages and ends the run when it returns
-        true, and steps bounds the number of tried steps. The time step adapts so that no node
-        moves more than largest_change volts in one step. Returns times and the voltage of every
-        node at each accepted step.
+        fixed_values, start, capacitance (the capacitance matrix of the free nodes in farads) and
+        largest_change hold a row per run, stops a stop function per run and sets the table set of
+        each. stop(time, voltages) is called with each accepted step's time and node voltages and
+        ends its run when it returns true. The time step of a run adapts so that no node moves more
+        than its largest_change volts in one step. Each pass tries one step of every run that goes
+        on, so steps bounds the tried steps of each. Returns, for each run, its times and the
+        voltage of every node at each accepted step, or the ConvergenceError that ended it.
         """
-        fixed_values = np.asarray(fixed_values, dtype=float)[None, :]
-        voltages = np.concatenate([fixed_values, np.asarray(start, dtype=float)[None, :]], axis=1)
+        fixed_values = np.asarray(fixed_values, dtype=float)
+        voltages = np.concatenate([fixed_values, np.asarray(start, dtype=float)], axis=1)
         capacitance = np.asarray(capacitance, dtype=float)
+        largest_change = np.asarray(largest_change, dtype=float)
         free = self.free_index
-        times, history = [0.0], [voltages[0].copy()]
-        time, step = 0.0, first_step
+        batch = voltages.shape[0]
+        times = [[0.0] for _ in range(batch)]
+        history = [[voltages[run].copy()] for run in range(batch)]
+        time, step = np.zeros(batch), np.full(batch, first_step)
+        ended = [None] * batch
+        going = np.arange(batch)
         for _ in range(steps):
-            previous = voltages[:, free].copy()
-
-            def capacitors(trial, step=step):
-                return ((trial[:, free] - previous) @ capacitance.T / step, capacitance[None] / step)
-
-            trial = voltages.copy()
-            converged = self._newton(trial, capacitors, iterations=40, tolerance=STEP_TOLERANCE)[0]
-            change = np.max(np.abs(trial[0, free] - previous[0]))
-            if not converged or change > largest_change:
-                step /= 2
-                if step < first_step * 1e-6:
-                    raise ConvergenceError("time step collapsed at %.4g s" % time)
-                continue
-            voltages = trial
-            time += step
-            times.append(time)
-            history.append(voltages[0].copy())
-            if stop(time, voltages[0]):
+            if not going.size:
                 break
-            if change < largest_change / 3:
-                step *= 1.5
-        else:
-            raise ConvergenceError("transient ran %d steps without reaching its stop condition" % steps)
-        return np.asarray(times), np.asarray(history)
+            previous = voltages[going][:, free]
+            held = capacitance[going]
+            spans = step[going]
+            scaled = held / spans[:, None, None]
+
+            def capacitors(trial, rows, previous=previous, held=held, spans=spans, scaled=scaled):
+                moved = trial[:, free] - previous[rows]
+                return (held[rows] * moved[:, None, :]).sum(axis=2) / spans[rows, None], scaled[rows]
+
+            trial = voltages[going]
+            converged = self._newton(trial, capacitors, iterations=40, tolerance=STEP_TOLERANCE,
+                                     sets=None if sets is None else sets[going])
+            change = np.max(np.abs(trial[:, free] - previous), axis=1)
+            for place, run in enumerate(going):
+                if not converged[place] or change[place] > largest_change[run]:
+                    step[run] /= 2
+                    if step[run] < first_step * 1e-6:
+                        ended[run] = ConvergenceError("time step collapsed at %.4g s" % time[run])
+                    continue
+                voltages[run] = trial[place]
+                time[run] += step[run]
+                times[run].append(time[run])
+                history[run].append(trial[place].copy())
+                if stops[run](time[run], trial[place]):
+                    ended[run] = (np.asarray(times[run]), np.asarray(history[run]))
+                    continue
+                if change[place] < largest_change[run] / 3:
+                    step[run] *= 1.5
+            going = np.array([run for run in going if ended[run] is None], dtype=np.intp)
+        for run in going:
+            ended[run] = ConvergenceError("transient ran %d steps without reaching its stop condition" % steps)
+        return ended
 
 
 class StackedDevice:

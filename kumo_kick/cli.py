@@ -38,8 +38,11 @@ def tables(args):
 
 def accept(args):
     from . import acceptance
+    if args.corner and not args.check:
+        raise ValueError("--corner chooses the corners of --check, and the ngspice run takes every corner")
     if args.check:
-        failures = acceptance.check(args.kit, only=args.only, workers=args.workers)
+        failures = acceptance.check(args.kit, only=args.only, workers=args.workers,
+                                    corners=args.corner or acceptance.CORNERS)
         for item in failures:
             print("  " + acceptance.describe(item))
         if failures:
@@ -94,7 +97,7 @@ def transfer(args):
 
 def bench(args):
     from . import acceptance
-    acceptance.bench_main(args.kit, workers=args.workers)
+    acceptance.bench_main(args.kit, workers=args.workers, model_only=args.model_only)
 
 
 def datasheet(args):
@@ -138,6 +141,7 @@ def main(argv=None):
     accept_parser.add_argument("--check", action="store_true",
                                help="hold the model against the committed file only, with no ngspice run")
     accept_parser.add_argument("--only", nargs="+", help="the designs to check, by name")
+    accept_parser.add_argument("--corner", nargs="+", help="with --check, the corners to check, by name")
     accept_parser.set_defaults(run=accept)
 
     pump_parser = commands.add_parser("pump-accept", help="hold the pump model against ngspice and write "
@@ -180,6 +184,8 @@ def main(argv=None):
                                                      "doc/ring_benchmark.rst")
     bench_parser.add_argument("--kit", nargs="+", required=True)
     bench_parser.add_argument("--workers", type=int, default=2)
+    bench_parser.add_argument("--model-only", action="store_true",
+                              help="time the ring model alone, with no ngspice run, and write no page")
     bench_parser.set_defaults(run=bench)
 
     datasheet_parser = commands.add_parser("datasheet", help="write the datasheet skeleton doc/datasheet_KIT.rst")

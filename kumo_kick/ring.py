@@ -11,6 +11,7 @@ tables, with node capacitances from the tables' gate and drain capacitances.
 
 import math
 import re
+import weakref
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -159,9 +160,15 @@ def _renamed(transistors, names):
             for t in transistors]
 
 
+# table devices of each corner's tables, kept as long as the tables are
+_DEVICES = weakref.WeakKeyDictionary()
+
+
 def table_models(corner_tables):
-    """The device of one finger, or of one finger of a stack, from a corner's tables."""
-    cache = {}
+    """The device of one finger, or of one finger of a stack, from a corner's tables. The devices
+    are kept with the tables, because a stack is solved on the whole table grid, which takes
+    seconds, and every stage model and timed run asks for it again."""
+    cache = _DEVICES.setdefault(corner_tables, {})
 
     def models(kind, length, width, stack=1):
         key = (kind, length, width, stack)
@@ -283,12 +290,24 @@ class RingModel:
         if lowest == 0:
             return float(grid[0])
         failing, passing_supply = grid[lowest - 1], grid[lowest]
+
+        # Every midpoint that the halvings could try is judged in one batch, and the halvings then
+        # walk them. A point that passes sends the walk to the lower half of its bracket.
+        brackets, levels = [(failing, passing_supply)], []
         for _ in range(REFINE_STEPS):
-            middle = (failing + passing_supply) / 2
-            if self.passes(np.array([middle]))[0]:
-                passing_supply = middle
+            levels.append([(low + high) / 2 for low, high in brackets])
+            brackets = [half for (low, high), middle in zip(brackets, levels[-1])
+                        for half in ((low, middle), (middle, high))]
+        judged = iter(self.passes(np.array([middle for level in levels for middle in level])))
+        verdicts = [[next(judged) for _ in level] for level in levels]
+        place = 0
+        for level, verdict in zip(levels, verdicts):
+            if verdict[place]:
+                passing_supply = level[place]
+                place = 2 * place
             else:
-                failing = middle
+                failing = level[place]
+                place = 2 * place + 1
         return float(passing_supply)
 
     def timed_minimum_supply(self, clock_load, static=None):
@@ -302,26 +321,67 @@ class RingModel:
         where the swing reaches 0.90. That is 3.75 mV for a static minimum of 80 mV and 6.25 mV
         between 200 and 400 mV, and the tolerance of the ring acceptance has to allow for it."""
         static = self.minimum_supply() if static is None else static
+        bisection = self.timed_bisection(static)
+        try:
+            supply = next(bisection)
+            while True:
+                supply = bisection.send(run_cell(self.netlist, self.tables, supply, clock_load)[1] >= SWING_MIN)
+        except StopIteration as end:
+            return end.value
+
+    def timed_bisection(self, static):
+        """The bisection of timed_minimum_supply as a generator. It yields each supply whose timed
+        swing it needs, is sent whether ck swings 0.90 of VIN there, and returns the minimum supply,
+        so that the timed runs of several corners can be made side by side."""
         if math.isinf(static):
             return static
-
-        def swings(supply):
-            return run_cell(self.netlist, self.tables, supply, clock_load)[1] >= SWING_MIN
-
-        if swings(static):
+        if (yield static):
             return static
         failing, passing = static, max(static, NOMINAL)
-        if not swings(passing):
+        if not (yield passing):
             failing, passing = passing, SUPPLY_HIGH
-            if not swings(passing):
+            if not (yield passing):
                 return math.inf
         for _ in range(TIMED_STEPS):
             middle = (failing + passing) / 2
-            if swings(middle):
+            if (yield middle):
                 passing = middle
             else:
                 failing = middle
         return float(passing)
+
+
+def timed_minimum_supplies(models, clock_load):
+    """timed_minimum_supply of the ring models of one netlist at several corners. The bisections
+    go on side by side, and the timed runs that they ask for in each round run as one batch. A
+    corner whose model fails stops there, and once the others are done the error of the first
+    such corner is raised, as a loop over the corners would raise it."""
+    found, failed, asked = {}, {}, {}
+    for number, model in enumerate(models):
+        try:
+            bisection = model.timed_bisection(model.minimum_supply())
+            asked[number] = (bisection, next(bisection))
+        except StopIteration as end:
+            found[number] = end.value
+        except ConvergenceError as error:
+            failed[number] = error
+
+    while asked:
+        order = list(asked)
+        outcomes = run_cells(models[order[0]].netlist, [models[number].tables for number in order],
+                             [asked[number][1] for number in order], clock_load)
+        for number, outcome in zip(order, outcomes):
+            bisection, _ = asked.pop(number)
+            if isinstance(outcome, ConvergenceError):
+                failed[number] = outcome
+                continue
+            try:
+                asked[number] = (bisection, bisection.send(outcome[1] >= SWING_MIN))
+            except StopIteration as end:
+                found[number] = end.value
+    if failed:
+        raise failed[min(failed)]
+    return [found[number] for number in range(len(models))]
 
 
 def _shape(stage):
@@ -390,33 +450,61 @@ class _EdgeCounter:
         return len(self.times) >= self.edges
 
 
-def _cell_transient(netlist, corner_tables, supply, clock_load, edge_node):
-    """A backward-Euler run of the whole cell from alternate levels on the ring, up to the
-    EDGES-th rising edge of edge_node."""
-    models = table_models(corner_tables)
+def _cell_transients(netlist, corner_tables, supplies, clock_load, edge_node):
+    """Backward-Euler runs of the whole cell, one for each pair of corner tables and supply, side
+    by side, each from alternate levels on the ring up to the EDGES-th rising edge of edge_node.
+    Returns the circuit, and for each run its models, its table set in the circuit and either
+    (times, history, edge times) or the ConvergenceError that stopped it."""
+    supplies = np.asarray(supplies, dtype=float)
+    numbers, table_sets = {}, []
+    for tables in corner_tables:
+        if id(tables) not in numbers:
+            numbers[id(tables)] = len(table_sets)
+            table_sets.append(tables)
+    sets = np.array([numbers[id(tables)] for tables in corner_tables], dtype=np.intp)
+    models = [table_models(tables) for tables in table_sets]
     circuit = Circuit(netlist.transistors, SUPPLIES, models)
-    capacitance = _capacitance_matrix(circuit, models, supply, {"ck": clock_load, "ckb": clock_load})
+    loads = {"ck": clock_load, "ckb": clock_load}
+    capacitance = np.array([_capacitance_matrix(circuit, models[table_set], supply, loads)
+                            for table_set, supply in zip(sets, supplies)])
 
     # alternate levels on the ring and the buffer, inner nodes solved to match
-    pattern = {stage.output: (supply if index % 2 else 0.0) for index, stage in enumerate(netlist.ring)}
-    for stage in _buffer_chain(netlist) + [stage for stage in netlist.buffer if stage.input == "ck"]:
-        pattern[stage.output] = supply - pattern[stage.input]
-    inner = [node for node in circuit.free if node not in pattern]
-    start = np.array([pattern.get(node, supply / 2) for node in circuit.free])
+    patterns = []
+    for supply in supplies:
+        pattern = {stage.output: (supply if index % 2 else 0.0) for index, stage in enumerate(netlist.ring)}
+        for stage in _buffer_chain(netlist) + [stage for stage in netlist.buffer if stage.input == "ck"]:
+            pattern[stage.output] = supply - pattern[stage.input]
+        patterns.append(pattern)
+    starts = np.array([[pattern.get(node, supply / 2) for node in circuit.free]
+                       for supply, pattern in zip(supplies, patterns)])
+    inner = [node for node in circuit.free if node not in patterns[0]]
+    settled = np.ones(len(supplies), dtype=bool)
     if inner:
-        held = Circuit(netlist.transistors, SUPPLIES + tuple(pattern), models)
-        fixed = [supply, 0.0] + list(pattern.values())
-        solved = held.solve(np.array([fixed]), np.full((1, len(held.free)), supply / 2))[0]
+        held = Circuit(netlist.transistors, SUPPLIES + tuple(patterns[0]), models)
+        fixed = np.array([[supply, 0.0] + list(pattern.values()) for supply, pattern in zip(supplies, patterns)])
+        solved, settled = held.solve_points(fixed, supplies[:, None] / 2 * np.ones(len(held.free)), sets)
         for node in inner:
-            start[circuit.free.index(node)] = solved[held.position(node)]
+            starts[:, circuit.free.index(node)] = solved[:, held.position(node)]
 
-    counter = _EdgeCounter(circuit.position(edge_node), supply / 2, EDGES)
-    times, history = circuit.transient([supply, 0.0], start, capacitance, counter,
-                                       first_step=1e-9, largest_change=supply / 12, steps=TRANSIENT_STEPS)
-    return circuit, models, times, history, counter.times
+    counters = [_EdgeCounter(circuit.position(edge_node), supply / 2, EDGES) for supply in supplies]
+    going = np.flatnonzero(settled)
+    ended = iter(circuit.transients(np.stack([supplies, np.zeros_like(supplies)], axis=1)[going], starts[going],
+                                    capacitance[going], [counters[run] for run in going], first_step=1e-9,
+                                    largest_change=supplies[going] / 12, steps=TRANSIENT_STEPS, sets=sets[going]))
+    runs = []
+    for run, table_set in enumerate(sets):
+        if not settled[run]:
+            # the error that solving this start alone gives
+            outcome = ConvergenceError("the operating point of 1 of 1 points did not converge")
+        else:
+            outcome = next(ended)
+            if not isinstance(outcome, ConvergenceError):
+                outcome = outcome + (counters[run].times,)
+        runs.append((models[table_set], table_set, outcome))
+    return circuit, runs
 
 
-def _mean_current(netlist, circuit, models, times, history, window, counted):
+def _mean_current(netlist, circuit, models, times, history, window, counted, table_set=0):
     """Mean current from VIN over a window, of the whole cell or of the named stages alone."""
     if counted is not None:
         stages = {stage.name for stage in netlist.ring + netlist.buffer}
@@ -425,8 +513,8 @@ def _mean_current(netlist, circuit, models, times, history, window, counted):
             raise ModelError("the cell has no stage %s" % ", ".join(unknown))
         part = Circuit([t for t in netlist.transistors if t.name.split("_")[0] in counted], SUPPLIES, models)
         history = history[:, [circuit.position(node) for node in part.nodes]]
-        circuit = part
-    current, _ = circuit.evaluate(history[window])
+        circuit, table_set = part, 0
+    current, _ = circuit.evaluate(history[window], table_set)
     supplied = current[:, circuit.position("vin")]
     return np.trapezoid(supplied, times[window]) / (times[window][-1] - times[window][0])
 
@@ -435,24 +523,43 @@ def run_cell(netlist, corner_tables, supply, clock_load, counted=None):
     """Clock frequency in kHz, swing of ck as a share of VIN and mean input current in nA of the
     whole cell, from a backward-Euler run that starts from alternate levels on the ring. With
     counted, a list of stage names, the current is that of those stages alone."""
-    circuit, models, times, history, edges = _cell_transient(netlist, corner_tables, supply, clock_load, "ck")
-    begin, end = edges[-1 - AVERAGED_EDGES], edges[-1]
-    frequency = AVERAGED_EDGES / (end - begin)
-    window = (times >= begin) & (times <= end)
-    clock = history[window, circuit.position("ck")]
-    mean_current = _mean_current(netlist, circuit, models, times, history, window, counted)
-    return frequency / 1e3, (clock.max() - clock.min()) / supply, mean_current * 1e9
+    figures = run_cells(netlist, [corner_tables], [supply], clock_load, counted)[0]
+    if isinstance(figures, ConvergenceError):
+        raise figures
+    return figures
+
+
+def run_cells(netlist, corner_tables, supplies, clock_load, counted=None):
+    """run_cell for each pair of corner tables and supply, the runs made side by side. Returns the
+    figures of each, or the ConvergenceError that stopped its run."""
+    circuit, runs = _cell_transients(netlist, corner_tables, supplies, clock_load, "ck")
+    found = []
+    for supply, (models, table_set, outcome) in zip(supplies, runs):
+        if isinstance(outcome, ConvergenceError):
+            found.append(outcome)
+            continue
+        times, history, edges = outcome
+        begin, end = edges[-1 - AVERAGED_EDGES], edges[-1]
+        frequency = AVERAGED_EDGES / (end - begin)
+        window = (times >= begin) & (times <= end)
+        clock = history[window, circuit.position("ck")]
+        mean_current = _mean_current(netlist, circuit, models, times, history, window, counted, table_set)
+        found.append((frequency / 1e3, (clock.max() - clock.min()) / supply, mean_current * 1e9))
+    return found
 
 
 def ring_period(netlist, corner_tables, supply, node="n0", counted=None):
     """The frequency in Hz, one period of a ring node from one of its rising crossings of half
     the supply (times from 0, and the node's voltages), and the mean current in A of the counted
     stages, from the same run as run_cell with the edges counted on that node."""
-    circuit, models, times, history, edges = _cell_transient(netlist, corner_tables, supply, 0.0, node)
+    circuit, [(models, table_set, outcome)] = _cell_transients(netlist, [corner_tables], [supply], 0.0, node)
+    if isinstance(outcome, ConvergenceError):
+        raise outcome
+    times, history, edges = outcome
     begin, end = edges[-1 - AVERAGED_EDGES], edges[-1]
     frequency = AVERAGED_EDGES / (end - begin)
     window = (times >= begin) & (times <= end)
-    mean_current = _mean_current(netlist, circuit, models, times, history, window, counted)
+    mean_current = _mean_current(netlist, circuit, models, times, history, window, counted, table_set)
     last = (times >= edges[-2]) & (times <= edges[-1])
     phase = np.concatenate([[0.0], times[last] - edges[-2], [edges[-1] - edges[-2]]])
     values = history[last, circuit.position(node)]

@@ -163,15 +163,15 @@ def _tables(kit_name, corner):
 
 def minimum_supplies(kit_name, candidate, timed=True, clock_load=None, corners=CORNERS):
     """The model's minimum supply at every corner. Without timed, only the static one, which can
-    only be lower, as the search's quick first measure."""
+    only be lower, as the search's quick first measure. The timed runs of the corners are made
+    side by side."""
     clock_load = CLOCK_LOAD_F if clock_load is None else clock_load
     kit = get_kit(kit_name)
     parsed = ring.parse(candidate.netlist(kit_name), kit)
-    supplies = {}
-    for corner in corners:
-        model = ring.RingModel(parsed, _tables(kit_name, corner), corner)
-        supplies[corner] = model.timed_minimum_supply(clock_load) if timed else model.minimum_supply()
-    return supplies
+    models = [ring.RingModel(parsed, _tables(kit_name, corner), corner) for corner in corners]
+    if not timed:
+        return {corner: model.minimum_supply() for corner, model in zip(corners, models)}
+    return dict(zip(corners, ring.timed_minimum_supplies(models, clock_load)))
 
 
 def timed_figures(kit_name, candidate, corners, clock_load):

@@ -23,13 +23,16 @@ def pytest_configure(config):
 @pytest.fixture(scope="session")
 def ring_predictions():
     """The ring model's minimum supplies of the acceptance designs, per kit, computed once for
-    every test that holds them against ngspice."""
+    every test that holds them against ngspice. A test that needs some designs or corners alone
+    names them."""
     from kumo_kick import acceptance
+    from kumo_kick.kits import CORNERS
     cache = {}
 
-    def predicted(kit_name):
-        if kit_name not in cache:
-            cache[kit_name] = acceptance.predictions(kit_name, workers=MODEL_WORKERS)
-        return cache[kit_name]
+    def predicted(kit_name, only=None, corners=CORNERS):
+        key = (kit_name, only, tuple(corners))
+        if key not in cache:
+            cache[key] = acceptance.predictions(kit_name, only=only, workers=MODEL_WORKERS, corners=corners)
+        return cache[key]
 
     return predicted

@@ -21,13 +21,18 @@ MISSES = {
         "kick:miss:ring_ratio_fault_sg13g2: the SG13G2 model moves by at most 9.2 mV with every PMOS doubled",
 }
 
-# The comparison of the acceptance test, run in the copy, with the path of the package it imported.
+# Each SG13G2 copy runs at sf alone. That is the one corner where the ring-stage fault adds a
+# disagreement, and the corner where the whole-ratio fault moves the model most, 9.2 mV.
+FAULT_CORNERS = {("ring_stage_ratio_doubled", "sg13g2"): ("sf",), ("ring_ratio_doubled", "sg13g2"): ("sf",)}
+
+# The comparison of the acceptance test, run in the copy at the corners given after the kit,
+# with the path of the package it imported. The committed design is one job, so one process.
 CHECK = """
 import sys
 import kumo_kick
 print("package", kumo_kick.__file__)
 from kumo_kick import acceptance
-failures = acceptance.check(sys.argv[1], only=("committed",), workers=2)
+failures = acceptance.check(sys.argv[1], only=("committed",), workers=1, corners=sys.argv[2:])
 for item in failures:
     print("disagrees", item.design, item.corner)
     print("  " + acceptance.describe(item))
@@ -84,20 +89,23 @@ def test_patch_says_it_is_a_planted_bug(name):
     assert text.startswith("Deliberate test bug, planted to show that the ring acceptance")
 
 
-@pytest.mark.parametrize("name, kit_name", cases())
+@pytest.mark.parametrize("name, kit_name", list(cases()))
 def test_fault_fails_the_acceptance_by_value(tmp_path, name, kit_name, ring_predictions):
-    # The fault must add a disagreement to those that the model has without it. The copy checks
-    # the committed design alone, which keeps the test short.
+    # The fault must add a disagreement to those that the model has without it, at the same
+    # corners. The copy checks the committed design alone, which keeps the test short.
+    corners = FAULT_CORNERS[(name, kit_name)]
+    predicted = ring_predictions(kit_name, only=("committed",), corners=corners)
     baseline = {(item.design, item.corner) for item in
-                acceptance.check(kit_name, out=lambda line: None, predicted=ring_predictions(kit_name))}
+                acceptance.check(kit_name, out=lambda line: None, only=("committed",), predicted=predicted,
+                                 corners=corners)}
 
     copy_checkout(tmp_path)
     applied = patch(name, tmp_path)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert "deliberate test bug" in (tmp_path / "kumo_kick" / "ring.py").read_text()
 
-    done = subprocess.run([sys.executable, "-c", CHECK, kit_name], cwd=tmp_path, env=copy_environment(tmp_path),
-                          capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-c", CHECK, kit_name, *corners], cwd=tmp_path,
+                          env=copy_environment(tmp_path), capture_output=True, text=True)
     output = done.stdout + done.stderr
     print(output)
 

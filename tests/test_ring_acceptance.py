@@ -1,9 +1,10 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 import pytest
 
-from kumo_kick import acceptance, bisect, design
+from kumo_kick import acceptance, bisect, cli, design
 from kumo_kick.acceptance import AcceptanceError, Comparison
 from kumo_kick.kits import CORNERS
 
@@ -313,3 +314,90 @@ def test_benchmark_page_names_the_command_cores_and_workers():
     assert "The largest gap was infinite, at fs on the design committed" in page
     assert "120, 4 of them reruns" in page
     assert "The committed design of this run was probe ring." in page
+
+
+# a subset of the corners
+
+def committed_predictions(kit_name, only=None, corners=CORNERS):
+    """The model's minimum supplies that the committed file holds, as predictions."""
+    return {(row.design, row.corner): row.predicted_v for row in acceptance.read_rows(acceptance.csv_path(kit_name))
+            if (only is None or row.design in only) and row.corner in corners}
+
+
+def test_chosen_corners_keep_the_corner_order():
+    assert acceptance.chosen_corners(("sf", "tt")) == ("tt", "sf")
+    assert acceptance.chosen_corners(CORNERS) == tuple(CORNERS)
+
+
+@pytest.mark.parametrize("corners, message", [(("sf", "nocorner"), "no corner nocorner"), ((), "no corner is named")])
+def test_a_corner_that_no_kit_has_or_none_fails(corners, message):
+    with pytest.raises(AcceptanceError, match=message):
+        acceptance.chosen_corners(corners)
+    with pytest.raises(AcceptanceError, match=message):
+        acceptance.check("sky130", corners=corners, predicted=committed_predictions("sky130"))
+    with pytest.raises(AcceptanceError, match=message):
+        acceptance.predictions("sky130", corners=corners)
+
+
+def test_check_at_one_corner_compares_that_corner_alone():
+    lines = []
+    predicted = committed_predictions("sky130", corners=("sf",))
+    assert acceptance.check("sky130", out=lines.append, predicted=predicted, corners=("sf",)) == []
+    assert len(lines) == 2 and lines[1].split()[0] == "sf"
+
+    # a prediction at a corner that is not checked is an error, as is a checked corner without one
+    with pytest.raises(AcceptanceError, match="no simulated minimum supply for committed at tt"):
+        acceptance.check("sky130", out=lines.append, predicted=committed_predictions("sky130", corners=("tt", "sf")),
+                         corners=("sf",))
+    with pytest.raises(AcceptanceError, match="no predicted minimum supply for design committed at tt"):
+        acceptance.check("sky130", out=lines.append, predicted=predicted, corners=("tt", "sf"))
+
+
+def test_predictions_run_each_design_once_at_the_chosen_corners(monkeypatch):
+    asked = []
+
+    def supplies(kit_name, candidate, root=None, corners=CORNERS):
+        asked.append((candidate.label(), corners))
+        return {corner: 0.1 for corner in corners}
+
+    monkeypatch.setattr(acceptance, "model_supplies", supplies)
+    found = acceptance.predictions("sky130", only=("committed", "ratio_x2"), corners=("sf", "tt"), workers=1)
+    assert list(found) == [("committed", "tt"), ("committed", "sf"), ("ratio_x2", "tt"), ("ratio_x2", "sf")]
+    assert [corners for _, corners in asked] == [("tt", "sf"), ("tt", "sf")]
+
+
+def test_accept_check_takes_its_corners_from_the_command_line(monkeypatch, capsys):
+    asked = []
+
+    def predictions(kit_name, only=None, root=None, workers=1, corners=CORNERS):
+        asked.append((kit_name, only, corners))
+        return committed_predictions(kit_name, only, corners)
+
+    monkeypatch.setattr(acceptance, "predictions", predictions)
+    assert cli.main(["accept", "--kit", "sky130", "--check", "--only", "committed", "--corner", "sf", "fs"]) == 0
+    assert asked == [("sky130", ["committed"], ("sf", "fs"))]
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split()[0] for line in printed[1:]] == ["sf", "fs"]
+
+    assert cli.main(["accept", "--kit", "sky130", "--check", "--corner", "nocorner"]) == 2
+    assert "no corner nocorner" in capsys.readouterr().err
+    assert cli.main(["accept", "--kit", "sky130", "--corner", "sf"]) == 2
+    assert "--corner chooses the corners of --check" in capsys.readouterr().err
+    assert len(asked) == 1
+
+
+def test_bench_times_the_model_alone_and_writes_no_page(monkeypatch, capsys):
+    asked, pages = [], []
+
+    def supplies(kit_name, candidate, root=None, corners=CORNERS):
+        asked.append(candidate.label())
+        return {corner: 0.1 for corner in corners}
+
+    # the jobs run on threads of this process, which see the stand-in
+    monkeypatch.setattr(acceptance, "model_supplies", supplies)
+    monkeypatch.setattr(acceptance, "_pool", lambda workers: ThreadPoolExecutor(max_workers=workers))
+    monkeypatch.setattr(acceptance, "benchmark_page", lambda *args: pages.append(args))
+    assert cli.main(["bench", "--kit", "sky130", "--workers", "2", "--model-only"]) == 0
+    assert len(asked) == 3 and not pages
+    assert capsys.readouterr().out.startswith("sky130: model ")
+    assert cli.main(["bench", "--kit", "nokit", "--model-only"]) == 2

@@ -161,3 +161,102 @@ def test_timed_minimum_supply_halves_its_bracket_five_times(typical, monkeypatch
     model = ring.RingModel(committed_netlist(), typical, "tt")
     assert model.timed_minimum_supply(1e-12, static) == pytest.approx(expected, abs=1e-9)
     assert len(timed.supplies) == runs
+
+
+class TimedSwings:
+    """Stands in for run_cells, with the swing of TimedSwing at each corner's own threshold, and a
+    ConvergenceError from a corner's run in the round that failing gives for it."""
+
+    def __init__(self, thresholds, failing=None):
+        self.thresholds, self.failing = thresholds, failing or {}
+        self.rounds = []
+
+    def __call__(self, netlist, corner_tables, supplies, clock_load, counted=None):
+        self.rounds.append([(tables.corner, supply) for tables, supply in zip(corner_tables, supplies)])
+        return [ring.ConvergenceError("no run at %s" % tables.corner)
+                if self.failing.get(tables.corner) == len(self.rounds)
+                else TimedSwing(self.thresholds[tables.corner])(netlist, tables, supply, clock_load)
+                for tables, supply in zip(corner_tables, supplies)]
+
+
+@pytest.fixture(scope="module")
+def three_corners():
+    parsed = committed_netlist()
+    return [ring.RingModel(parsed, tables.load("sky130", corner, root=BUILT), corner) for corner in ("tt", "ss", "sf")]
+
+
+def test_corners_side_by_side_take_the_supplies_of_one_corner_at_a_time(three_corners, monkeypatch):
+    # static minimum supplies with the three ends of the bracket: the swing holds at the static
+    # minimum at tt, reaches 0.90 below 200 mV at ss and only above it at sf
+    statics = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
+    thresholds = {"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}
+    for model in three_corners:
+        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: statics[corner])
+    batched = TimedSwings(thresholds)
+    monkeypatch.setattr(ring, "run_cells", batched)
+    found = ring.timed_minimum_supplies(three_corners, 1e-12)
+    assert found == pytest.approx([0.072, 0.092, 0.30625], abs=1e-9)
+
+    # each corner asks for the supplies that its own bisection asks for, one a round
+    for model, supply in zip(three_corners, found):
+        alone = TimedSwing(thresholds[model.corner])
+        monkeypatch.setattr(ring, "run_cell", alone)
+        assert model.timed_minimum_supply(1e-12, statics[model.corner]) == supply
+        assert [asked for run in batched.rounds for corner, asked in run if corner == model.corner] == alone.supplies
+    assert [len(run) for run in batched.rounds] == [3, 2, 2, 2, 2, 2, 2, 1]
+
+
+@pytest.mark.parametrize("failing, rounds", [
+    # ss fails in the first round and sf in its last, then ss in its last and sf in the first
+    ({"ss": 1, "sf": 8}, 8),
+    ({"ss": 7, "sf": 1}, 7),
+])
+def test_corners_side_by_side_raise_the_first_corner_that_fails(three_corners, monkeypatch, failing, rounds):
+    statics = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
+    for model in three_corners:
+        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: statics[corner])
+    batched = TimedSwings({"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}, failing)
+    monkeypatch.setattr(ring, "run_cells", batched)
+    with pytest.raises(ring.ConvergenceError, match="no run at ss"):
+        ring.timed_minimum_supplies(three_corners, 1e-12)
+    assert len(batched.rounds) == rounds
+
+
+@pytest.mark.parametrize("threshold, expected", [
+    # six halvings of the 5 mV between 90 and 95 mV leave 78.125 uV, around the point at 91.25 mV
+    (0.09125 - 1e-9, 0.09125),
+    (0.09125 + 1e-9, 0.091328125),
+])
+def test_refinement_halves_the_grid_step_six_times(typical, monkeypatch, threshold, expected):
+    model = ring.RingModel(committed_netlist(), typical, "tt")
+    judged = []
+
+    def passes(supply):
+        judged.append(len(supply))
+        return np.asarray(supply) >= threshold
+
+    monkeypatch.setattr(model, "passes", passes)
+    assert model.minimum_supply() == pytest.approx(expected, abs=1e-12)
+    # the grid, then every midpoint of the refinement in one batch
+    assert judged == [75, 63]
+
+
+def test_points_solve_alike_alone_and_beside_others_at_another_corner(typical):
+    fast = tables.load("sky130", "ff", root=BUILT)
+    stage = committed_netlist().ring[0]
+    both = circuit.Circuit(stage.transistors, ("vin", "vss", "n0"), [ring.table_models(typical),
+                                                                    ring.table_models(fast)])
+    alone = circuit.Circuit(stage.transistors, ("vin", "vss", "n0"), ring.table_models(fast))
+    fixed = np.array([[0.2, 0.0, 0.05], [0.15, 0.0, 0.1], [0.2, 0.0, 0.12]])
+    guess = np.full((3, len(both.free)), 0.1)
+    together = both.solve(fixed, guess, sets=np.array([0, 1, 1]))
+    assert np.array_equal(together[1:], alone.solve(fixed[1:], guess[1:]))
+    assert np.array_equal(together[2:], alone.solve(fixed[2:], guess[2:]))
+    assert not np.array_equal(together[:1], alone.solve(fixed[:1], guess[:1]))
+
+
+def test_timed_runs_side_by_side_equal_the_runs_alone(typical):
+    parsed = committed_netlist()
+    fast = tables.load("sky130", "ff", root=BUILT)
+    together = ring.run_cells(parsed, [typical, fast], [0.2, 0.15], 1e-12)
+    assert together == [ring.run_cell(parsed, typical, 0.2, 1e-12), ring.run_cell(parsed, fast, 0.15, 1e-12)]
