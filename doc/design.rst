@@ -175,10 +175,13 @@ VCP reaches 0.52 V within 15 ms at tt and ff only, in the model and in ngspice. 
 0.6 kHz clock gives too few periods, and the open-circuit output of 0.547 V is close to
 the trip. At ss and fs the open-circuit output is high enough, but the transfer devices
 charge VCP too slowly. Over the chosen sizes and two neighbours (the next smaller buffer,
-and 2 pF flying capacitors) the model's ck high level agrees with ngspice within 2.9 mV
-and its time to the trip within 11.7 %. VCP after 20 ms agrees within 15 % in 13 of 15
-cases. The model reads 15.1 % low for the chosen sizes at sf and 17.3 % low for the smaller
-buffer at fs, and both are listed in signoff/pending.
+and 2 pF flying capacitors) the model's ck high level agrees with ngspice within 2.8 mV
+and its time to the trip within 11.7 % in ``kick chain-accept --kit sky130``, run again
+on the pump bench that takes its step from the probed clock. VCP after 20 ms agrees
+within 15 % in 12 of 15 cases. The model reads 15.1 % low for the chosen sizes at sf, and
+15.0 % and 17.3 % low for the smaller buffer at sf and fs. The smaller buffer at sf read
+14.98 % low on the earlier bench, whose VCP lay 0.1 mV lower. All three are listed in
+signoff/pending.
 
 On the extracted layout of the chosen sizes, benches/osc_pump.sp gave a swing of 0.963 of
 VIN at sf and 0.946 at fs, with 854 nA of input current at fs. One run took 9.3 minutes at

@@ -259,7 +259,7 @@ Review of the detector and chain plan
      - serious
      - The chain model steps every buffer stage with every pump node, and the joint
        search sizes the buffer's output stages and a taper stage with the pump. The
-       clock's high level agrees with ngspice within 2.9 mV in all 15 cases.
+       clock's high level agrees with ngspice within 2.8 mV in all 15 cases.
      - doc/chain_acceptance_sky130.csv; tests/test_chain_acceptance.py; pending:
        kick:miss:chain_vcp_sf_sky130, kick:miss:osc_pump_load_sky130
    * - C3

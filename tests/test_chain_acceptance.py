@@ -292,9 +292,11 @@ def test_bench_figures_of_a_run_that_never_trips():
 
 
 # Cases of the committed file held again with the model at sf, the slowest clock and so the
-# cheapest corner to run. The chosen design misses by 15.1 % and stays as a listed miss.
+# cheapest corner to run. The chosen design misses by 15.1 % and the smaller buffer by 15.0 %,
+# and both stay as listed misses.
 SF_CASES = [
     pytest.param("chosen", marks=pytest.mark.xfail(strict=True, reason="kick:miss:chain_vcp_sf_sky130")),
+    pytest.param("smaller_buffer", marks=pytest.mark.xfail(strict=True, reason="kick:miss:chain_vcp_sf_sky130")),
     "lighter_pump",
 ]
 
