@@ -58,12 +58,27 @@ let main_step = 0
 let limit = 0
 let reached = 0
 let aborted = 0
+let tries = 0
 
-* Probe run up to the third rising edge of ck after the ramp of VIN. A resume that does
-* not move time on follows a transient that ngspice gave up, which prints no figures.
-stop when time > $&ramp
-tran $&probe_step $&cap
-while counted lt 3
+* A run that cannot start, a resume that does not move time on after a transient that
+* ngspice gave up, and a loop past its count all end the bench with no figures. Each pass
+* of a loop counts one edge or ends it, so the counts leave one pass to spare.
+if vdd le 0
+  echo "osc: VIN is $&vdd V, so nothing runs"
+  let aborted = 1
+end
+
+* probe run up to the third rising edge of ck after the ramp of VIN
+if aborted eq 0
+  stop when time > $&ramp
+  tran $&probe_step $&cap
+end
+while counted lt 3 and aborted eq 0
+  let tries = tries + 1
+  if tries gt 4
+    let aborted = 1
+    break
+  end
   if vecmax(time) ge cap * 0.999
     break
   end
@@ -104,9 +119,15 @@ end
 
 * main run at a step set by the probed period, up to the last edge of the window
 if clock gt 0 and aborted eq 0
+  let tries = 0
   stop when time > $&ramp
   tran $&main_step $&limit
-  while edges lt wanted
+  while edges lt wanted and aborted eq 0
+    let tries = tries + 1
+    if tries gt wanted + 1
+      let aborted = 1
+      break
+    end
     if vecmax(time) ge limit * 0.999
       break
     end

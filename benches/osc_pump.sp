@@ -57,11 +57,27 @@ let level = vdd / 2
 let counted = 0
 let clock = 0
 let main_step = probe_step
+let aborted = 0
+let tries = 0
+
+* A run that cannot start or a probe loop past its count ends the bench with no figures.
+* Each pass of the loop counts one edge or ends it, so the count leaves one pass to spare.
+if vdd le 0
+  echo "VIN is $&vdd V, so nothing runs"
+  let aborted = 1
+end
 
 * probe run up to the third rising edge of n0
-stop when v(xdut.n0) < $&level
-tran $&probe_step $&tstop
-while counted lt 3
+if aborted eq 0
+  stop when v(xdut.n0) < $&level
+  tran $&probe_step $&tstop
+end
+while counted lt 3 and aborted eq 0
+  let tries = tries + 1
+  if tries gt 4
+    let aborted = 1
+    break
+  end
   if vecmax(time) ge tstop * 0.999
     break
   end
@@ -85,40 +101,42 @@ if counted ge 3
 end
 
 * main run over the whole length
-tran $&main_step $&tstop
+if aborted eq 0
+  tran $&main_step $&tstop
 
-* levels and input current over the late window, on the simulator's own points
-meas tran high max v(ck) from=$&tstart to=$&tstop
-meas tran low min v(ck) from=$&tstart to=$&tstop
-meas tran supplied avg i(vin) from=$&tstart to=$&tstop
-let swing_frac = (high - low) / vdd
-let iin_na = -1e9 * supplied
+  * levels and input current over the late window, on the simulator's own points
+  meas tran high max v(ck) from=$&tstart to=$&tstop
+  meas tran low min v(ck) from=$&tstart to=$&tstop
+  meas tran supplied avg i(vin) from=$&tstart to=$&tstop
+  let swing_frac = (high - low) / vdd
+  let iin_na = -1e9 * supplied
 
-* rising crossings of the swing's middle between neighbouring points inside the window
-let middle = (high + low) / 2
-let npoints = length(time)
-let before = v(ck)[0, npoints - 2]
-let after = v(ck)[1, npoints - 1]
-let starts = time[0, npoints - 2]
-let ends = time[1, npoints - 1]
-let rising = (before lt middle) * (after ge middle) * (starts ge tstart)
-let rise = rising * (after - before) + (1 - rising)
-let crossing = starts + rising * (middle - before) / rise * (ends - starts)
-let edges = mean(rising) * length(rising)
-let first = vecmin(rising * crossing + (1 - rising) * 1e3)
-let last = vecmax(rising * crossing)
+  * rising crossings of the swing's middle between neighbouring points inside the window
+  let middle = (high + low) / 2
+  let npoints = length(time)
+  let before = v(ck)[0, npoints - 2]
+  let after = v(ck)[1, npoints - 1]
+  let starts = time[0, npoints - 2]
+  let ends = time[1, npoints - 1]
+  let rising = (before lt middle) * (after ge middle) * (starts ge tstart)
+  let rise = rising * (after - before) + (1 - rising)
+  let crossing = starts + rising * (middle - before) / rise * (ends - starts)
+  let edges = mean(rising) * length(rising)
+  let first = vecmin(rising * crossing + (1 - rising) * 1e3)
+  let last = vecmax(rising * crossing)
 
-* Edges of a dead ring are noise about a flat level, so its frequency is 0.
-if edges ge 2 and swing_frac ge 0.1
-  let freq_khz = (edges - 1) / (last - first) / 1e3
-else
-  let freq_khz = 0
+  * Edges of a dead ring are noise about a flat level, so its frequency is 0.
+  if edges ge 2 and swing_frac ge 0.1
+    let freq_khz = (edges - 1) / (last - first) / 1e3
+  else
+    let freq_khz = 0
+  end
+  let oscillates = swing_frac ge 0.9
+
+  echo "swing_frac = $&swing_frac"
+  echo "freq_khz = $&freq_khz"
+  echo "oscillates = $&oscillates"
+  echo "iin_na = $&iin_na"
 end
-let oscillates = swing_frac ge 0.9
-
-echo "swing_frac = $&swing_frac"
-echo "freq_khz = $&freq_khz"
-echo "oscillates = $&oscillates"
-echo "iin_na = $&iin_na"
 .endc
 .end

@@ -52,11 +52,27 @@ let level = vdd / 2
 let counted = 0
 let clock = 0
 let main_step = probe_step
+let aborted = 0
+let tries = 0
+
+* A run that cannot start or a probe loop past its count ends the bench with no figures.
+* Each pass of the loop counts one edge or ends it, so the count leaves one pass to spare.
+if vdd le 0
+  echo "VIN is $&vdd V, so nothing runs"
+  let aborted = 1
+end
 
 * probe run up to the third rising edge of n0
-stop when v(xring.n0) < $&level
-tran $&probe_step $&tstop
-while counted lt 3
+if aborted eq 0
+  stop when v(xring.n0) < $&level
+  tran $&probe_step $&tstop
+end
+while counted lt 3 and aborted eq 0
+  let tries = tries + 1
+  if tries gt 4
+    let aborted = 1
+    break
+  end
   if vecmax(time) ge tstop * 0.999
     break
   end
@@ -80,55 +96,57 @@ if counted ge 3
 end
 
 * main run over the whole length
-tran $&main_step $&tstop
-let npoints = length(time)
-let starts = time[0, npoints - 2]
-let ends = time[1, npoints - 1]
+if aborted eq 0
+  tran $&main_step $&tstop
+  let npoints = length(time)
+  let starts = time[0, npoints - 2]
+  let ends = time[1, npoints - 1]
 
-* mean VCP over the last clock period, on the simulator's own points
-let last_start = tstop - period
-meas tran vcp_v avg v(vcp) from=$&last_start to=$&tstop
+  * mean VCP over the last clock period, on the simulator's own points
+  let last_start = tstop - period
+  meas tran vcp_v avg v(vcp) from=$&last_start to=$&tstop
 
-* first crossing of the trip between neighbouring points, or the start when VCP is
-* already there
-let level = v(vcp)
-let low_side = level[0, npoints - 2]
-let high_side = level[1, npoints - 1]
-let crossing = (low_side lt trip) * (high_side ge trip)
-let opening = (starts le 0) * (low_side ge trip)
-let hit = crossing + opening
-let rise = crossing * (high_side - low_side) + (1 - crossing)
-let passing = starts + crossing * (trip - low_side) / rise * (ends - starts)
-let reached = vecmax(hit)
-let first_hit = vecmin(hit * passing + (1 - hit) * 1e3)
-let trip_ms = 1e3 * (reached * first_hit + (1 - reached) * tstop)
+  * first crossing of the trip between neighbouring points, or the start when VCP is
+  * already there
+  let level = v(vcp)
+  let low_side = level[0, npoints - 2]
+  let high_side = level[1, npoints - 1]
+  let crossing = (low_side lt trip) * (high_side ge trip)
+  let opening = (starts le 0) * (low_side ge trip)
+  let hit = crossing + opening
+  let rise = crossing * (high_side - low_side) + (1 - crossing)
+  let passing = starts + crossing * (trip - low_side) / rise * (ends - starts)
+  let reached = vecmax(hit)
+  let first_hit = vecmin(hit * passing + (1 - hit) * 1e3)
+  let trip_ms = 1e3 * (reached * first_hit + (1 - reached) * tstop)
 
-* clock levels and edges over the window
-meas tran high max v(ck) from=$&tstart to=$&tend
-meas tran low min v(ck) from=$&tstart to=$&tend
-let swing_frac = (high - low) / vdd
-let middle = (high + low) / 2
-let before = v(ck)[0, npoints - 2]
-let after = v(ck)[1, npoints - 1]
-let rising = (before lt middle) * (after ge middle) * (starts ge tstart) * (ends le tend)
-let step_rise = rising * (after - before) + (1 - rising)
-let edge_times = starts + rising * (middle - before) / step_rise * (ends - starts)
-let edges = mean(rising) * length(rising)
-let first = vecmin(rising * edge_times + (1 - rising) * 1e3)
-let last = vecmax(rising * edge_times)
+  * clock levels and edges over the window
+  meas tran high max v(ck) from=$&tstart to=$&tend
+  meas tran low min v(ck) from=$&tstart to=$&tend
+  let swing_frac = (high - low) / vdd
+  let middle = (high + low) / 2
+  let before = v(ck)[0, npoints - 2]
+  let after = v(ck)[1, npoints - 1]
+  let rising = (before lt middle) * (after ge middle) * (starts ge tstart) * (ends le tend)
+  let step_rise = rising * (after - before) + (1 - rising)
+  let edge_times = starts + rising * (middle - before) / step_rise * (ends - starts)
+  let edges = mean(rising) * length(rising)
+  let first = vecmin(rising * edge_times + (1 - rising) * 1e3)
+  let last = vecmax(rising * edge_times)
 
-* Edges of a dead clock are noise about a flat level, so its frequency is 0.
-if edges ge 2 and swing_frac ge 0.1
-  let freq_khz = (edges - 1) / (last - first) / 1e3
-else
-  let freq_khz = 0
+  * Edges of a dead clock are noise about a flat level, so its frequency is 0.
+  if edges ge 2 and swing_frac ge 0.1
+    let freq_khz = (edges - 1) / (last - first) / 1e3
+  else
+    let freq_khz = 0
+  end
+
+  echo "vcp_v = $&vcp_v"
+  echo "trip_ms = $&trip_ms"
+  echo "reached = $&reached"
+  echo "freq_khz = $&freq_khz"
+  echo "ck_high_v = $&high"
+  echo "ck_low_v = $&low"
 end
-
-echo "vcp_v = $&vcp_v"
-echo "trip_ms = $&trip_ms"
-echo "reached = $&reached"
-echo "freq_khz = $&freq_khz"
-echo "ck_high_v = $&high"
-echo "ck_low_v = $&low"
 .endc
 .end

@@ -16,9 +16,9 @@ PUMPED_BENCH = ROOT / "benches" / "osc_pump.sp"
 # the rising edges that a whole run counts, three to settle and three to read over
 EDGES = 6
 
-# The cap at a VIN is six periods of 2.2 ms scaled by the bench's milder slope above 200 mV
-# and its steeper slope below.
-CAP_200MV = 6 * 2.2e-3
+# The cap at a VIN is ten periods of 2.2 ms, the six edges that a run counts and four more,
+# scaled by the bench's milder slope above 200 mV and its steeper slope below.
+CAP_200MV = 10 * 2.2e-3
 CAP_400MV = CAP_200MV * 2 * math.exp(-0.2 / 0.060)
 
 
@@ -97,7 +97,6 @@ def test_window_runs_from_the_third_rising_edge_to_the_sixth(no_models, tmp_path
     assert figures["tstop"] == pytest.approx(sixth_edge(2e3), rel=0.001)
 
 
-@pytest.mark.xfail(strict=True, reason="kick:miss:osc_vin_ramp")
 def test_fast_clock_at_400mv_is_read_after_the_vin_ramp(no_models, tmp_path):
     # The third rising edge of a 1 MHz clock comes within VIN's 10 us ramp.
     figures = run_osc(sine(1e6), tmp_path, vdd=0.4)
@@ -107,8 +106,8 @@ def test_fast_clock_at_400mv_is_read_after_the_vin_ramp(no_models, tmp_path):
 
 
 @pytest.mark.parametrize("vdd, cap, inside, past", [
-    (0.2, CAP_200MV, 405.0, 390.0),
-    (0.4, CAP_400MV, 5.65e3, 5.5e3),
+    (0.2, CAP_200MV, 245.0, 235.0),
+    (0.4, CAP_400MV, 3.45e3, 3.25e3),
 ])
 def test_clock_past_the_cap_reads_its_late_half_with_no_frequency(no_models, tmp_path, vdd, cap, inside, past):
     assert sixth_edge(inside) < 0.999 * cap < sixth_edge(past)
@@ -125,13 +124,15 @@ def test_clock_past_the_cap_reads_its_late_half_with_no_frequency(no_models, tmp
 
 
 def test_clock_far_slower_than_the_cap_reads_its_late_half(no_models, tmp_path):
-    # Between 6.6 and 13.2 ms the 50 Hz clock rises from 118.8 degrees to its top at 180
-    # degrees and falls to 237.6 degrees, with no rising edge through VIN/2.
-    figures = run_osc(sine(50.0), tmp_path)
+    # The 25 Hz clock's second rising edge comes after the cap, so the probe counts one edge
+    # and the swing is read between 11 and 22 ms, from 99 to 198 degrees, where the clock
+    # climbs from above VIN/2 to its top and falls a little.
+    figures = run_osc(sine(25.0), tmp_path)
     assert figures["edges"] == 0
     assert figures["freq_khz"] == 0
-    start = 2 * math.pi * 50 * CAP_200MV / 2
-    assert figures["swing_frac"] == pytest.approx(0.475 * (1 + math.cos(start)), abs=0.002)
+    angles = [2 * math.pi * 25.0 * CAP_200MV * (0.5 + 0.5 * share / 1000) for share in range(1001)]
+    levels = [0.5 - 0.475 * math.cos(angle) for angle in angles]
+    assert figures["swing_frac"] == pytest.approx(max(levels) - min(levels), abs=0.002)
     assert figures["oscillates"] == 0
 
 
@@ -163,7 +164,6 @@ def test_flat_clock_off_the_middle_reads_dead(no_models, tmp_path, middle):
     assert figures["edges"] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="kick:miss:osc_aborted_run")
 def test_aborted_run_prints_no_figures(no_models, tmp_path):
     with pytest.raises(ngspice.SimulationError, match="Timestep too small"):
         run_osc(case("osc_abort.spice"), tmp_path)
@@ -174,7 +174,7 @@ def test_aborted_run_prints_no_figures(no_models, tmp_path):
 @pytest.mark.parametrize("params", [{}, {"vdd": "abc"}, {"vdd": 0}, {"vdd": -0.2}])
 def test_missing_or_garbled_vin_fails(no_models, tmp_path, params):
     deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, "tt", sine(2e3), params)
-    with pytest.raises(ngspice.SimulationError, match="ngspice failed"):
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed|printed no swing_frac"):
         ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES)
 
 
