@@ -128,11 +128,12 @@ def test_period_hint_serves_every_run_of_a_dead_ring(no_models, tmp_path):
         [bisect.PERIOD_MARGIN * stand_in_period(HIGH), bisect.PERIOD_MARGIN * stand_in_period(bisect.UPPER)], rel=1e-9)
 
 
-@pytest.mark.parametrize("slower, runs_at_high", [(1.7, 1), (1.9, 2)])
+@pytest.mark.parametrize("slower, runs_at_high", [(1.4, 1), (1.6, 2)])
 def test_margin_takes_a_ring_slightly_slower_than_estimated(no_models, tmp_path, slower, runs_at_high):
-    # The run lasts 6 x 1.5 estimated periods. The stand-in's first rising edge comes at the
-    # end of the VIN ramp and its sixth five of its periods later, so a ring up to 1.8 times
-    # slower than the estimate gives all six edges and is not run again.
+    # The run lasts 6 x 1.5 estimated periods. The bench counts edges after the ramp of VIN,
+    # where the stand-in's first rising edge comes one of its periods in and its sixth six
+    # periods in, so a ring up to 1.5 times slower than the estimate gives all six edges and
+    # is not run again.
     result = bisect.minimum_supply("sky130", ring_with_threshold(0.123), "tt", tmp_path,
                                    period_hint=lambda vdd: stand_in_period(vdd) / slower)
     at_high = [run for run in result.runs if run.vdd == HIGH]
@@ -259,7 +260,7 @@ def test_finer_deck_sets_finer_steps(no_models):
 
 
 @pytest.mark.parametrize("line", [
-    ".param cap = {6 * period * max(steep, mild)}",
+    ".param cap = {(settle_edges + window_edges + 4) * period * max(steep, mild)}",
     ".param probe_step = {period / probe_points * min(steep, mild)}",
     ".param points = 200",
     ".param settle_edges = 3",
