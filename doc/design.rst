@@ -184,11 +184,38 @@ within 15 % in 12 of 15 cases. The model reads 15.1 % low for the chosen sizes a
 signoff/pending.
 
 On the extracted layout of the chosen sizes, benches/osc_pump.sp gave a swing of 0.963 of
-VIN at sf and 0.946 at fs, with 854 nA of input current at fs. One run took 9.3 minutes at
-sf and 12.3 minutes at fs on a host whose 8 cores were all busy, against 30 to 47 seconds
-for the osc bench on the committed cell on an idle host. With 40 mismatch samples that
-does not fit CI's 60 minutes on two cores, so designs/sky130.toml and signoff's osc bench
-stay as they are, and both items stand in signoff/pending.
+VIN at sf and 0.946 at fs, with 853 nA of input current at fs, in ``signoff sim`` with
+kick_pump as a cell without layout. With the step that the bench now takes from its probed
+clock, one run took the times below, each on one core of a host whose 8 cores were all
+busy with other runs. The length stays six periods of the sf clock at every corner, so the
+fast corners pay for their many periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - seconds
+     - 121
+     - 44
+     - 528
+     - 167
+     - 294
+   * - swing, share of VIN
+     - 0.991
+     - 0.988
+     - 0.993
+     - 0.963
+     - 0.945
+
+The five corners take about 1150 s of processor time and the 40 mismatch samples at tt
+about 4800 s, so the spec check with this bench would take about 50 minutes on two cores.
+That does not fit the budget of the section below, so designs/sky130.toml and signoff's osc
+bench stay as they are, and both items stand in signoff/pending.
 
 Osc bench
 ---------
