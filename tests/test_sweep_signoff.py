@@ -13,7 +13,7 @@ CORNER = "sf"
 
 
 def signoff_figures(output, corner):
-    match = re.search(r"^osc %s: (.*)$" % corner, output, re.M)
+    match = re.search(r"^osc %s(?: vdd=0\.2)?: (.*)$" % corner, output, re.M)
     if not match:
         raise AssertionError("signoff sim printed no figures for osc at %s:\n%s" % (corner, output[-2000:]))
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", match.group(1))}
@@ -30,8 +30,11 @@ def test_sweep_agrees_with_signoff_sim():
     assert point.folder() in table, "the design's size is not in the committed sweep"
     expected = table[point.folder()][CORNER]
 
+    # At 200 mV alone. signoff sim would also run the stretch row's 120 mV, where the ring is
+    # dead at sf and the bench runs to its cap.
     result = subprocess.run(
-        ["signoff", "sim", "signoff/startup_sky130.toml", "osc", "--corner", CORNER, "--schematic", "--samples", "0"],
+        ["signoff", "sim", "signoff/startup_sky130.toml", "osc", "--corner", CORNER, "--schematic", "--samples", "0",
+         "--at", "vdd=0.2"],
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     figures = signoff_figures(result.stdout, CORNER)
