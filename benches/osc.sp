@@ -23,7 +23,7 @@
 * The cap takes the slower of the two and the probe step the faster.
 .param period = 2.2m
 .param probe_points = 4400
-.param points = 200
+.param points = 400
 .param settle_edges = 3
 .param window_edges = 3
 .param ramp = 10u

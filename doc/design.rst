@@ -224,13 +224,14 @@ benches/osc.sp steps vin from 0 to the corner's supply and loads each clock phas
 1 pF, which stands for the pump's pumped charge and the bottom plates of its flying
 capacitors. signoff gives a deck its VIN but not its corner, and the clock moves by a
 factor of 40 between corners, so the bench finds its own time step. A probe run at a
-coarse step, 1/440 of the sf period, stops at the third rising crossing of half of VIN
-on ck and takes the clock period from its first and third crossings. The main run
-takes a step of 1/200 of that period and stops at its sixth rising crossing. The first
-three crossings settle the ring, and the figures are read over the three whole periods
-after them: the peak-to-peak swing of ck as a share of VIN with meas MAX and MIN on the
-simulator's own points, the frequency from the crossings that bound the window, and
-the mean input current with meas AVG. oscillates is 1 when the swing is at least 0.90.
+coarse step, 0.5 us at 200 mV, stops at the third rising crossing of half of VIN on ck
+and takes the clock period from its first and third crossings. The main run takes a
+step of 1/400 of that period and stops at its sixth rising crossing. Crossings count
+only once VIN has finished its 10 us ramp. The first three settle the ring, and the
+figures are read over the three whole periods after them: the peak-to-peak swing of ck
+as a share of VIN with meas MAX and MIN on the simulator's own points, the frequency
+from the crossings that bound the window, and the mean input current with meas AVG.
+oscillates is 1 when the swing is at least 0.90.
 
 Both runs stop from the control script at their edges, so a corner pays for its own
 six periods and not for the slowest corner's. The cap on both runs is ten periods of
@@ -240,7 +241,14 @@ ring prints a failing swing and never voids the run. The cap and the probe step 
 VIN by the ring's period against VIN relative to 200 mV, taken between a subthreshold
 slope of 36 mV and the milder 60 mV that the ring shows above 200 mV. The cap takes the
 slower of the two and the probe step the faster, so the 400 mV clock, 30 to 50 times
-faster than at 200 mV, is sampled as finely as the 200 mV one.
+faster than at 200 mV, is sampled at least as finely as the 200 mV one. A VIN that is
+not above 0 V, a transient that ngspice gives up, or a loop that passes its count of
+edges ends the bench without figures, so the run fails instead of printing a number.
+
+The probe step is finer than the SKY130 ring needs. Probes of 1 to 5 us stopped the
+SG13G2 ring with Timestep too small at the inner node of a Schmitt stage, and 0.5 us
+runs it at every corner but ff, where ngspice stops it at any step we tried. That miss
+is listed in signoff/pending.
 
 The bench with the pump as its load, benches/osc_pump.sp, and the pump bench,
 benches/pump.sp, take their step the same way, from ring node n0, which crosses half of

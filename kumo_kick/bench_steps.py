@@ -50,7 +50,7 @@ PUMP_FIGURES = ("vcp_v", "trip_ms", "reached", "freq_khz", "ck_high_v", "ck_low_
 # The fine run takes ten times the points per period. The osc bench also settles for ten
 # edges instead of three there, so that its short settling is held to a long one.
 FINE = {
-    "osc": {"points": 2000, "settle_edges": 10},
+    "osc": {"points": 4000, "settle_edges": 10},
     "osc_pump": {"points": 1000},
     "pump": {"points": 1000},
 }
@@ -151,10 +151,26 @@ def _run(job):
     folder.mkdir(parents=True, exist_ok=True)
     bench = folder / "bench.sp"
     bench.write_text(bench_text(case, hold_pf, fine))
+    deck = ngspice.bench_deck(bench, kit, case.corner, cells, {"vdd": case.vdd})
+    finished = _finished(folder, deck, case.figures)
+    if finished is not None:
+        return finished
     start = time.monotonic()
-    figures = ngspice.run(ngspice.bench_deck(bench, kit, case.corner, cells, {"vdd": case.vdd}), folder, kit,
-                          expect=case.figures)
+    figures = ngspice.run(deck, folder, kit, expect=case.figures)
     return figures, time.monotonic() - start
+
+
+def _finished(folder, deck, expect):
+    """The figures and the run time of an earlier run of the same deck in the folder, or None.
+    The time is read from the deck's and the log's file times, which ngspice.run writes at the
+    start and the end of the run."""
+    deck_file, log = folder / "deck.sp", folder / "deck.log"
+    if not (deck_file.is_file() and log.is_file()) or deck_file.read_text() != deck:
+        return None
+    figures = ngspice.parse_figures(log.read_text(errors="replace"))
+    if not all(name in figures and math.isfinite(figures[name]) for name in expect):
+        return None
+    return figures, log.stat().st_mtime - deck_file.stat().st_mtime
 
 
 def run(kit_name, extracted, workers=2, run_root=None):

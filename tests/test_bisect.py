@@ -262,7 +262,7 @@ def test_finer_deck_sets_finer_steps(no_models):
 @pytest.mark.parametrize("line", [
     ".param cap = {(settle_edges + window_edges + 4) * period * max(steep, mild)}",
     ".param probe_step = {period / probe_points * min(steep, mild)}",
-    ".param points = 200",
+    ".param points = 400",
     ".param settle_edges = 3",
     ".param window_edges = 3",
 ])
@@ -302,7 +302,7 @@ def printing_bench(folder, oscillates="1", edges="6"):
     """A stand-in of the osc bench that holds the lines the bisection sets and prints fixed
     figures, edges left out when it is None."""
     lines = ["* osc stand-in printing fixed figures", ".param cap = 1m", ".param probe_step = 1u",
-             ".param points = 200", ".param settle_edges = 3", ".param window_edges = 3", ".control",
+             ".param points = 400", ".param settle_edges = 3", ".param window_edges = 3", ".control",
              'echo "swing_frac = 0.95"', 'echo "freq_khz = 2"', 'echo "oscillates = %s"' % oscillates,
              'echo "iin_na = 1"']
     if edges is not None:
