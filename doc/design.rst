@@ -262,15 +262,110 @@ extracted kick_ring and with ten settling edges in its fine run, and writes the 
 of both to doc/bench_steps_sky130.csv. tests/test_bench_steps.py holds every figure of
 the chosen settings to the fine run: the swing within 0.005 of VIN, the clock and the
 time to the trip within 1 %, the input current within 2 %, and VCP and the clock levels
-within 3 mV.
+within 3 mV. Each tolerance is at most half of the error that it must catch: a swing off
+by 0.02 of VIN, a clock or a time to the trip off by 5 %, and a final VCP off by 10 mV. In
+the committed run every figure lies inside its tolerance. The closest are the clock at sf
+and 400 mV, 0.81 % off the fine run, and the input current under the pump at tt, 0.48 %
+off. The fine runs took 55 s to 37 minutes each, the pump bench at ff the longest.
 
-The whole run of ``signoff run signoff/startup_sky130.toml`` took 4 minutes on 8 cores
-and 30.5 minutes of processor time, most of it in the 40 mismatch samples. On a clean
-clone of commit d767390 held to two cores with taskset, .ci/run took 51 minutes in all.
-The tests took 20 minutes, most of them in the ring acceptance and the SG13G2 fault
-tests, the spec check 25 minutes and the fault check 3 minutes. The same spec check on the
-same design took 15 minutes before the sizing core was added, and we have not found the
-cause of the difference. That leaves 9 minutes of CI's 60.
+CI time
+-------
+
+.ci/run must end within 60 minutes on a two-core machine. We ran it on a clean clone of
+commit c4db764 with an empty HOME, held to two cores of an 8-core host with taskset, and
+stamped each line of its output with the seconds since the start. It passed in 531 s.
+pytest wrote a JUnit report for the test times, which we asked for through PYTEST_ADDOPTS
+from outside .ci/run. A test file's time is the sum of its
+tests on the one test process that ran the file, and two such processes run side by
+side, so the files add up to more than the wall time of make test. The osc bench's
+times are those of single ngspice runs, from the files of each run folder, and signoff
+runs two of them side by side. The budget column gives each stage about twice what it
+took.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - seconds in the run
+     - budget, seconds
+   * - make: virtual environment, device tables, netlists and layout
+     - 121
+     - 240
+   * - make test, whole, on two test processes
+     - 228
+     - 480
+   * - tests/test_ring_acceptance.py
+     - 106
+     - 180
+   * - tests/test_osc_bench.py
+     - 83
+     - 150
+   * - tests/test_pump_acceptance.py
+     - 50
+     - 90
+   * - tests/test_faults.py
+     - 43
+     - 90
+   * - tests/test_pump_bench.py
+     - 40
+     - 80
+   * - tests/test_bisect.py
+     - 32
+     - 60
+   * - the other test files together
+     - 89
+     - 150
+   * - signoff drc, lvs and pex
+     - 6
+     - 60
+   * - osc bench at tt, 200 mV
+     - 5
+     - 15
+   * - osc bench at ss, 200 mV
+     - 12
+     - 30
+   * - osc bench at ff, 200 mV
+     - 4
+     - 15
+   * - osc bench at sf, 200 mV
+     - 13
+     - 30
+   * - osc bench at fs, 200 mV
+     - 5
+     - 15
+   * - osc bench at tt, 120 mV
+     - 5
+     - 15
+   * - mismatch run, 40 samples at tt
+     - 196
+     - 360
+   * - signoff spec check, whole
+     - 124
+     - 300
+   * - signoff faults, four entries
+     - 58
+     - 180
+   * - whole run
+     - 531
+     - 1260
+
+The budgets add up to 21 minutes. Earlier CI hosts ran the same steps up to 1.8 times
+slower than this one, so we keep today's stages within 30 minutes, and the other 30
+minutes of CI's 60 are held for the benches still to come: the detect, pulse and supply
+benches at five corners, the 400 mV row, the osc bench under the pump with its mismatch
+samples, and the chain's faults. The osc bench under the pump does not fit that share yet
+(see Buffer under the pump).
+
+On the same host, held to two cores in the same way, the steps of .ci/run took 2349 s at
+commit a24e8c8, before these changes: make 129 s, the tests 996 s in one process, and
+signoff 1224 s, of which the spec check took 1012 s and the faults 211 s. Four changes
+make the difference. The osc bench runs its own corner's six periods with a step from its
+probed clock, instead of 13.2 ms at 0.5 us at every corner. The ring model runs a design's
+corners side by side and builds each corner's tables once, and the pump model steps its
+nodes on plain lists. Together with SG13G2 fault tests that run the patched model at sf
+alone, where the fault bites or its miss is measured, that took the three test files that
+run the two models (the faults and the ring and pump acceptance) from 649 s to 199 s. The
+tests run in one process per core.
 
 Layout
 ------
