@@ -381,7 +381,10 @@ Results
 -------
 
 Figures from ``signoff run signoff/startup_sky130.toml`` on the layout built from the
-committed design file. DRC found no violation, LVS matched 240 devices and 4 ports, and
+committed design file, with the earlier osc bench of 13.2 ms at a 0.5 us step. The run in
+.ci/run at commit c4db764, with the bench that probes its own step, gave the same swings to
+the two decimals shown: 1.017, 1.013, 1.009, 0.935 and 0.985 at tt, ss, ff, sf and fs, 40
+of 40 samples oscillating, and 0.967 at 120 mV. DRC found no violation, LVS matched 240 devices and 4 ports, and
 extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
 
 .. list-table::
