@@ -25,9 +25,10 @@ RERUNS = 3
 # points of the main run in one probed clock period
 POINTS_PER_PERIOD = 1000
 
-# The probe steps by the run's period rather than by the bench's own rule, which is too
-# coarse for the SG13G2 ring and, below 200 mV, finer than the estimate needs. At this many
-# points the first run, at the margin times 2.2 ms, probes at the bench's own 5 us.
+# The probe steps by the run's period rather than by the bench's own rule, which below 200 mV
+# is finer than the estimate needs. A first run without a hint, at the margin times 2.2 ms,
+# probes at 5 us, which can stop the SG13G2 ring with Timestep too small, and its rerun ten
+# times finer probes at the bench's own 0.5 us.
 PROBE_POINTS_PER_PERIOD = 660
 
 # ngspice can stop with "Timestep too small" on a Schmitt stage's inner node when the step is

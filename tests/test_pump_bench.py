@@ -118,3 +118,12 @@ def test_clock_read_over_placed_window(tmp_path):
     assert figures["ck_high_v"] == pytest.approx(0.2, abs=0.002)
     assert figures["ck_low_v"] == pytest.approx(0.1, abs=0.002)
     assert figures["freq_khz"] == pytest.approx(2.0, rel=0.01)
+
+
+# The probe of 1/440 of the bench's period, about 4 us, stops the committed SG13G2 ring with
+# Timestep too small at tt, sf and fs, as a probe coarser than 0.5 us does on the osc bench.
+@pytest.mark.xfail(strict=True, raises=ngspice.SimulationError, reason="kick:miss:pump_probe_sg13g2")
+def test_committed_sg13g2_chain_runs_at_tt(tmp_path):
+    figures = pump_bench.run("sg13g2", "tt", tmp_path, {"period": "1.8m", "periods": 3})
+    assert figures["freq_khz"] > 0
+    assert 0 < figures["vcp_v"] < 1
