@@ -10,23 +10,26 @@
 *
 * The window has to lie inside the pump's charging, so the run is counted in clock periods
 * of the slowest corner, sf, at 0.46 kHz after extraction. It settles for three such periods
-* and reads the next three. The time step follows the corner's own clock. A probe run at a
-* coarse step measures the period of ring node n0 up to its third rising edge, and the main
-* run takes a step of that period over points. n0 is probed rather than ck, because under
-* the pump ck can sag so far that it never crosses half of VIN. Where the probe finds no
-* period, the main run keeps the probe's step.
+* and reads the next three. The time step follows the corner's own clock. A probe run
+* measures the period of ring node n0 up to its third rising edge, and the main run takes a
+* step of that period over points. n0 is probed rather than ck, because under the pump ck
+* can sag so far that it never crosses half of VIN. Where the probe finds no period, the
+* main run steps at 1/440 of the sf period.
+* The probe takes 4400 points in the sf period, 0.5 us at 200 mV, as the osc bench does.
+* A probe of 1/440 of the period, 5 us, stopped SG13G2's ring with Timestep too small.
 *
-* Both lengths follow VIN by the ring's period against VIN relative to 200 mV, taken between
-* a subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV. The run
-* takes the slower of the two and the probe step the faster.
+* The lengths and steps follow VIN by the ring's period against VIN relative to 200 mV, taken
+* between a subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV.
+* The run takes the slower of the two and the steps the faster.
 .param period = 2.2m
-.param probe_points = 440
+.param probe_points = 4400
 .param points = 100
 .param steep = {(vdd / 0.2) * exp((0.2 - vdd) / 0.036)}
 .param mild = {(vdd / 0.2) * exp((0.2 - vdd) / 0.060)}
 .param settle = {3 * period * max(steep, mild)}
 .param window = {3 * period * max(steep, mild)}
 .param probe_step = {period / probe_points * min(steep, mild)}
+.param fallback_step = {period / 440 * min(steep, mild)}
 * SKY130's hold capacitor, hold_pf in the [pump] table of its design file
 .param hold = 5p
 .param gate = 10p
@@ -34,6 +37,7 @@
 .csparam tstart = {settle}
 .csparam tstop = {settle + window}
 .csparam probe_step = {probe_step}
+.csparam fallback_step = {fallback_step}
 .csparam points = {points}
 
 XDUT vin 0 ck ckb kick_ring
@@ -56,7 +60,7 @@ set num_threads = 1
 let level = vdd / 2
 let counted = 0
 let clock = 0
-let main_step = probe_step
+let main_step = fallback_step
 let aborted = 0
 let tries = 0
 

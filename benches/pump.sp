@@ -3,13 +3,15 @@
 * would override the vdd that signoff puts in front of the deck.
 * The run is counted in clock periods of the slowest corner, sf, where the committed
 * SKY130 ring runs at 0.547 kHz (Ring sweep on SKY130, from make sweep), about 1.8 ms.
-* The time step follows the corner's own clock. A probe run at a coarse step measures the
-* period of ring node n0 up to its third rising edge, and the main run takes a step of
-* that period over points. n0 is probed rather than ck, because under the pump ck can sag
-* so far that it never crosses half of VIN. Where the probe finds no period, the main run
-* keeps the probe's step, 1/440 of the slowest period. The probe step follows VIN by the
-* ring's period against VIN relative to 200 mV for a subthreshold slope of 36 mV, which
-* is the steepest that the ring shows.
+* The time step follows the corner's own clock. A probe run measures the period of ring
+* node n0 up to its third rising edge, and the main run takes a step of that period over
+* points. n0 is probed rather than ck, because under the pump ck can sag so far that it
+* never crosses half of VIN. Where the probe finds no period, the main run steps at 1/440
+* of the slowest period.
+* The probe steps at 0.5 us at 200 mV, whatever period the caller sets, as the osc bench
+* does. A probe of 1/440 of the period, about 4 us, stopped SG13G2's ring with Timestep too
+* small. Both steps follow VIN by the ring's period against VIN relative to 200 mV for a
+* subthreshold slope of 36 mV, which is the steepest that the ring shows.
 .param period = 1.8m
 .param periods = 11
 * late window of the clock count
@@ -20,9 +22,10 @@
 .param trip = 0.5
 .param hold = 5p
 .param gate = 10p
-.param probe_points = 440
 .param points = 100
-.param probe_step = {period / probe_points * min((vdd / 0.2) * exp((0.2 - vdd) / 0.036), 1)}
+.param vin_scale = {min((vdd / 0.2) * exp((0.2 - vdd) / 0.036), 1)}
+.param probe_step = {0.5u * vin_scale}
+.param fallback_step = {period / 440 * vin_scale}
 .csparam vdd = {vdd}
 .csparam trip = {trip}
 .csparam period = {period}
@@ -30,6 +33,7 @@
 .csparam tstart = {levels_start}
 .csparam tend = {levels_stop}
 .csparam probe_step = {probe_step}
+.csparam fallback_step = {fallback_step}
 .csparam points = {points}
 
 XRING vin 0 ck ckb kick_ring
@@ -51,7 +55,7 @@ set num_threads = 1
 let level = vdd / 2
 let counted = 0
 let clock = 0
-let main_step = probe_step
+let main_step = fallback_step
 let aborted = 0
 let tries = 0
 

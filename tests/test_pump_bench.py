@@ -120,9 +120,8 @@ def test_clock_read_over_placed_window(tmp_path):
     assert figures["freq_khz"] == pytest.approx(2.0, rel=0.01)
 
 
-# The probe of 1/440 of the bench's period, about 4 us, stops the committed SG13G2 ring with
-# Timestep too small at tt, sf and fs, as a probe coarser than 0.5 us does on the osc bench.
-@pytest.mark.xfail(strict=True, raises=ngspice.SimulationError, reason="kick:miss:pump_probe_sg13g2")
+# A probe of 1/440 of the bench's period, about 4 us, stopped the committed SG13G2 ring with
+# Timestep too small at tt. The 0.5 us probe runs it.
 def test_committed_sg13g2_chain_runs_at_tt(tmp_path):
     figures = pump_bench.run("sg13g2", "tt", tmp_path, {"period": "1.8m", "periods": 3})
     assert figures["freq_khz"] > 0
