@@ -106,8 +106,16 @@ if aborted eq 0
   let starts = time[0, npoints - 2]
   let ends = time[1, npoints - 1]
 
-  * mean VCP over the last clock period, on the simulator's own points
+  * Mean VCP over the last period of the probed clock, on the simulator's own points. A
+  * run without a probed clock takes the slowest period, and a run shorter than that
+  * takes its whole length.
   let last_start = tstop - period
+  if clock gt 0
+    let last_start = tstop - clock
+  end
+  if last_start lt 0
+    let last_start = 0
+  end
   meas tran vcp_v avg v(vcp) from=$&last_start to=$&tstop
 
   * first crossing of the trip between neighbouring points, or the start when VCP is

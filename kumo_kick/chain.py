@@ -13,7 +13,7 @@ from functools import lru_cache
 
 import numpy as np
 
-from . import netlist, pump, ring
+from . import netlist, pump, ring, switched
 from .circuit import Circuit
 from .kits import get_kit
 
@@ -30,6 +30,8 @@ NEWTON_ITERATIONS = 40
 ENVELOPE_PERIODS = 16
 ENVELOPE_V = 0.03
 ENVELOPE_SPREAD = 0.3
+# Below this move per period the nodes have settled, and their noise no longer repeats.
+ENVELOPE_SETTLED_V = 2e-4
 LARGEST_UPDATE_V = 0.05
 TOLERANCE_V = 1e-6
 
@@ -68,6 +70,31 @@ class Run:
         ck, ckb = self.ck[inside], self.ckb[inside]
         return float(ck.max()), float(ck.min()), float(ckb.max()), float(ckb.min())
 
+    def vcp_at(self, time):
+        if not self.times[0] <= time <= self.times[-1] * (1 + 1e-9):
+            raise ChainError("the run from 0 to %.4g s holds no point at %.4g s" % (self.times[-1], time))
+        return float(np.interp(time, self.times, self.vcp))
+
+    def mean_vcp(self, start_s, stop_s):
+        """VCP averaged over time between two times of the run, by the trapezoid rule."""
+        if not (self.times[0] <= start_s < stop_s <= self.times[-1] * (1 + 1e-9)):
+            raise ChainError("the run from 0 to %.4g s does not hold %.4g to %.4g s" % (self.times[-1], start_s, stop_s))
+        inside = (self.times > start_s) & (self.times < stop_s)
+        times = np.concatenate([[start_s], self.times[inside], [stop_s]])
+        levels = np.concatenate([[self.vcp_at(start_s)], self.vcp[inside], [self.vcp_at(min(stop_s, self.times[-1]))]])
+        return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times)) / (stop_s - start_s))
+
+    def first_time(self, level):
+        """The first time VCP reaches level, by linear interpolation between points, or inf."""
+        above = np.nonzero(self.vcp >= level)[0]
+        if above.size == 0:
+            return math.inf
+        index = int(above[0])
+        if index == 0:
+            return float(self.times[0])
+        before, after = self.vcp[index - 1], self.vcp[index]
+        return float(self.times[index - 1] + (self.times[index] - self.times[index - 1]) * (level - before) / (after - before))
+
     def swing(self, start_s, stop_s, vin=VIN):
         """The smaller of the two phases' swings over a window, as a share of VIN."""
         ck_high, ck_low, ckb_high, ckb_low = self.levels(start_s, stop_s)
@@ -98,7 +125,8 @@ class _Trace:
 
     def run(self, chain):
         history = np.array(self.history)
-        return Run(chain.freq_hz, np.array(self.times), history[:, chain.ck], history[:, chain.ckb],
+        times = np.array(self.times)
+        return Run(chain.freq_hz, times, *chain.clocks(times, history),
                    history[:, chain.vcp], np.array(self.supplies), chain.ring_current_a, self.trip_s)
 
 
@@ -163,27 +191,40 @@ class Chain:
         self.kit = get_kit(kit_name)
         self.corner = corner
         self.vin = vin
+        self.sizes = pump_sizes
         self.freq_hz, self.phase, self.feed_values, self.ring_current_a = ring_part(
             self.kit.name, ring_text, corner, vin, root)
 
         transfer_tables, device_tables = pump.corner_tables(self.kit.name, corner, root)
-        self.pump = pump.Pump(self.kit, pump_sizes, transfer_tables, device_tables, vin)
         models = ring.table_models(device_tables)
         parsed = ring.parse(ring_text, self.kit)
         stages = buffer_stages(parsed)
         self.feed = ring._buffer_chain(parsed)[0].input
         transistors = [t for stage in stages for t in stage.transistors]
-        self.circuit = Circuit(transistors, ("vin", "vss", self.feed), models)
-        self.stage_capacitance = ring._capacitance_matrix(self.circuit, models, vin, {})
+        self.switched = pump_sizes.transfer in switched.STAGES
 
-        # nodes: the buffer's own, then the pump's p1 to pN and vcp
-        self.pump_nodes = ["p%d" % number for number in range(1, self.pump.stages + 1)] + ["vcp"]
-        self.free = list(self.circuit.free) + self.pump_nodes
-        self.stage_count = len(self.circuit.free)
-        self.ck = self.free.index("ck")
-        self.ckb = self.free.index("ckb")
-        self.vcp = len(self.free) - 1
+        # A switched pump's transistors join the buffer's in one circuit. A Dickson pump's
+        # elements come from its transfer tables and are added to the buffer's equations.
+        self.buffer_circuit = Circuit(transistors, ("vin", "vss", self.feed), models)
+        if self.switched:
+            self.pump = None
+            self.circuit = Circuit(transistors + switched.transistors(self.kit, pump_sizes),
+                                   ("vin", "vss", self.feed), models)
+            self.free = list(self.circuit.free)
+            self.stage_count = len(self.free)
+            self.pump_nodes = switched.nodes(pump_sizes)
+        else:
+            self.pump = pump.Pump(self.kit, pump_sizes, transfer_tables, device_tables, vin)
+            self.circuit = self.buffer_circuit
+            self.stage_count = len(self.circuit.free)
+            self.pump_nodes = ["p%d" % number for number in range(1, self.pump.stages + 1)] + ["vcp"]
+            self.free = list(self.circuit.free) + self.pump_nodes
+        self.stage_capacitance = ring._capacitance_matrix(self.circuit, models, vin, {})
         self.position = {node: index for index, node in enumerate(self.free)}
+        self.ck = self.position["ck"]
+        self.ckb = self.position["ckb"]
+        self.vcp = self.position["vcp"]
+        self.pump_index = np.array([self.position[node] for node in self.pump_nodes])
 
     @property
     def period_s(self):
@@ -191,6 +232,14 @@ class Chain:
 
     def feed_at(self, time):
         return float(np.interp(time % self.period_s, self.phase, self.feed_values))
+
+    def fixed_at(self, time):
+        """VIN, ground and the ring node that feeds the buffer."""
+        return np.array([self.vin, 0.0, self.feed_at(time)])
+
+    def clocks(self, times, history):
+        """ck and ckb at the points of a run."""
+        return history[:, self.ck], history[:, self.ckb]
 
     def _couple(self, first, second, value):
         """Adds a capacitor between two free nodes, or from one free node to a fixed one."""
@@ -203,10 +252,18 @@ class Chain:
             matrix[second, first] -= value
 
     def _build_pump(self, load):
-        model = self.pump
         size = len(self.free)
         self.capacitance = np.zeros((size, size))
         self.capacitance[:self.stage_count, :self.stage_count] = self.stage_capacitance
+        if self.switched:
+            for node, clock, value in switched.flying(self.kit, self.sizes):
+                self._couple(self.position[node], self.position[clock], value)
+            for node, value in switched.wells(self.kit, self.sizes).items():
+                if node in self.position:
+                    self._couple(self.position[node], None, value)
+            self._couple(self.vcp, None, load.capacitance_f)
+            return
+        model = self.pump
         nodes = [None] + [self.position[node] for node in self.pump_nodes]
         for number in range(1, model.stages + 1):
             clock = self.ck if number % 2 == 1 else self.ckb
@@ -219,13 +276,15 @@ class Chain:
 
     def _settle(self, fixed):
         """The buffer's nodes at rest with the feeding ring node at the given level."""
-        guess = np.full((1, self.stage_count), self.vin / 2)
-        solved = self.circuit.solve(fixed[None, :], guess)[0]
+        guess = np.full((1, len(self.buffer_circuit.free)), self.vin / 2)
+        solved = self.buffer_circuit.solve(fixed[None, :], guess)[0]
         return solved[len(fixed):]
 
-    def run(self, load, stop_s, trip_v=None, stop_at_trip=False):
+    def run(self, load, stop_s, trip_v=None, stop_at_trip=False, after_trip_s=0.0, stepped_tail_s=0.0):
         """VCP and the clock levels from 0 V on the pump's nodes up to stop_s, or None where the
-        ring gives no clock.
+        ring gives no clock. A run that stops at the trip goes on for after_trip_s past it. The
+        last stepped_tail_s of a run are stepped in full, so that a mean over a period there is
+        taken on the waveform rather than on the envelope's one point a period.
 
         The run is stepped one clock period at a time. Once two periods in a row have moved the
         pump's nodes by nearly the same amounts, the nodes are carried forward along that
@@ -236,11 +295,11 @@ class Chain:
             return None
         self._build_pump(load)
         period = self.period_s
-        pump_part = slice(self.stage_count, len(self.free))
+        pump_part = self.pump_index
 
         voltages = np.zeros(len(self.free))
-        fixed = np.array([self.vin, 0.0, self.feed_at(0.0)])
-        voltages[:self.stage_count] = self._settle(fixed)
+        if self.buffer_circuit is not None:
+            voltages[:len(self.buffer_circuit.free)] = self._settle(self.fixed_at(0.0))
         trace = _Trace(voltages, trip_v, self.vcp)
         time, step = 0.0, period / STEPS_PER_PERIOD / 100
         boundaries = [voltages.copy()]
@@ -254,16 +313,20 @@ class Chain:
             voltages, step, mean_supply = self._periods(voltages, time, end, step, load.current_a, trace)
             time = end
             if stop_at_trip and math.isfinite(trace.trip_s):
-                break
+                if time >= trace.trip_s + after_trip_s:
+                    break
+                continue
             boundaries.append(voltages.copy())
-            if len(boundaries) < 3:
+            if len(boundaries) < 3 or time > stop_s - stepped_tail_s:
                 continue
             change = boundaries[-1][pump_part] - boundaries[-2][pump_part]
             earlier = boundaries[-2][pump_part] - boundaries[-3][pump_part]
             largest = np.abs(change).max()
-            if largest == 0 or np.abs(change - earlier).max() > ENVELOPE_SPREAD * largest:
+            if largest == 0 or (np.abs(change - earlier).max() > ENVELOPE_SPREAD * largest
+                                and largest > ENVELOPE_SETTLED_V):
                 continue
-            count = min(ENVELOPE_PERIODS, int(ENVELOPE_V / largest), int((stop_s - time) / period) - 1)
+            count = min(ENVELOPE_PERIODS, int(ENVELOPE_V / largest), int((stop_s - time) / period) - 1,
+                        int((stop_s - stepped_tail_s - time) / period))
             rise = change[-1]
             if trip_v is not None and math.isinf(trace.trip_s) and rise > 0:
                 count = min(count, int((trip_v - voltages[self.vcp]) / rise) - 1)
@@ -284,7 +347,6 @@ class Chain:
         with and the mean supply current over the span."""
         largest = self.period_s / STEPS_PER_PERIOD
         smallest = largest * 1e-7
-        fixed = np.array([self.vin, 0.0, 0.0])
         start, charge = time, 0.0
         tried = 0
         while time < end * (1 - 1e-12):
@@ -293,7 +355,7 @@ class Chain:
                 raise ChainError("the chain run at %s stopped at %.4g s after %d tried steps in one period"
                                  % (self.corner, time, TRIED_STEPS_PER_PERIOD))
             step = min(step, end - time)
-            fixed[2] = self.feed_at(time + step)
+            fixed = self.fixed_at(time + step)
             try:
                 trial, supply = self._newton(voltages, fixed, step, load_current)
                 change = np.abs(trial - voltages).max()
@@ -315,9 +377,9 @@ class Chain:
     def _newton(self, previous, fixed, step, load_current):
         voltages = previous.copy()
         stage_nodes = self.stage_count
-        element_count = self.pump.stages + 1
+        held = fixed[:len(self.circuit.fixed)]
         for _ in range(NEWTON_ITERATIONS):
-            full = np.concatenate([fixed, voltages[:stage_nodes]])[None, :]
+            full = np.concatenate([held, voltages[:stage_nodes]])[None, :]
             device_current, device_slope = self.circuit.evaluate(full)
             free = self.circuit.free_index
 
@@ -325,23 +387,7 @@ class Chain:
             jacobian = self.capacitance / step
             residual[:stage_nodes] += device_current[0, free]
             jacobian[:stage_nodes, :stage_nodes] += device_slope[0][np.ix_(free, free)]
-
-            # transfer elements from VIN through p1 to pN and on to VCP
-            pump_voltages = voltages[stage_nodes:]
-            below = np.concatenate([[self.vin], pump_voltages[:-1]])
-            current, slope = self.pump.element.current_and_slope(below - pump_voltages)
-            current, slope = self.pump.scale * current, self.pump.scale * slope
-            offset = stage_nodes
-            for element in range(element_count):
-                upper = offset + element
-                residual[upper] -= current[element]
-                jacobian[upper, upper] += slope[element]
-                if element > 0:
-                    lower = upper - 1
-                    residual[lower] += current[element]
-                    jacobian[lower, lower] += slope[element]
-                    jacobian[lower, upper] -= slope[element]
-                    jacobian[upper, lower] -= slope[element]
+            self._extra(voltages, fixed, residual, jacobian)
             residual[self.vcp] += load_current
 
             update = np.linalg.solve(jacobian, residual)
@@ -351,12 +397,104 @@ class Chain:
                 break
         else:
             raise ChainError("a time step at %s did not converge" % self.corner)
-        full = np.concatenate([fixed, voltages[:stage_nodes]])[None, :]
+        full = np.concatenate([held, voltages[:stage_nodes]])[None, :]
         device_current, _ = self.circuit.evaluate(full)
-        supply = device_current[0, 0] + self.pump.scale * float(
-            self.pump.element.current(self.vin - voltages[stage_nodes]))
+        supply = device_current[0, 0]
+        if not self.switched:
+            supply += self.pump.scale * float(self.pump.element.current(self.vin - voltages[stage_nodes]))
         return voltages, supply
 
+    def _extra(self, voltages, fixed, residual, jacobian):
+        """Adds the Dickson transfer elements from VIN through p1 to pN and on to VCP."""
+        if self.switched:
+            return
+        stage_nodes = self.stage_count
+        pump_voltages = voltages[stage_nodes:]
+        below = np.concatenate([[self.vin], pump_voltages[:-1]])
+        current, slope = self.pump.element.current_and_slope(below - pump_voltages)
+        current, slope = self.pump.scale * current, self.pump.scale * slope
+        for element in range(self.pump.stages + 1):
+            upper = stage_nodes + element
+            residual[upper] -= current[element]
+            jacobian[upper, upper] += slope[element]
+            if element > 0:
+                lower = upper - 1
+                residual[lower] += current[element]
+                jacobian[lower, lower] += slope[element]
+                jacobian[lower, upper] -= slope[element]
+                jacobian[upper, lower] -= slope[element]
+
+
+# The open-circuit run puts a light load on VCP, so that the output settles within the count
+# of periods, and reads the mean of the last period against the one OPEN_CHECK_PERIODS before.
+OPEN_LOAD_F = 1e-12
+OPEN_PERIODS = 400
+OPEN_CHECK_PERIODS = 10
+OPEN_SETTLED_V = 5e-3
+
+
+def open_circuit(model):
+    """A switched pump's open-circuit output with the clock of its chain, or None where the
+    ring gives no clock."""
+    period = model.period_s
+    run = model.run(pump.Load(OPEN_LOAD_F), OPEN_PERIODS * period, stepped_tail_s=(OPEN_CHECK_PERIODS + 2) * period)
+    if run is None:
+        return None
+    end = run.times[-1]
+    level = run.mean_vcp(end - period, end)
+    before = run.mean_vcp(end - (OPEN_CHECK_PERIODS + 1) * period, end - OPEN_CHECK_PERIODS * period)
+    if abs(level - before) > OPEN_SETTLED_V:
+        raise ChainError("the open-circuit output at %s moved from %.4f to %.4f V over its last %d periods"
+                         % (model.corner, before, level, OPEN_CHECK_PERIODS))
+    return level
+
+
+class ClockedPump(Chain):
+    """A switched pump on ideal clocks of a given frequency and swing, ck starting low. Each
+    clock node follows its square wave, with edges of EDGE_SHARE of a period, through a
+    conductance far above any current of the pump."""
+
+    EDGE_SHARE = 0.01
+    SOURCE_S = 1e-3
+
+    def __init__(self, kit_name, pump_sizes, corner, clock, vin=VIN, root=None):
+        clock.check()
+        self.kit = get_kit(kit_name)
+        self.corner = corner
+        self.vin = vin
+        self.sizes = pump_sizes
+        self.swing_v = clock.swing_v
+        self.freq_hz = clock.freq_hz
+        self.phase = np.array([0.0, 1.0 / clock.freq_hz])
+        self.ring_current_a = 0.0
+        _, device_tables = pump.corner_tables(self.kit.name, corner, root)
+        models = ring.table_models(device_tables)
+        self.switched = True
+        self.pump = None
+        self.buffer_circuit = None
+        self.circuit = Circuit(switched.transistors(self.kit, pump_sizes), ("vin", "vss"), models)
+        self.stage_count = len(self.circuit.free)
+        self.free = list(self.circuit.free) + ["ck", "ckb"]
+        self.stage_capacitance = ring._capacitance_matrix(self.circuit, models, vin, {})
+        self.pump_nodes = switched.nodes(pump_sizes)
+        self.position = {node: index for index, node in enumerate(self.free)}
+        self.ck = self.position["ck"]
+        self.ckb = self.position["ckb"]
+        self.vcp = self.position["vcp"]
+        self.pump_index = np.array([self.position[node] for node in self.pump_nodes])
+        period = self.period_s
+        edge = self.EDGE_SHARE * period
+        self.clock_times = np.array([0.0, edge / 2, period / 2 - edge / 2, period / 2 + edge / 2, period - edge / 2, period])
+        self.clock_levels = np.array([0.5, 0.0, 0.0, 1.0, 1.0, 0.5]) * self.swing_v
+
+    def fixed_at(self, time):
+        ck = float(np.interp(time % self.period_s, self.clock_times, self.clock_levels))
+        return np.array([self.vin, 0.0, ck, self.swing_v - ck])
+
+    def _extra(self, voltages, fixed, residual, jacobian):
+        for node, level in ((self.ck, fixed[2]), (self.ckb, fixed[3])):
+            residual[node] += self.SOURCE_S * (voltages[node] - level)
+            jacobian[node, node] += self.SOURCE_S
 
 
 @dataclass(frozen=True)
@@ -372,18 +510,18 @@ class Prediction:
     iin_na: float
 
 
-def predict(kit_name, ring_sizes, buffer_sizes, pump_sizes, corner, stop_s, window, trip_v=0.52, root=None):
+def predict(kit_name, ring_sizes, buffer_sizes, pump_sizes, corner, stop_s, window, trip_v=0.52, root=None, vin=VIN):
     """The model's figures of kick_ring driving kick_pump at one corner, with the hold capacitor
     and the 10 pF gate on VCP, from 0 V up to stop_s. The clock levels are read over
     window = (start_s, stop_s), VCP is the mean over the last clock period, and a run that never
     reaches trip_v gives an infinite trip_ms. A ring that does not run gives a zero frequency,
     flat clocks and VCP at 0 V."""
     ring_text = netlist.render("kick_ring", kit_name, ring=ring_sizes, buffer=buffer_sizes)
-    model = Chain(kit_name, ring_text, pump_sizes, corner, root=root)
+    model = Chain(kit_name, ring_text, pump_sizes, corner, vin=vin, root=root)
     run = model.run(pump.chain_load(pump_sizes), stop_s, trip_v)
     if run is None:
         return Prediction(corner, 0.0, math.inf, 0.0, 0.0, 0.0, 0.0, 0.0, model.ring_current_a * 1e9)
     levels = run.levels(*window)
-    last = run.times >= run.times[-1] - 1.0 / run.freq_hz
-    return Prediction(corner, run.freq_hz / 1e3, run.trip_s * 1e3, float(run.vcp[last].mean()), *levels,
+    end = run.times[-1]
+    return Prediction(corner, run.freq_hz / 1e3, run.trip_s * 1e3, run.mean_vcp(end - 1.0 / run.freq_hz, end), *levels,
                       run.input_current_a() * 1e9)

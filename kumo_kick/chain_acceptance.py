@@ -2,8 +2,9 @@
 
 Each case runs kick_ring driving kick_pump on the pump bench at one corner, and the chain model
 runs the same design for the same time. The time to the trip must agree, and so must
-ck's high level over the osc bench's window. Where neither run reaches the trip, the final VCP is
-compared instead. `kick chain-accept` writes both sets of figures to doc/chain_acceptance_KIT.csv,
+ck's high and low levels over the osc bench's window. Where neither run reaches the trip, the
+final VCP is compared instead. The chosen design also runs once at each corner at the
+datasheet's greatest VIN, on a shorter run. `kick chain-accept` writes both sets of figures to doc/chain_acceptance_KIT.csv,
 and the check computes the model afresh and holds it against the file's ngspice figures.
 """
 
@@ -19,7 +20,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import acceptance as ring_acceptance
-from . import chain, design, joint, netlist, ngspice, pump_bench, ring
+from . import chain, design, joint, netlist, ngspice, pump_bench, ring, switched
 from .circuit import ConvergenceError
 from .kits import CORNERS, get_kit
 
@@ -28,6 +29,7 @@ OSC_BENCH = ROOT / "benches" / "osc_pump.sp"
 
 TIME_TOLERANCE = 0.15
 CK_HIGH_TOLERANCE_V = 0.010
+CK_LOW_TOLERANCE_V = 0.010
 VCP_TOLERANCE = 0.15
 TRIP_V = 0.52
 
@@ -41,6 +43,12 @@ BENCH_PERIODS = 10
 # the window of the osc bench under the pump, in periods of that bench
 LEVELS_START_PERIODS = 3
 LEVELS_STOP_PERIODS = 6
+
+# At 400 mV the ring runs 40 to 100 times faster and VCP passes the trip within 0.3 ms at every
+# corner on the chain model, so that run lasts a twentieth as long, with the same share of it
+# for the clock's window.
+HIGH_VIN = joint.HIGH_VIN
+HIGH_VIN_SHARE = 0.05
 
 HASH_LENGTH = 12
 RESULT = "result.txt"
@@ -71,35 +79,59 @@ class Design:
     ring: design.RingSizes
     buffer: design.StageSizes
     pump: design.PumpSizes
+    vin: float = chain.VIN
+
+    @property
+    def stop_s(self):
+        return STOP_S * (HIGH_VIN_SHARE if self.vin > chain.VIN else 1.0)
+
+
+def _flying_grid(pump_sizes):
+    if pump_sizes.transfer in switched.STAGES:
+        return sorted({item[2] for item in joint.SWITCHED_PUMPS if item[0] == pump_sizes.transfer
+                       and item[1] == pump_sizes.stages})
+    return sorted({value for _, value, _, _ in DICKSON_PUMPS})
+
+
+# the Dickson pumps of the earlier joint grid: (stages, flying pF, transfer fingers, hold pF)
+DICKSON_PUMPS = ((8, 2.0, 8, 2.0), (8, 3.0, 8, 2.0), (8, 5.0, 8, 5.0), (12, 2.0, 8, 2.0), (12, 3.0, 16, 2.0),
+                 (8, 3.0, 16, 2.0))
 
 
 def neighbours(chosen):
     """Two designs beside the chosen one on the joint search's grid: the next smaller buffer there
-    with the chosen pump, and the chosen buffer with the next smaller flying capacitance."""
+    with the chosen pump, and the chosen buffer with the next smaller flying capacitance at the
+    same stage type and count, or the next larger where the chosen one is the smallest."""
     buffer = chosen.buffer
     grid = list(joint.BUFFERS)
     key = (buffer.pmos.fingers, buffer.nmos.fingers, buffer.taper)
-    if key not in grid or grid.index(key) == 0:
+    smaller_keys = [item for item in grid if item != key and item[2] == key[2] and item[1] <= key[1]
+                    and item[0] <= key[0]]
+    if key not in grid or not smaller_keys:
         raise AcceptanceError("the chosen buffer %s has no smaller neighbour on the joint grid" % (key,))
-    pmos_fingers, nmos_fingers, taper = grid[grid.index(key) - 1]
+    pmos_fingers, nmos_fingers, taper = max(smaller_keys)
     smaller = replace(buffer, taper=taper, pmos=replace(buffer.pmos, fingers=pmos_fingers),
                       nmos=replace(buffer.nmos, fingers=nmos_fingers),
                       feedback=replace(buffer.feedback, fingers=pmos_fingers))
-    flying = sorted({value for _, value, _, _ in joint.PUMPS if value < chosen.pump.flying_pf})
-    if not flying:
-        raise AcceptanceError("the chosen pump's %g pF has no smaller neighbour on the joint grid"
-                              % chosen.pump.flying_pf)
-    lighter = replace(chosen.pump, flying_pf=flying[-1])
-    return [Design("smaller_buffer", chosen.ring, smaller, chosen.pump),
-            Design("lighter_pump", chosen.ring, buffer, lighter)]
+    grid = _flying_grid(chosen.pump)
+    smaller_values = [value for value in grid if value < chosen.pump.flying_pf]
+    larger_values = [value for value in grid if value > chosen.pump.flying_pf]
+    if smaller_values:
+        other = Design("lighter_pump", chosen.ring, buffer, replace(chosen.pump, flying_pf=smaller_values[-1]))
+    elif larger_values:
+        other = Design("heavier_pump", chosen.ring, buffer, replace(chosen.pump, flying_pf=larger_values[0]))
+    else:
+        raise AcceptanceError("the chosen pump's %g pF has no neighbour on the joint grid" % chosen.pump.flying_pf)
+    return [Design("smaller_buffer", chosen.ring, smaller, chosen.pump), other]
 
 
 def designs(kit_name):
-    """The designs that the model is held to: the one that kick joint chose, named chosen, and its neighbours."""
+    """The designs that the model is held to: the one that kick joint chose, named chosen, its
+    neighbours, and the chosen one at 400 mV."""
     path = joint.design_path(kit_name)
     _, ring_sizes, buffer_sizes, _ = design.load(kit_name, path)
     chosen = Design("chosen", ring_sizes, buffer_sizes, design.load_pump(kit_name, path))
-    return [chosen] + neighbours(chosen)
+    return [chosen] + neighbours(chosen) + [replace(chosen, name="chosen_400mv", vin=HIGH_VIN)]
 
 
 def spice_number(text):
@@ -127,19 +159,27 @@ def osc_period(path=OSC_BENCH):
     return period
 
 
-def levels_window(path=OSC_BENCH):
-    """Start and stop in seconds of the window over which the clock levels are read."""
+def levels_window(path=OSC_BENCH, share=1.0):
+    """Start and stop in seconds of the window over which the clock levels are read, on a run of
+    share times the full length."""
     period = osc_period(path)
     start, stop = LEVELS_START_PERIODS * period, LEVELS_STOP_PERIODS * period
     if stop > STOP_S:
         raise AcceptanceError("the osc bench's window ends at %.4g s, after the %.4g s run" % (stop, STOP_S))
-    return start, stop
+    return start * share, stop * share
 
 
-def bench_params(pump_sizes):
-    start, stop = levels_window()
-    return {"period": STOP_S / BENCH_PERIODS, "periods": BENCH_PERIODS, "levels_start": start,
-            "levels_stop": stop, "trip": TRIP_V, "hold": "%gp" % pump_sizes.hold_pf}
+def case_window(case_design):
+    return levels_window(share=case_design.stop_s / STOP_S)
+
+
+def bench_params(case_design):
+    """The bench's parameters of one case. The period stays that of the slowest corner at 200 mV,
+    which the bench's probe step is scaled from, and the count of periods sets the length."""
+    start, stop = case_window(case_design)
+    period = STOP_S / BENCH_PERIODS
+    return {"period": period, "periods": "%.12g" % (case_design.stop_s / period), "levels_start": start,
+            "levels_stop": stop, "trip": TRIP_V, "hold": "%gp" % case_design.pump.hold_pf}
 
 
 def csv_path(kit_name, root=ROOT):
@@ -217,6 +257,13 @@ class Comparison:
         error = self.model.ck_high_v - self.ngspice.ck_high_v
         return error if math.isfinite(error) else math.inf
 
+    @property
+    def ck_low_error_v(self):
+        if self.compared == "failed":
+            return None
+        error = self.model.ck_low_v - self.ngspice.ck_low_v
+        return error if math.isfinite(error) else math.inf
+
     def reasons(self):
         """Why the case disagrees, empty where it agrees."""
         compared = self.compared
@@ -231,6 +278,8 @@ class Comparison:
             found.append("VCP over %g %%" % (100 * VCP_TOLERANCE))
         if not abs(self.ck_high_error_v) <= CK_HIGH_TOLERANCE_V:
             found.append("ck high over %g mV" % (1e3 * CK_HIGH_TOLERANCE_V))
+        if not abs(self.ck_low_error_v) <= CK_LOW_TOLERANCE_V:
+            found.append("ck low over %g mV" % (1e3 * CK_LOW_TOLERANCE_V))
         return found
 
     @property
@@ -248,6 +297,7 @@ def _relative(model, simulated):
 KINDS = {
     "time": lambda item: item.time_error,
     "ck high": lambda item: item.ck_high_error_v,
+    "ck low": lambda item: item.ck_low_error_v,
     "VCP": lambda item: item.vcp_error,
 }
 
@@ -271,7 +321,7 @@ def largest(compared, kind):
 
 
 def describe(item):
-    head = "%-13s %-3s " % (item.design, item.corner)
+    head = "%-14s %-3s " % (item.design, item.corner)
     compared = item.compared
     if compared == "failed":
         return head + ("ngspice failed: %s" % item.error if item.error else "model failed: %s" % item.model_error)
@@ -290,6 +340,8 @@ def describe(item):
             TRIP_V, model.trip_ms, ngspice_figures.vcp_v)
     body += ", ck high %.4f V in ngspice, %.4f V in the model (%+.1f mV)" % (
         ngspice_figures.ck_high_v, model.ck_high_v, 1e3 * item.ck_high_error_v)
+    body += ", ck low %.4f V in ngspice, %.4f V in the model (%+.1f mV)" % (
+        ngspice_figures.ck_low_v, model.ck_low_v, 1e3 * item.ck_low_error_v)
     reasons = item.reasons()
     return head + body + ("  disagrees: " + ", ".join(reasons) if reasons else "")
 
@@ -346,7 +398,8 @@ def simulate(kit_name, corner, folder, params, ring_text, pump_text):
     a finished run of the same bench and netlists gives that run's result, so that a stopped
     acceptance resumes, and a run that failed there is not run again."""
     folder = Path(folder)
-    if _same_inputs(folder, pump_bench.bench_text(params), ring_text, pump_text):
+    bench_values = {name: value for name, value in params.items() if name != "vdd"}
+    if _same_inputs(folder, pump_bench.bench_text(bench_values), ring_text, pump_text):
         result = _read_result(folder)
         if result is not None:
             return result
@@ -374,7 +427,8 @@ def model_figures(kit_name, case_design, corner, root=None):
     """The model's figures of one design at one corner, and the error of a model run that failed."""
     try:
         prediction = chain.predict(kit_name, case_design.ring, case_design.buffer, case_design.pump, corner,
-                                   STOP_S, levels_window(), TRIP_V, root=root)
+                                   case_design.stop_s, case_window(case_design), TRIP_V, root=root,
+                                   vin=case_design.vin)
     except (chain.ChainError, ring.ModelError, ConvergenceError) as failure:
         return FAILED, str(failure).replace("\n", " ") or type(failure).__name__
     return Figures(float(prediction.trip_ms), float(prediction.vcp_v), float(prediction.ck_high_v),
@@ -388,8 +442,8 @@ def jobs(kit_name):
 def _run_job(job):
     kit_name, case_design, corner, folder, root = job
     ring_text, pump_text = cell_texts(kit_name, case_design)
-    params = bench_params(case_design.pump)
-    result = simulate(kit_name, corner, folder, params, ring_text, pump_text)
+    params = bench_params(case_design)
+    result = simulate(kit_name, corner, folder, {**params, "vdd": case_design.vin}, ring_text, pump_text)
     if isinstance(result, str):
         simulated, error = FAILED, result
     else:
@@ -419,8 +473,9 @@ def write_rows(rows, path, kit_name):
     start, stop = levels_window()
     with path.open("w", newline="") as stream:
         stream.write("# generated by `%s` (kumo_kick.chain_acceptance), which renews it; %g ms runs, "
-                     "ck read from %g to %g ms, trip at %g V; model figures are those of that run\n"
-                     % (command(kit_name), 1e3 * STOP_S, 1e3 * start, 1e3 * stop, TRIP_V))
+                     "ck read from %g to %g ms, %g times those at %g mV, trip at %g V; model figures are those "
+                     "of that run\n" % (command(kit_name), 1e3 * STOP_S, 1e3 * start, 1e3 * stop, HIGH_VIN_SHARE,
+                                         1e3 * HIGH_VIN, TRIP_V))
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
@@ -498,7 +553,7 @@ def check_cases(kit_name, rows, path):
         if row.netlist_hash != text_hash(ring_text + pump_text):
             raise AcceptanceError("%s holds design %s at %s on other netlists; run %s"
                                   % (path, case_design.name, corner, command(kit.name)))
-        if row.bench_hash != text_hash(pump_bench.bench_text(bench_params(case_design.pump))):
+        if row.bench_hash != text_hash(pump_bench.bench_text(bench_params(case_design))):
             raise AcceptanceError("%s holds design %s at %s on another bench or window; run %s"
                                   % (path, case_design.name, corner, command(kit.name)))
     if held:
@@ -525,14 +580,20 @@ def compare(kit_name, rows, root=None, workers=1):
             for row, (model, model_error) in zip(rows, predicted)]
 
 
-def check(kit_name, path=None, root=None, workers=1, out=print):
+def check(kit_name, path=None, root=None, workers=1, out=print, names=None, corners=None):
     """Hold the model, computed afresh, against the file's ngspice figures; print the largest
-    errors and a line per case, and return the cases that disagree."""
+    errors and a line per case, and return the cases that disagree. names and corners pick
+    cases of the file, and a pick that holds none fails."""
     path = Path(path) if path else csv_path(kit_name)
     rows = read_rows(path)
     check_cases(kit_name, rows, path)
+    picked = [row for row in rows if (names is None or row.comparison.design in names)
+              and (corners is None or row.comparison.corner in corners)]
+    if not picked:
+        raise AcceptanceError("%s holds no case of design %s at %s" % (
+            path, ", ".join(names or ["any"]), ", ".join(corners or ["any corner"])))
     out("chain model against %s" % path)
-    return report(compare(kit_name, rows, root, workers), out)
+    return report(compare(kit_name, picked, root, workers), out)
 
 
 def main(kit_name, workers=2, out=print):

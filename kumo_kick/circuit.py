@@ -425,13 +425,19 @@ class StackedDevice:
                                   "d" if level == 0 else "k%d" % level, "g",
                                   "s" if level == count - 1 else "k%d" % (level + 1), "b")
                        for level in range(count)]
+        # The stack is solved with its body at or below its source. Its planes of forward body
+        # bias repeat the plane at VSB = 0, because its inner nodes do not settle there.
         circuit = Circuit(transistors, ("d", "g", "s", "b"), lambda *key: device)
-        vgs, vds, vsb = np.meshgrid(self.vgs, self.vds, self.vsb, indexing="ij")
+        reverse = self.vsb >= 0
+        vgs, vds, vsb = np.meshgrid(self.vgs, self.vds, self.vsb[reverse], indexing="ij")
         fixed = np.stack([vds.ravel(), vgs.ravel(), np.zeros(vds.size), -vsb.ravel()], axis=1)
         shares = np.array([[1 - level / count for level in range(1, count)]])
         solved = circuit.solve(fixed, vds.ravel()[:, None] * shares)
         current, _ = circuit.channel_currents(solved)
-        current = current[:, 0].reshape(vds.shape)
+        solved_planes = current[:, 0].reshape(vds.shape)
+        current = np.empty((len(self.vgs), len(self.vds), len(self.vsb)))
+        current[:, :, reverse] = solved_planes
+        current[:, :, ~reverse] = solved_planes[:, :, :1]
 
         positive = self.vds > 0
         first = int(np.argmax(positive))

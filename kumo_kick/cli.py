@@ -71,13 +71,18 @@ def pump_accept(args):
 def chain_accept(args):
     from . import chain_acceptance
     if args.check:
-        if chain_acceptance.check(args.kit, workers=args.workers):
+        if chain_acceptance.check(args.kit, workers=args.workers, names=args.design, corners=args.corner):
             sys.exit(1)
         return
     # a case that disagrees fails the command after the file is written
     status = chain_acceptance.main(args.kit, workers=args.workers)
     if status:
         sys.exit(status)
+
+
+def fault_predict(args):
+    from . import fault_prediction
+    fault_prediction.main(args.kit, workers=args.workers)
 
 
 def bench_steps(args):
@@ -167,7 +172,15 @@ def main(argv=None):
     chain_parser.add_argument("--workers", type=int, default=2)
     chain_parser.add_argument("--check", action="store_true",
                               help="hold the model against the committed file only, with no ngspice run")
+    chain_parser.add_argument("--design", action="append", help="with --check, only this design (repeatable)")
+    chain_parser.add_argument("--corner", action="append", help="with --check, only this corner (repeatable)")
     chain_parser.set_defaults(run=chain_accept)
+
+    fault_parser = commands.add_parser("fault-predict", help="predict the sizing faults on the chain model with the "
+                                                             "joint design and write doc/fault_prediction_KIT.rst")
+    fault_parser.add_argument("--kit", required=True)
+    fault_parser.add_argument("--workers", type=int, default=2)
+    fault_parser.set_defaults(run=fault_predict)
 
     steps_parser = commands.add_parser("bench-steps", help="run every bench with its own time step and a finer one "
                                                            "and write doc/bench_steps_KIT.csv")

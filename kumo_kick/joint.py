@@ -1,21 +1,24 @@
 """Ring, buffer and pump sized together on the chain model.
 
-Every candidate on a grid of buffers (output-stage fingers and taper) and pumps is first run at
-sf and fs, the corners where the buffer's pull-up and pull-down are weakest under the pump, and
-the candidates that come closest to the clock swing there are run at all five corners. At each
-corner a candidate is held to the time VCP takes to reach the trip, the pump's open-circuit
-output with the loaded clock, the loaded clock swing over the osc bench's window and the input
-current, and once to the capacitor area. The page names the figure that binds at each corner.
+Every candidate on a grid of rings, buffers and pumps is first run at sf and fs, the corners
+where the buffer's pull-up and pull-down are weakest under the pump, and the candidates that come
+closest there are run at all five corners. At each corner a candidate is held to the time VCP
+takes to reach the trip, the pump's open-circuit output with the loaded clock, the loaded clock
+swing over the osc bench's window and the input current, and once to the capacitor area. At the
+datasheet's greatest VIN it is held to the open-circuit output against the rating of the
+devices on VCP, and to VCP one detector delay after the trip. The page names the figure that
+binds at each corner.
 """
 
 import math
 import multiprocessing
+import pickle
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
-from . import chain, design, netlist, pump, pump_size
+from . import chain, design, netlist, pump, pump_size, switched
 from .kits import CORNERS, get_kit
 
 ROOT = design.ROOT
@@ -28,16 +31,42 @@ SWING_MIN = 0.90
 CURRENT_NA = 1000.0
 CAPACITOR_AREA_UM2 = pump_size.AREA_UM2 - pump_size.BESIDE_CAPACITORS_UM2
 
+EARLY_TRIP_V = 0.45
+
+# The datasheet's greatest VIN, the rating of the 01v8 devices on VCP, VG and PHI, and the
+# highest that PHI may start a pulse from.
+HIGH_VIN = 0.4
+RATING_V = 1.8
+PULSE_TOP_V = 0.65
+
+# At 400 mV the detector, powered from VCP, must turn VG on within this time of VCP crossing
+# its trip. A detector whose bias follows the clock, at 100 pA at 200 mV and a hundred times
+# that at 400 mV, moves two 20 fF nodes through 0.25 V in about 1 us.
+DETECTOR_DELAY_S = 1e-6
+
+# the 400 mV run stops at the trip, or after this many periods of the fastest ring
+HIGH_VIN_PERIODS = 4000
+
 # corners of the first pass, and how many candidates go on to all five
 SCREEN_CORNERS = ("sf", "fs")
-KEPT = 6
+KEPT = 8
+
+# rings: (pull-down length in um, pull-up and feedback fingers)
+RINGS = ((1.0, 1), (1.0, 2), (1.0, 3), (0.5, 1), (0.5, 2), (0.5, 3))
 
 # buffer output stages: (PMOS and feedback fingers, NMOS fingers, taper)
-BUFFERS = ((6, 36, 1), (12, 36, 2), (24, 54, 2), (24, 72, 3), (36, 72, 3), (48, 108, 3))
+BUFFERS = ((48, 108, 3), (56, 108, 3), (64, 108, 3), (48, 144, 3))
 
-# pumps of the committed transfer stage: (stages, flying pF, transfer fingers, hold pF)
-PUMPS = ((8, 2.0, 8, 2.0), (8, 3.0, 8, 2.0), (8, 5.0, 8, 5.0), (12, 2.0, 8, 2.0), (12, 3.0, 16, 2.0),
-         (8, 3.0, 16, 2.0))
+# Switched pumps: (stage type, stages, flying pF, NMOS switch fingers, PMOS switch (fingers,
+# L), NMOS diode fingers). Switch and diode fingers are 10/0.5 um, the PMOS 3.36 um wide.
+SWITCHED_PUMPS = tuple(
+    ("complementary", stages, flying, nmos, pmos, diode)
+    for stages, flying in ((3, 5.0), (3, 8.0), (3, 12.0), (4, 5.0), (4, 8.0))
+    for nmos in (8, 16) for pmos in ((1, 2.0), (1, 1.0)) for diode in (8,)
+) + (("cross_coupled", 3, 8.0, 8, (8, 0.5), 0), ("cross_coupled", 3, 8.0, 8, (1, 2.0), 0))
+HOLD_PF = 2.0
+SWITCH = design.Size(10.0, 0.5, 8)
+PMOS_WIDTH_UM = 3.36
 
 
 class JointError(ValueError):
@@ -63,9 +92,16 @@ class Candidate:
 
     def label(self):
         b, p = self.buffer, self.pump
-        return "buffer p %d n %d taper %d, pump %d x %g pF, %d fingers, hold %g pF" % (
-            b.pmos.fingers, b.nmos.fingers, b.taper, p.stages, p.flying_pf,
-            p.devices()[pump_size_part(p)].fingers, p.hold_pf)
+        ring = "ring n L %g p %d, " % (self.ring.nmos.l, self.ring.pmos.fingers)
+        buffer = "buffer p %d n %d taper %d" % (b.pmos.fingers, b.nmos.fingers, b.taper)
+        if p.transfer in switched.STAGES:
+            parts = "n %d x %g/%g, p %d x %g/%g" % (p.nmos.fingers, p.nmos.w, p.nmos.l, p.pmos.fingers, p.pmos.w, p.pmos.l)
+            if p.diode is not None:
+                parts += ", diode %d x %g/%g" % (p.diode.fingers, p.diode.w, p.diode.l)
+            return "%s%s, %s pump %d x 2 x %g pF, %s, hold %g pF" % (
+                ring, buffer, p.transfer.replace("_", "-"), p.stages, p.flying_pf, parts, p.hold_pf)
+        return "%s%s, pump %d x %g pF, %d fingers, hold %g pF" % (
+            ring, buffer, p.stages, p.flying_pf, p.devices()[pump_size_part(p)].fingers, p.hold_pf)
 
 
 def pump_size_part(pump_sizes):
@@ -83,15 +119,24 @@ class CornerResult:
     vcp_v: float
     open_circuit_v: float
     iin_na: float
+    early_ms: float = math.inf
+    high_open_circuit_v: float = None
+    high_peak_v: float = None
 
     def margins(self):
-        """Each figure's margin as a share of its limit, negative where it misses."""
-        return {
+        """Each figure's margin as a share of its limit, negative where it misses. The 400 mV
+        figures count once they are run."""
+        found = {
             "time to the trip": 1 - self.trip_ms / (FIRST_PULSE_S * 1e3),
             "open-circuit output": self.open_circuit_v / OPEN_CIRCUIT_V - 1,
             "clock swing": self.swing / SWING_MIN - 1,
             "input current": 1 - self.iin_na / CURRENT_NA,
         }
+        if self.high_open_circuit_v is not None:
+            found["open-circuit output at 400 mV"] = 1 - self.high_open_circuit_v / RATING_V
+        if self.high_peak_v is not None:
+            found["trip and overshoot at 400 mV"] = 1 - self.high_peak_v / PULSE_TOP_V
+        return found
 
     def binding(self):
         """The figure with the least margin, the one that binds at this corner."""
@@ -123,6 +168,9 @@ class Outcome:
     def least_swing(self):
         return min(item.swing for item in self.corners)
 
+    def trip_misses(self):
+        return sum(1 for item in self.corners if "time to the trip" in item.missed())
+
     def worst_trip_ms(self):
         return max(item.trip_ms for item in self.corners)
 
@@ -131,10 +179,11 @@ class Outcome:
 
 
 def rank(outcome):
-    """Sort key: the signed-off swing first, then the fewest misses, the earliest worst time to
-    the trip, the highest lowest VCP and the least area."""
-    return (outcome.swing_misses(), -min(outcome.least_swing(), SWING_MIN), len(outcome.missed()),
-            outcome.worst_trip_ms(), -outcome.least_vcp(), outcome.area_um2)
+    """Sort key: the signed-off swing first, then the fewest corners that miss the time to the
+    trip, the highest lowest VCP at the end of the run, the fewest misses of any figure, the
+    earliest worst time to the trip and the least area."""
+    return (outcome.swing_misses(), -min(outcome.least_swing(), SWING_MIN), outcome.trip_misses(),
+            -outcome.least_vcp(), len(outcome.missed()), outcome.worst_trip_ms(), outcome.area_um2)
 
 
 def best(outcomes):
@@ -146,36 +195,69 @@ def best(outcomes):
     return found
 
 
-def evaluate_corner(kit_name, candidate, corner, window):
+def evaluate_corner(kit_name, candidate, corner, window, high_vin=False):
+    """The figures of one candidate at one corner. high_vin adds the 400 mV figures, which the
+    first pass leaves out."""
     ring_text = netlist.render("kick_ring", kit_name, ring=candidate.ring, buffer=candidate.buffer)
     model = chain.Chain(kit_name, ring_text, candidate.pump, corner)
     run = model.run(pump.chain_load(candidate.pump), max(FIRST_PULSE_S, window[1]), TRIP_V)
     if run is None:
-        return CornerResult(corner, 0.0, 0.0, 0.0, 0.0, math.inf, 0.0, model.pump.vin, model.ring_current_a * 1e9)
+        return CornerResult(corner, 0.0, 0.0, 0.0, 0.0, math.inf, 0.0, model.vin, model.ring_current_a * 1e9)
     ck_high, ck_low, _, _ = run.levels(*window)
     swing = run.swing(*window)
-    open_circuit = model.pump.open_circuit(pump.Clock(run.freq_hz, swing * model.vin))
-    last = run.times >= run.times[-1] - 1.0 / run.freq_hz
+    if model.switched:
+        open_circuit = chain.open_circuit(model) if high_vin else math.nan
+    else:
+        open_circuit = model.pump.open_circuit(pump.Clock(run.freq_hz, swing * model.vin))
+    high = {}
+    if high_vin:
+        high = dict(zip(("high_open_circuit_v", "high_peak_v"), high_vin_figures(kit_name, ring_text, candidate.pump, corner)))
+    end = run.times[-1]
     return CornerResult(corner, run.freq_hz / 1e3, ck_high, ck_low, swing, run.trip_s * 1e3,
-                        float(run.vcp[last].mean()), open_circuit, run.input_current_a() * 1e9)
+                        run.mean_vcp(end - 1.0 / run.freq_hz, end), open_circuit, run.input_current_a() * 1e9,
+                        run.first_time(EARLY_TRIP_V) * 1e3, **high)
+
+
+def high_vin_figures(kit_name, ring_text, pump_sizes, corner):
+    """At 400 mV, the open-circuit output and VCP one detector delay after it crosses the trip,
+    or the open-circuit output where VCP never gets there."""
+    model = chain.Chain(kit_name, ring_text, pump_sizes, corner, vin=HIGH_VIN)
+    if not model.freq_hz > 0:
+        raise JointError("the ring does not run at %s and %g V" % (corner, HIGH_VIN))
+    if model.switched:
+        open_circuit = chain.open_circuit(model)
+    else:
+        open_circuit = model.pump.open_circuit(pump.Clock(model.freq_hz, HIGH_VIN))
+    run = model.run(pump.chain_load(pump_sizes), HIGH_VIN_PERIODS * model.period_s, TRIP_V,
+                    stop_at_trip=True, after_trip_s=DETECTOR_DELAY_S)
+    if not math.isfinite(run.trip_s):
+        return open_circuit, open_circuit
+    return open_circuit, run.vcp_at(run.trip_s + DETECTOR_DELAY_S)
 
 
 def _corner_job(job):
     return evaluate_corner(*job)
 
 
+def switched_pump(stage, stages, flying, nmos_fingers, pmos, diode_fingers):
+    pmos_fingers, pmos_length = pmos
+    return design.PumpSizes(stage, stages, flying, HOLD_PF, nmos=replace(SWITCH, fingers=nmos_fingers),
+                            pmos=design.Size(PMOS_WIDTH_UM, pmos_length, pmos_fingers),
+                            diode=replace(SWITCH, fingers=diode_fingers) if stage == "complementary" else None)
+
+
 def candidates(kit_name):
-    _, ring_sizes, buffer_sizes, _ = design.load(kit_name)
-    committed = design.load_pump(kit_name)
-    part = pump_size_part(committed)
-    for pmos_fingers, nmos_fingers, taper in BUFFERS:
-        buffer = replace(buffer_sizes, taper=taper, pmos=replace(buffer_sizes.pmos, fingers=pmos_fingers),
-                         nmos=replace(buffer_sizes.nmos, fingers=nmos_fingers),
-                         feedback=replace(buffer_sizes.feedback, fingers=pmos_fingers))
-        for stages, flying, fingers, hold in PUMPS:
-            sized = replace(committed, stages=stages, flying_pf=flying, hold_pf=hold,
-                            **{part: replace(getattr(committed, part), fingers=fingers)})
-            yield Candidate(ring_sizes, buffer, sized)
+    _, ring_sizes, buffer_sizes, _ = design.load(kit_name, design_path(kit_name))
+    for length, fingers in RINGS:
+        ring_sized = replace(ring_sizes, nmos=replace(ring_sizes.nmos, l=length),
+                             pmos=replace(ring_sizes.pmos, fingers=fingers),
+                             feedback=replace(ring_sizes.feedback, fingers=fingers))
+        for pmos_fingers, nmos_fingers, taper in BUFFERS:
+            buffer = replace(buffer_sizes, taper=taper, pmos=replace(buffer_sizes.pmos, fingers=pmos_fingers),
+                             nmos=replace(buffer_sizes.nmos, fingers=nmos_fingers),
+                             feedback=replace(buffer_sizes.feedback, fingers=pmos_fingers))
+            for item in SWITCHED_PUMPS:
+                yield Candidate(ring_sized, buffer, switched_pump(*item))
 
 
 def outcome_of(kit_name, candidate, results):
@@ -191,7 +273,7 @@ def search(kit_name, pool, window):
     screened = [outcome_of(kit_name, item, results[index * count:(index + 1) * count])
                 for index, item in enumerate(grid)]
     kept = sorted(screened, key=rank)[:KEPT]
-    jobs = [(kit_name, item.candidate, corner, window) for item in kept for corner in CORNERS]
+    jobs = [(kit_name, item.candidate, corner, window, True) for item in kept for corner in CORNERS]
     results = list(pool.map(_corner_job, jobs))
     full = [outcome_of(kit_name, item.candidate, results[index * len(CORNERS):(index + 1) * len(CORNERS)])
             for index, item in enumerate(kept)]
@@ -202,23 +284,34 @@ def _ms(value):
     return "%.2f ms" % value if math.isfinite(value) else "not reached"
 
 
+def _volts(value):
+    return "%.3f V" % value if value is not None and math.isfinite(value) else "not run"
+
+
 def page(kit_name, chosen, screened, full, window, seconds, workers):
     title = "Ring, buffer and pump sized together on %s" % {"sky130": "SKY130", "sg13g2": "SG13G2"}[kit_name]
     lines = [title, "=" * len(title), "",
              "Generated by ``kick joint --kit %s --workers %d``, which took %.0f s. Do not edit it by hand."
              % (kit_name, workers, seconds), "",
-             "Each candidate keeps the committed ring and varies the buffer's output stages and the pump. The chain",
-             "model runs the ring, every buffer stage and every pump node together from 0 V on VCP, with the hold",
-             "capacitor and the 10 pF gate on VCP. A corner meets its figures when VCP reaches %.2f V within %g ms,"
-             % (TRIP_V, FIRST_PULSE_S * 1e3),
-             "the open-circuit output with the loaded clock is at least %.2f V, the loaded clock swings at least"
-             % OPEN_CIRCUIT_V,
-             "%.2f of VIN from %.1f to %.1f ms (the osc bench's window) and the input current is at most %.0f nA."
-             % (SWING_MIN, window[0] * 1e3, window[1] * 1e3, CURRENT_NA),
-             "The capacitors must fit in %.0f um2. We ran %d candidates at %s and the %d that came closest to the"
-             % (CAPACITOR_AREA_UM2, len(screened), " and ".join(SCREEN_CORNERS), len(full)),
-             "swing there at all five corners. The candidates rank by the clock swing first, because it is a",
-             "signed-off row, then by the fewest figures missed and the earliest worst time to the trip.", ""]
+             "Each candidate takes one of %d rings, one of %d buffers and one of %d"
+             % (len(RINGS), len(BUFFERS), len(SWITCHED_PUMPS)),
+             "switched pumps. The chain model runs the ring, every buffer stage and every pump transistor together",
+             "from 0 V on VCP, with the hold capacitor and the 10 pF gate on VCP. A corner meets its figures when",
+             "VCP reaches %.2f V within %g ms, the open-circuit output with the loaded clock is at least %.2f V,"
+             % (TRIP_V, FIRST_PULSE_S * 1e3, OPEN_CIRCUIT_V),
+             "the loaded clock swings at least %.2f of VIN from %.1f to %.1f ms (the osc bench's window) and the"
+             % (SWING_MIN, window[0] * 1e3, window[1] * 1e3),
+             "input current is at most %.0f nA. At VIN = %g mV the open-circuit output must stay below the %.1f V"
+             % (CURRENT_NA, HIGH_VIN * 1e3, RATING_V),
+             "rating of the devices on VCP, and VCP %.0f us after it crosses %.2f V, the detector delay that we"
+             % (DETECTOR_DELAY_S * 1e6, TRIP_V),
+             "assume, must stay below %.2f V. The capacitors must fit in %.0f um2. We ran %d candidates at %s"
+             % (PULSE_TOP_V, CAPACITOR_AREA_UM2, len(screened), " and ".join(SCREEN_CORNERS)),
+             "without the open-circuit and 400 mV figures, and the %d that came closest at all five corners with"
+             % len(full),
+             "them. The candidates rank by the clock swing first, because it is a signed-off row, then by the",
+             "fewest corners that miss the time to the trip, the highest VCP that the worst corner reaches,",
+             "the fewest figures missed and the earliest worst time to the trip.", ""]
     missed = chosen.missed()
     if missed:
         lines += ["No candidate meets every figure. The one that ranks first misses %s." % "; ".join(missed), ""]
@@ -226,12 +319,15 @@ def page(kit_name, chosen, screened, full, window, seconds, workers):
               % (chosen.candidate.label(), chosen.area_um2, kit_name), "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - corner", "     - clock", "     - ck high", "     - ck low", "     - swing",
-              "     - time to %.2f V" % TRIP_V, "     - VCP at the end", "     - open circuit", "     - input current",
-              "     - binds"]
+              "     - time to %.2f V" % EARLY_TRIP_V, "     - time to %.2f V" % TRIP_V, "     - VCP at the end",
+              "     - open circuit", "     - input current", "     - open circuit at 400 mV",
+              "     - VCP at 400 mV after the delay", "     - binds"]
     for item in chosen.corners:
         lines += ["   * - %s" % item.corner, "     - %.3g kHz" % item.freq_khz, "     - %.3f V" % item.ck_high_v,
-                  "     - %.3f V" % item.ck_low_v, "     - %.3f" % item.swing, "     - %s" % _ms(item.trip_ms),
-                  "     - %.3f V" % item.vcp_v, "     - %.3f V" % item.open_circuit_v, "     - %.0f nA" % item.iin_na,
+                  "     - %.3f V" % item.ck_low_v, "     - %.3f" % item.swing, "     - %s" % _ms(item.early_ms),
+                  "     - %s" % _ms(item.trip_ms), "     - %.3f V" % item.vcp_v,
+                  "     - %s" % _volts(item.open_circuit_v), "     - %.0f nA" % item.iin_na,
+                  "     - %s" % _volts(item.high_open_circuit_v), "     - %s" % _volts(item.high_peak_v),
                   "     - %s" % item.binding()]
     lines += ["", "All candidates run at every corner, by rank:", "",
               ".. list-table::", "   :header-rows: 1", "",
@@ -244,9 +340,11 @@ def page(kit_name, chosen, screened, full, window, seconds, workers):
     lines += ["", "First pass at %s, by rank:" % " and ".join(SCREEN_CORNERS), "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - candidate"] + ["     - swing at %s" % corner for corner in SCREEN_CORNERS] + \
+             ["     - time to %.2f V at %s" % (TRIP_V, corner) for corner in SCREEN_CORNERS] + \
              ["     - input current at %s" % corner for corner in SCREEN_CORNERS]
     for item in sorted(screened, key=rank):
         lines += ["   * - %s" % item.candidate.label()] + ["     - %.3f" % c.swing for c in item.corners] + \
+                 ["     - %s" % _ms(c.trip_ms) for c in item.corners] + \
                  ["     - %.0f nA" % c.iin_na for c in item.corners]
     return "\n".join(lines) + "\n"
 
@@ -271,14 +369,19 @@ def main(kit_name, workers=2, out=print):
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         screened, full = search(kit.name, pool, window)
+    (ROOT / "build").mkdir(exist_ok=True)
+    with open(ROOT / "build" / ("joint_%s.pickle" % kit.name), "wb") as handle:
+        pickle.dump((screened, full, window, time.monotonic() - start), handle)
     chosen = best(full)
     path = ROOT / "doc" / ("joint_%s.rst" % kit.name)
     path.write_text(page(kit.name, chosen, screened, full, window, time.monotonic() - start, workers))
     write_design(kit.name, chosen.candidate)
     out("%s: %s" % (kit.name, chosen.candidate.label()))
     for item in chosen.corners:
-        out("  %-3s clock %.3g kHz swing %.3f trip %s VCP %.3f V open %.3f V iin %.0f nA binds: %s"
-            % (item.corner, item.freq_khz, item.swing, _ms(item.trip_ms), item.vcp_v, item.open_circuit_v,
-               item.iin_na, item.binding()))
+        out("  %-3s clock %.3g kHz swing %.3f to %.2f V %s, to %.2f V %s, VCP %.3f V, open %s, iin %.0f nA, "
+            "at 400 mV open %s and %s after the delay, binds: %s"
+            % (item.corner, item.freq_khz, item.swing, EARLY_TRIP_V, _ms(item.early_ms), TRIP_V, _ms(item.trip_ms),
+               item.vcp_v, _volts(item.open_circuit_v), item.iin_na, _volts(item.high_open_circuit_v),
+               _volts(item.high_peak_v), item.binding()))
     out("wrote %s" % path.relative_to(ROOT))
     return chosen

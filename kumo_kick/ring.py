@@ -99,10 +99,15 @@ def parse(text, kit):
             raise ModelError("the fingers of %s_%s differ" % key)
         parts[key][1] += 1
 
+    # The tables hold one finger width per kind, so a finger of another width counts as its
+    # share of table fingers.
     stages = {}
     for stage, part in order:
         device, count = parts[(stage, part)]
         kind, width, length, drain, gate, source, body = device
+        table_width = kit.table_widths[kind]
+        if not math.isclose(width, table_width, rel_tol=1e-9):
+            count, width = count * width / table_width, table_width
         stages.setdefault(stage, []).append(
             Transistor("%s_%s" % (stage, part), kind, width, length, count, drain, gate, source, body))
     ring = sorted((name for name in stages if re.fullmatch(r"s\d+", name)), key=lambda name: int(name[1:]))

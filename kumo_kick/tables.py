@@ -1,7 +1,7 @@
 """Device tables from DC sweeps in ngspice.
 
 One ngspice run per kit, corner and temperature loads the models once and sweeps VGS
-and VDS at seven source-to-body biases for every table length of both device kinds.
+and VDS at ten source-to-body biases for every table length of both device kinds.
 The PMOS is driven from the NMOS sources through VCVS of gain -1, so every quantity in
 a table is a magnitude in the device's own sense. A Device interpolates the current of
 one finger on the regular grid of a table, fast enough for a Newton solver.
@@ -26,7 +26,9 @@ COLUMNS = ("device", "w", "l", "vgs", "vds", "vsb", "id", "gm", "gds", "gm_id", 
 
 VGS = np.round(-0.30 + 0.02 * np.arange(56), 6)
 VDS = np.round(0.01 * np.arange(71), 6)
-VSB = np.round(0.1 * np.arange(7), 6)
+# The body reaches 0.3 V forward bias in a pump switch whose well sits on the terminal that
+# stops being its source while it conducts.
+VSB = np.round(-0.3 + 0.1 * np.arange(10), 6)
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

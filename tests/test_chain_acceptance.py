@@ -33,9 +33,18 @@ def test_ck_high_9_mv_off_agrees_and_11_mv_off_does_not():
         assert off.reasons() == ["ck high over 10 mV"]
 
 
+def test_ck_low_9_mv_off_agrees_and_11_mv_off_does_not():
+    for sign in (1, -1):
+        assert comparison(figures(trip_ms=10.0, ck_low_v=0.020 + sign * 0.009),
+                          figures(trip_ms=10.0, ck_low_v=0.020)).agrees
+        off = comparison(figures(trip_ms=10.0, ck_low_v=0.020 + sign * 0.011), figures(trip_ms=10.0, ck_low_v=0.020))
+        assert off.reasons() == ["ck low over 10 mV"]
+
+
 @pytest.mark.parametrize("kind, small, large", [
     ("time", figures(trip_ms=10.5), figures(trip_ms=7.0)),
     ("ck high", figures(trip_ms=10.0, ck_high_v=0.185), figures(trip_ms=10.0, ck_high_v=0.150)),
+    ("ck low", figures(trip_ms=10.0, ck_low_v=0.004), figures(trip_ms=10.0, ck_low_v=0.030)),
 ])
 def test_largest_of_unequal_errors_in_either_order(kind, small, large):
     small, large = comparison(small, name="small"), comparison(large, name="large")
@@ -105,7 +114,7 @@ def test_report_names_the_largest_of_each_kind():
     items = [comparison(figures(trip_ms=10.5), name="near"), comparison(figures(trip_ms=13.0), name="far")]
     acceptance.report(items, lines.append)
     assert lines[0].startswith("largest time error: far")
-    assert lines[2] == "largest VCP error: no case is judged on it"
+    assert lines[3] == "largest VCP error: no case is judged on it"
 
 
 def made_up_rows():
@@ -191,26 +200,54 @@ def test_short_line_and_wrong_columns_are_errors(tmp_path):
         acceptance.read_rows(path)
 
 
-def chosen_design(pmos_fingers, nmos_fingers, taper, flying_pf):
+def chosen_design(pmos_fingers, nmos_fingers, taper, flying_pf, transfer="nmos_isolated", stages=8):
     pmos = design.Size(3.36, 0.5, pmos_fingers)
     buffer = design.StageSizes("schmitt_p", design.Size(5, 0.5, nmos_fingers), pmos, pmos, taper=taper)
-    pump = design.PumpSizes("nmos_isolated", 8, flying_pf, 2.0, design.Size(10, 0.5, 8))
+    if transfer == "nmos_isolated":
+        pump = design.PumpSizes("nmos_isolated", stages, flying_pf, 2.0, design.Size(10, 0.5, 8))
+    else:
+        pump = design.PumpSizes(transfer, stages, flying_pf, 2.0, design.Size(10, 0.5, 8), design.Size(3.36, 2, 1),
+                                design.Size(10, 0.5, 8))
     return acceptance.Design("chosen", None, buffer, pump)
 
 
 def test_neighbours_are_the_next_smaller_buffer_and_flying_capacitance():
-    smaller, lighter = acceptance.neighbours(chosen_design(48, 108, 3, 3.0))
+    smaller, lighter = acceptance.neighbours(chosen_design(56, 108, 3, 3.0))
     assert (smaller.name, smaller.buffer.pmos.fingers, smaller.buffer.feedback.fingers,
             smaller.buffer.nmos.fingers, smaller.buffer.taper, smaller.pump.flying_pf) == \
-        ("smaller_buffer", 36, 36, 72, 3, 3.0)
-    assert (lighter.name, lighter.buffer.pmos.fingers, lighter.pump.flying_pf) == ("lighter_pump", 48, 2.0)
+        ("smaller_buffer", 48, 48, 108, 3, 3.0)
+    assert (lighter.name, lighter.buffer.pmos.fingers, lighter.pump.flying_pf) == ("lighter_pump", 56, 2.0)
 
 
-@pytest.mark.parametrize("pmos_fingers, nmos_fingers, taper, flying_pf", [(6, 36, 1, 3.0), (48, 108, 3, 2.0),
-                                                                          (40, 108, 3, 3.0)])
-def test_a_design_without_neighbours_on_the_grid_fails(pmos_fingers, nmos_fingers, taper, flying_pf):
+def test_neighbours_of_a_switched_pump_keep_its_stage_type_and_count():
+    smaller, lighter = acceptance.neighbours(chosen_design(64, 108, 3, 8.0, "complementary", 3))
+    assert (smaller.buffer.pmos.fingers, smaller.buffer.nmos.fingers) == (56, 108)
+    assert (lighter.pump.transfer, lighter.pump.stages, lighter.pump.flying_pf) == ("complementary", 3, 5.0)
+    # the wider-NMOS buffer's smaller neighbour takes fewer of both
+    smaller, _ = acceptance.neighbours(chosen_design(48, 144, 3, 8.0, "complementary", 4))
+    assert (smaller.buffer.pmos.fingers, smaller.buffer.nmos.fingers) == (48, 108)
+
+
+def test_the_smallest_flying_capacitance_takes_the_next_larger():
+    _, other = acceptance.neighbours(chosen_design(56, 108, 3, 5.0, "complementary", 3))
+    assert (other.name, other.pump.flying_pf) == ("heavier_pump", 8.0)
+
+
+def test_the_chosen_design_runs_again_at_400_mv_on_a_shorter_run():
+    case = acceptance.Design("chosen_400mv", None, None, design.PumpSizes("complementary", 3, 8.0, 2.0), vin=0.4)
+    assert case.stop_s == pytest.approx(acceptance.STOP_S * acceptance.HIGH_VIN_SHARE)
+    start, stop = acceptance.case_window(case)
+    full_start, full_stop = acceptance.levels_window()
+    assert (start, stop) == pytest.approx((full_start * acceptance.HIGH_VIN_SHARE, full_stop * acceptance.HIGH_VIN_SHARE))
+    params = acceptance.bench_params(case)
+    assert float(params["period"]) * float(params["periods"]) == pytest.approx(case.stop_s)
+
+
+@pytest.mark.parametrize("chosen", [chosen_design(48, 108, 3, 3.0), chosen_design(40, 108, 3, 3.0),
+                                    chosen_design(56, 108, 3, 5.0, "complementary", 6)])
+def test_a_design_without_neighbours_on_the_grid_fails(chosen):
     with pytest.raises(acceptance.AcceptanceError, match="neighbour"):
-        acceptance.neighbours(chosen_design(pmos_fingers, nmos_fingers, taper, flying_pf))
+        acceptance.neighbours(chosen)
 
 
 @pytest.mark.parametrize("text, seconds", [("2.2m", 2.2e-3), ("1.8ms", 1.8e-3), ("500u", 5e-4), ("1meg", 1e6),

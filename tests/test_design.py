@@ -231,6 +231,34 @@ def test_pump_at_the_width_floor_loads(tmp_path):
     assert design.load_pump("sky130", path).nmos.w == 0.42
 
 
+COMPLEMENTARY = CASES / "pump_complementary.toml"
+
+
+def test_complementary_pump_loads_with_its_diodes():
+    sizes = design.load_pump("sky130", COMPLEMENTARY)
+    assert (sizes.transfer, sizes.stages, sizes.diode.fingers, sizes.pmos.l) == ("complementary", 3, 8, 2)
+    assert set(sizes.devices()) == {"nmos", "pmos", "diode"}
+
+
+@pytest.mark.parametrize("table, old, new, message", [
+    ("pump.diode", "w = 10", "w = 0.41", "pump.diode: W = 0.41 um is under the floor of 0.42 um"),
+    ("pump.pmos", "l = 2", "l = 0.3", "pump.pmos: L = 0.3 um is under the floor of 0.35 um"),
+    ("pump", 'transfer = "complementary"', 'transfer = "cross_coupled"', "a cross_coupled pump has no diode"),
+])
+def test_complementary_pump_refusals(tmp_path, table, old, new, message):
+    path = edited_in(tmp_path, COMPLEMENTARY, table, old, new)
+    with pytest.raises(design.DesignError, match=message):
+        design.load_pump("sky130", path)
+
+
+def test_complementary_pump_without_diodes_fails(tmp_path):
+    text = COMPLEMENTARY.read_text()
+    path = tmp_path / "sky130.toml"
+    path.write_text(text[:text.index("[pump.diode]")])
+    with pytest.raises(design.DesignError, match="a complementary pump needs sizes for \\[pump.diode\\]"):
+        design.load_pump("sky130", path)
+
+
 def test_design_without_a_pump(tmp_path):
     text = SKY130.read_text()
     path = tmp_path / "sky130.toml"

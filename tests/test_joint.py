@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from kumo_kick import joint
+from kumo_kick import design, joint
 
 MET = joint.CornerResult("tt", 5.0, 0.19, 0.0, 0.95, 10.0, 0.6, 0.8, 100.0)
 
@@ -59,6 +59,19 @@ def test_best_takes_the_earlier_worst_trip_in_either_order():
     assert joint.best([]) is None
 
 
+def test_best_takes_the_fewer_trip_misses_then_the_higher_lowest_vcp_in_either_order():
+    def missing(vcp_v, corners=1):
+        late = replace(MET, corner="sf", trip_ms=math.inf, vcp_v=vcp_v)
+        return joint.Outcome(None, 1000.0, (late,) * corners + (MET,))
+    closer, farther = missing(0.40), missing(0.30)
+    assert joint.best([closer, farther]) is closer
+    assert joint.best([farther, closer]) is closer
+    fewer = missing(0.10)
+    more = missing(0.45, corners=2)
+    assert joint.best([fewer, more]) is fewer
+    assert joint.best([more, fewer]) is fewer
+
+
 def test_capacitor_area_past_its_limit_misses():
     assert outcome(0.95, 10.0, joint.CAPACITOR_AREA_UM2 + 1).missed() == ["capacitor area"]
     assert outcome(0.95, 10.0, joint.CAPACITOR_AREA_UM2).missed() == []
@@ -78,8 +91,25 @@ def test_osc_window_without_a_readable_period_fails(tmp_path, text):
         joint.osc_window(bench)
 
 
-def test_committed_design_is_on_the_grid():
+def test_joint_design_is_on_the_grid():
     grid = list(joint.candidates("sky130"))
-    assert len(grid) == len(joint.BUFFERS) * len(joint.PUMPS)
-    labels = {item.label() for item in grid}
-    assert "buffer p 48 n 108 taper 3, pump 8 x 3 pF, 8 fingers, hold 2 pF" in labels
+    assert len(grid) == len(joint.RINGS) * len(joint.BUFFERS) * len(joint.SWITCHED_PUMPS)
+    _, ring_sizes, buffer_sizes, _ = design.load("sky130", joint.design_path("sky130"))
+    chosen = joint.Candidate(ring_sizes, buffer_sizes, design.load_pump("sky130", joint.design_path("sky130")))
+    assert chosen.label() in {item.label() for item in grid}
+
+
+@pytest.mark.parametrize("change, figure", [
+    ({"high_open_circuit_v": 1.801}, "open-circuit output at 400 mV"),
+    ({"high_peak_v": 0.651}, "trip and overshoot at 400 mV"),
+])
+def test_a_400_mv_figure_just_past_its_limit_misses_and_binds(change, figure):
+    inside = replace(MET, high_open_circuit_v=1.5, high_peak_v=0.55)
+    assert inside.missed() == []
+    result = replace(inside, **change)
+    assert result.missed() == [figure]
+    assert result.binding() == figure
+
+
+def test_400_mv_figures_at_their_limits_are_met():
+    assert replace(MET, high_open_circuit_v=1.8, high_peak_v=0.65).missed() == []

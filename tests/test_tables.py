@@ -239,8 +239,8 @@ def test_unknown_corner_fails_before_a_run(tmp_path):
 def test_deck_sweeps_every_length_at_every_vsb():
     kit = get_kit("sg13g2")
     text, columns = tables.deck(kit, "tt", 27.0)
-    assert text.count("dc vds 0 0.7 0.01 vgs -0.3 0.8 0.02") == 7
-    assert text.count("alter vsb dc") == 7
+    assert text.count("dc vds 0 0.7 0.01 vgs -0.3 0.8 0.02") == 10
+    assert text.count("alter vsb dc") == 10
     assert text.count(" sg13_lv_nmos w=2e-06 ") == len(kit.table_lengths["nmos"])
     assert text.count(" sg13_lv_pmos w=4e-06 ") == len(kit.table_lengths["pmos"])
     assert len(columns) == 2 + 4 * (len(kit.table_lengths["nmos"]) + len(kit.table_lengths["pmos"]))
