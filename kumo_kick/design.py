@@ -76,7 +76,11 @@ TRANSFERS = {
     "nmos_isolated": ("nmos",),
     "pmos_well": ("pmos",),
     "cross_coupled": ("nmos", "pmos"),
+    "complementary": ("nmos", "pmos", "diode"),
 }
+
+# the device of each part of a pump stage
+PUMP_PARTS = {"nmos": "nmos", "pmos": "pmos", "diode": "nmos"}
 
 
 @dataclass(frozen=True)
@@ -87,6 +91,7 @@ class PumpSizes:
     hold_pf: float
     nmos: Size = None
     pmos: Size = None
+    diode: Size = None
 
     def devices(self):
         return {part: getattr(self, part) for part in TRANSFERS[self.transfer]}
@@ -173,14 +178,14 @@ def check_pump(kit, pump, where="pump"):
         value = getattr(pump, name)
         if not value > 0:
             raise DesignError("%s: %s must be positive, not %r" % (where, name, value))
-    for part in ("nmos", "pmos"):
+    for part, device in PUMP_PARTS.items():
         size = getattr(pump, part)
         if part in TRANSFERS[pump.transfer]:
             if size is None:
                 raise DesignError("%s: a %s pump needs sizes for [%s.%s]" % (where, pump.transfer, where, part))
             if size.stack != 1:
                 raise DesignError("%s.%s: a transfer device has no stack" % (where, part))
-            check_size(kit, size, part, "%s.%s" % (where, part))
+            check_size(kit, size, device, "%s.%s" % (where, part))
         elif size is not None:
             raise DesignError("%s: a %s pump has no %s" % (where, pump.transfer, part))
 
@@ -205,10 +210,10 @@ def load_pump(kit_name, path=None, required=True):
         return None
     if not isinstance(table, dict):
         raise DesignError("%s has no [pump] table" % path)
-    unknown = sorted(set(table) - {"transfer", "stages", "flying_pf", "hold_pf", "nmos", "pmos"})
+    unknown = sorted(set(table) - {"transfer", "stages", "flying_pf", "hold_pf"} - set(PUMP_PARTS))
     if unknown:
         raise DesignError("%s: [pump] has keys %s that we do not read" % (path, ", ".join(unknown)))
-    sizes = {part: _size(table[part], "pump." + part, stackable=False) for part in ("nmos", "pmos") if part in table}
+    sizes = {part: _size(table[part], "pump." + part, stackable=False) for part in PUMP_PARTS if part in table}
     pump = PumpSizes(table.get("transfer"), _count(table, "stages", "pump"), _number(table, "flying_pf", "pump"),
                      _number(table, "hold_pf", "pump"), **sizes)
     check_pump(kit, pump)
