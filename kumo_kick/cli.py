@@ -99,7 +99,7 @@ def pump_size(args):
 
 def transfer(args):
     from . import transfer as transfer_study
-    transfer_study.main(args.kit, workers=args.workers)
+    transfer_study.main(args.kit, workers=args.workers, candidate_names=args.candidates)
 
 
 def bench(args):
@@ -192,6 +192,7 @@ def main(argv=None):
                                                            "write doc/pump_transfer.rst")
     transfer_parser.add_argument("--kit", nargs="+", required=True)
     transfer_parser.add_argument("--workers", type=int, default=2)
+    transfer_parser.add_argument("--candidates", nargs="+", help="run only these candidates")
     transfer_parser.set_defaults(run=transfer)
 
     bench_parser = commands.add_parser("bench", help="time the ring model against the ngspice bisection and write "

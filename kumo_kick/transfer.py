@@ -198,8 +198,21 @@ def pump_named(name):
     raise TransferError("no pump %r (the pumps are %s)" % (name, ", ".join(p.name for p in PUMPS)))
 
 
-def command(kit_names, workers):
-    return "kick transfer --kit %s --workers %d" % (" ".join(kit_names), workers)
+def command(kit_names, workers, candidates=None, program="kick transfer"):
+    text = "%s --kit %s --workers %d" % (program, " ".join(kit_names), workers)
+    return text + (" --candidates %s" % " ".join(candidates) if candidates else "")
+
+
+def candidates_named(names):
+    """The candidates of the names in the study's order, or all of them for None."""
+    if names is None:
+        return CANDIDATES
+    chosen = [candidate_named(name) for name in names]
+    if not chosen:
+        raise TransferError("no candidate to run")
+    if len(set(names)) != len(names):
+        raise TransferError("candidates %s name a candidate twice" % ", ".join(names))
+    return tuple(candidate for candidate in CANDIDATES if candidate in chosen)
 
 
 def _clock_number(row, column, where):
@@ -397,10 +410,11 @@ def simulate(kit_name, candidate, pump, corner, clock, run_root):
                values["reached"] == 1.0, values["top_low_v"], values["middle_low_v"], seconds, clock=clock)
 
 
-def jobs(kit_names, clocks):
-    """Every run of the kits, with its clock from clocks, which is keyed by kit, pump and corner."""
+def jobs(kit_names, clocks, candidates=CANDIDATES):
+    """Every run of the candidates on the kits, with its clock from clocks, which is keyed by kit,
+    pump and corner."""
     return [(kit_name, candidate, pump, corner, clocks[kit_name, pump.name, corner]) for kit_name in kit_names
-            for candidate in CANDIDATES for pump in PUMPS for corner in CORNERS]
+            for candidate in candidates for pump in PUMPS for corner in CORNERS]
 
 
 def effort(job):
@@ -411,9 +425,9 @@ def effort(job):
     return clock.freq_khz * pump.stages * per_stage
 
 
-def run_all(kit_names, workers, clocks, run_root=RUN_ROOT, out=print):
+def run_all(kit_names, workers, clocks, run_root=RUN_ROOT, out=print, candidates=CANDIDATES):
     # the longest runs start first, so that the pool ends together
-    queue = sorted(jobs(kit_names, clocks), key=effort, reverse=True)
+    queue = sorted(jobs(kit_names, clocks, candidates), key=effort, reverse=True)
 
     def one(job):
         kit_name, candidate, pump, corner, clock = job
@@ -435,8 +449,8 @@ def runs_by_key(runs):
 
 
 def kit_candidates(runs, kit_name):
-    """The candidates with runs on a kit. Rows carried over from an earlier command may lack a
-    candidate that was added since."""
+    """The candidates with runs on a kit, which may be fewer than all where a command ran only some,
+    or where its rows were carried over from before a candidate was added."""
     held = {run.candidate for run in runs if run.kit == kit_name}
     return [candidate for candidate in CANDIDATES if candidate.name in held]
 
@@ -794,9 +808,9 @@ def page_text(runs, kit_names, sources, loaded=LOADED_CLOCKS):
         held = kit_candidates(runs, kit_name)
         absent = [candidate.name for candidate in CANDIDATES if candidate not in held]
         if absent:
-            lines += _paragraph("%s has no %s runs here, since its figures come from an earlier command that did "
-                                "not run %s." % (_join(absent), kit_name.upper(),
-                                                 "it" if len(absent) == 1 else "them"))
+            lines += _paragraph("%s %s no %s runs here, since ``%s`` did not run %s." % (
+                _join(absent), "has" if len(absent) == 1 else "have", kit_name.upper(), sources[kit_name].command,
+                "it" if len(absent) == 1 else "them"))
 
     lines += _heading("Conditions", "-")
     lines += _paragraph("The conditions are the same for every candidate. Only the pump is drawn from the kit, "
@@ -904,10 +918,10 @@ def page_text(runs, kit_names, sources, loaded=LOADED_CLOCKS):
 
 
 def main(kit_names, workers, out=print, command_text=None, run_root=RUN_ROOT, page=PAGE, table=TABLE,
-         loaded=LOADED_CLOCKS):
-    """Runs every candidate on the kits and writes the page and the CSV, keeping the rows of the
-    other kits that the CSV held. Returns 1 when a run could not be simulated (its error is in
-    both), otherwise 0."""
+         loaded=LOADED_CLOCKS, candidate_names=None):
+    """Runs the named candidates, or all, on the kits and writes the page and the CSV, keeping the
+    rows of the other kits that the CSV held. Returns 1 when a run could not be simulated (its
+    error is in both), otherwise 0."""
     kit_names = [get_kit(name).name for name in kit_names]
     if not kit_names:
         raise TransferError("no kit to run")
@@ -915,7 +929,8 @@ def main(kit_names, workers, out=print, command_text=None, run_root=RUN_ROOT, pa
         raise TransferError("kits %s name a kit twice" % ", ".join(kit_names))
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise TransferError("need a whole number of workers of 1 or more, not %r" % (workers,))
-    command_text = command_text or command(kit_names, workers)
+    candidates = candidates_named(candidate_names)
+    command_text = command_text or command(kit_names, workers, candidate_names)
 
     # clocks and carried rows first, so that a bad file fails before any run
     clocks = {(kit_name,) + key: clock for kit_name in kit_names
@@ -923,7 +938,7 @@ def main(kit_names, workers, out=print, command_text=None, run_root=RUN_ROOT, pa
     kept, commands = carried_runs(table, kit_names, loaded)
 
     start = time.monotonic()
-    runs = run_all(kit_names, workers, clocks, run_root, out)
+    runs = run_all(kit_names, workers, clocks, run_root, out, candidates)
     seconds = time.monotonic() - start
 
     page_kits = [kit_name for kit_name in KITS if kit_name in kit_names or kit_name in commands]
@@ -946,6 +961,7 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="python -m kumo_kick.transfer", description=__doc__)
     parser.add_argument("--kit", nargs="+", required=True)
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--candidates", nargs="+", help="run only these candidates")
     args = parser.parse_args()
-    sys.exit(main(args.kit, args.workers, command_text="python -m kumo_kick.transfer --kit %s --workers %d"
-                  % (" ".join(args.kit), args.workers)))
+    sys.exit(main(args.kit, args.workers, candidate_names=args.candidates,
+                  command_text=command(args.kit, args.workers, args.candidates, "python -m kumo_kick.transfer")))

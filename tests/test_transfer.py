@@ -550,3 +550,39 @@ E1 vcp vss ck vss 1
     assert values["top_low_v"] == pytest.approx(0.05, abs=1e-4)
     assert values["middle_low_v"] == pytest.approx(0.05, abs=1e-4)
     assert values["reached"] == 0
+
+
+# a run of some candidates
+
+def test_candidates_are_taken_in_the_study_order():
+    assert transfer.candidates_named(None) == transfer.CANDIDATES
+    assert transfer.candidates_named(["complementary_half", "nmos_isolated"]) == (NMOS, COMPLEMENTARY)
+
+
+def test_main_fails_on_an_unknown_candidate_before_any_run():
+    with pytest.raises(transfer.TransferError, match="no candidate 'nocandidate'"):
+        transfer.main(["sky130"], 1, candidate_names=["nmos_isolated", "nocandidate"])
+
+
+def test_main_fails_on_a_candidate_named_twice():
+    with pytest.raises(transfer.TransferError, match="name a candidate twice"):
+        transfer.main(["sky130"], 1, candidate_names=["pmos_well", "pmos_well"])
+
+
+def test_command_names_the_candidates_it_ran():
+    assert transfer.command(["sky130"], 2, ["pmos_well", "complementary_half"]) == (
+        "kick transfer --kit sky130 --workers 2 --candidates pmos_well complementary_half")
+    assert transfer.command(["sky130"], 2) == "kick transfer --kit sky130 --workers 2"
+
+
+def test_page_of_some_candidates_names_the_ones_left_out():
+    some = [candidate for candidate in transfer.CANDIDATES if candidate is not CROSS]
+    command = "kick transfer --kit sky130 --workers 2 --candidates %s" % " ".join(c.name for c in some)
+    table = runs(candidates=some, nmos_isolated_b_sf={"vcp_v": 0.45, "t_half_ms": 20.0, "reached": False})
+    text = transfer.page_text(table, ["sky130"], {"sky130": transfer.Source(command, 1200.0, 2)}, LOADED)
+    flat = " ".join(text.split())
+    assert "cross_coupled has no SKY130 runs here, since ``%s`` did not run it." % command in flat
+    results = text.split("\nResults\n")[1]
+    assert "   * - cross_coupled\n" not in results
+    assert "On SKY130 we take pmos_well." in flat
+    assert "with twice the capacitance" not in flat
