@@ -837,9 +837,10 @@ def page_text(runs, kit_names, sources, loaded=LOADED_CLOCKS):
         "   * - corners", "     - %s at %g C" % (", ".join(CORNERS), TEMPERATURE),
         "   * - transfer devices", "     - NMOS and PMOS of W/L = %g/%g um, as %d fingers of %g/%g um, and four "
         "such devices per cross-coupled stage; the complementary stage has an NMOS pair and an NMOS diode pair "
-        "of that size and a PMOS pair of %g/%g um as %d finger"
+        "of that size and a PMOS pair of %g/%g um as %s"
         % (DEVICE.total_w, DEVICE.l, DEVICE.fingers, DEVICE.w, DEVICE.l, complementary.pmos.total_w,
-           complementary.pmos.l, complementary.pmos.fingers),
+           complementary.pmos.l, "one finger" if complementary.pmos.fingers == 1
+           else "%d fingers" % complementary.pmos.fingers),
     ]
     for pump in PUMPS:
         clock_text = "".join(", and on %s a clock of %g kHz" % (kit_name.upper(), pump.clock_khz)
@@ -901,11 +902,12 @@ def page_text(runs, kit_names, sources, loaded=LOADED_CLOCKS):
     lines += _heading("Limits of this comparison", "-")
     limits = []
     if loaded_kits:
-        limits.append("The loaded clocks carry the load of the chosen design's pump, not that of each candidate, "
+        limits.append("The %s clocks carry the load of the chosen design's pump, not that of each candidate, "
                       "and a square between ck's lowest and highest level with ideal edges is a little stronger "
-                      "than the buffer's own waveform.")
+                      "than the buffer's own waveform." % _join([kit_name.upper() for kit_name in loaded_kits]))
     if ideal_kits:
-        limits.append("Ideal clocks hide the load that the pump puts on the buffer.")
+        limits.append("The %s clocks are ideal and hide the load that the pump puts on the buffer."
+                      % _join([kit_name.upper() for kit_name in ideal_kits]))
     limits.append(
         "The MIM models carry no bottom-plate parasitic, so we expect the laid-out chain to fall short of these "
         "figures. The templates draw the junction of each isolated p-well to the substrate but not that of the "
