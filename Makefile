@@ -8,7 +8,7 @@ KITS := sky130
 TABLE_KITS := sky130 sg13g2
 TABLES := $(foreach kit,$(TABLE_KITS),$(foreach corner,tt ss ff sf fs,build/tables/$(kit)/$(corner)_27.csv build/tables/$(kit)/transfer_$(corner)_27.csv))
 
-.PHONY: all build test signoff sweep search accept bench transfer pump-accept chain-accept joint pump-size datasheet bench-steps clean
+.PHONY: all build test signoff sweep search accept bench transfer pump-accept chain-accept joint fault-predict pump-size datasheet bench-steps clean
 
 all: build
 
@@ -74,6 +74,11 @@ bench-steps: build
 # and designs/KIT_joint.toml.
 joint: $(VENV)/installed $(TABLES)
 	for kit in $(KITS); do $(KICK) joint --kit $$kit --workers $$(nproc) || exit 1; done
+
+# The sizing faults predicted on the chain model with the joint sizes, which rewrites
+# doc/fault_prediction_KIT.rst.
+fault-predict: $(VENV)/installed $(TABLES)
+	for kit in $(KITS); do $(KICK) fault-predict --kit $$kit --workers $$(nproc) || exit 1; done
 
 # The pump sizes on the model, which rewrite doc/pump_size_KIT.rst and, where a size meets every
 # figure, the [pump] tables of designs/KIT.toml.

@@ -20,6 +20,8 @@
 .param levels_start = {period * periods - window}
 .param levels_stop = {period * periods}
 .param trip = 0.5
+* a lower trip whose first crossing is printed beside the trip's
+.param early = 0.45
 .param hold = 5p
 .param gate = 10p
 .param points = 100
@@ -28,6 +30,7 @@
 .param fallback_step = {period / 440 * vin_scale}
 .csparam vdd = {vdd}
 .csparam trip = {trip}
+.csparam early = {early}
 .csparam period = {period}
 .csparam tstop = {period * periods}
 .csparam tstart = {levels_start}
@@ -132,6 +135,16 @@ if aborted eq 0
   let first_hit = vecmin(hit * passing + (1 - hit) * 1e3)
   let trip_ms = 1e3 * (reached * first_hit + (1 - reached) * tstop)
 
+  * the same for the lower trip
+  let crossing = (low_side lt early) * (high_side ge early)
+  let opening = (starts le 0) * (low_side ge early)
+  let hit = crossing + opening
+  let rise = crossing * (high_side - low_side) + (1 - crossing)
+  let passing = starts + crossing * (early - low_side) / rise * (ends - starts)
+  let early_reached = vecmax(hit)
+  let first_hit = vecmin(hit * passing + (1 - hit) * 1e3)
+  let early_ms = 1e3 * (early_reached * first_hit + (1 - early_reached) * tstop)
+
   * clock levels and edges over the window
   meas tran high max v(ck) from=$&tstart to=$&tend
   meas tran low min v(ck) from=$&tstart to=$&tend
@@ -156,6 +169,8 @@ if aborted eq 0
   echo "vcp_v = $&vcp_v"
   echo "trip_ms = $&trip_ms"
   echo "reached = $&reached"
+  echo "early_ms = $&early_ms"
+  echo "early_reached = $&early_reached"
   echo "freq_khz = $&freq_khz"
   echo "ck_high_v = $&high"
   echo "ck_low_v = $&low"

@@ -102,22 +102,28 @@ committed buffer then swings only 0.27 of VIN at sf, against 0.94 with 1 pF.
 
 The chain model (kumo_kick/chain.py) runs one period of the ring node n0 from the ring model
 and steps every buffer stage together with every pump node, so the clock levels are those
-that the buffer holds while it sources the pumped charge. ``kick joint --kit sky130`` ran it
-over six buffers and six pumps, first at sf and fs and then at all five corners for the six
-that came closest to the swing there (doc/joint_sky130.rst). It chose output stages of 108
-NMOS fingers of 5/0.5 and 48 fingers each of pu, pd and pf of 3.36/0.5, driven through a
-taper stage of a third their size (b1), and a pump of 8 stages of 3 pF with transfer devices
-of 8 fingers of 10/0.5 and a 2 pF hold capacitor. These sizes are in
-designs/sky130_joint.toml. With a taper of 3 the cell has four buffer stages. b0 drives nb,
-b1 drives nt, b2 drives ck and b3 drives ckb from ck. The layout generator draws them in
-three tiers, 139.0 by 37.0 um, and ``signoff run signoff/startup_sky130.toml --only
-drc,lvs,pex`` passed on that build.
+that the buffer holds while it sources the pumped charge. A Dickson pump's elements come
+from its transfer tables. A switched pump's transistors join the buffer's circuit on the
+device tables (doc/pump.rst, section on switched stages).
 
-The table gives the chosen sizes at each corner. The model's figures come from ``kick
-joint``, and the ngspice figures from ``kick chain-accept --kit sky130``, which runs kick_ring
-driving kick_pump for 20 ms with benches/pump.sp and reads ck over the osc bench's window
-from 6.6 to 13.2 ms. The open-circuit output, the input current and the figure that binds
-come from the model alone.
+The NMOS-diode Dickson was too weak at ss, sf and fs, so the pump now takes three
+complementary stages, each a cross-coupled NMOS switch pair to the stage input, a small long
+PMOS switch pair to its output and an NMOS diode pair beside the PMOS pair. The lvt NMOS is
+strongest at sf, where the PMOS is weakest, so each corner keeps one strong path to the
+output, and the small PMOS leaks little at fs, where the clock is fastest.
+``kick joint --kit sky130`` ran 528 candidates over six rings, four buffers and 22 switched
+pumps, first at sf and fs and then at all five corners for the eight that came closest
+(doc/joint_sky130.rst). It chose the ring of the earlier joint design, output stages of 108
+NMOS fingers of 5/0.5 and 56 fingers each of pu, pd and pf of 3.36/0.5 behind a taper stage
+of a third their size, and a pump of three stages of 2 x 5 pF. The pump's switches are
+8 x 10/0.5 NMOS and 1 x 3.36/2 PMOS, its diodes 8 x 10/0.5 NMOS, and the hold capacitor is
+2 pF. These sizes are in designs/sky130_joint.toml.
+
+The table gives the chosen sizes at each corner at 200 mV. The model's figures and ngspice's
+come from ``kick chain-accept --kit sky130``, which runs kick_ring driving kick_pump for 20 ms
+with benches/pump.sp and reads ck over the osc bench's window from 6.6 to 13.2 ms. The
+open-circuit output, the input current, the 400 mV figures and the figure that binds come
+from the model in ``kick joint``, whose run ends at 15 ms.
 
 .. list-table::
    :header-rows: 1
@@ -126,6 +132,7 @@ come from the model alone.
      - clock, model / ngspice
      - ck high, model / ngspice
      - ck low, model / ngspice
+     - time to 0.45 V, model / ngspice
      - time to 0.52 V, model / ngspice
      - open circuit
      - input current
@@ -133,59 +140,76 @@ come from the model alone.
    * - tt
      - 7.40 / 6.30 kHz
      - 0.199 / 0.199 V
-     - 0.001 / 0.001 V
-     - 14.4 / 13.4 ms
-     - 0.867 V
-     - 57 nA
-     - time to the trip
+     - 0.000 / -0.001 V
+     - 3.89 / 3.48 ms
+     - 5.05 / 4.65 ms
+     - 0.719 V
+     - 62 nA
+     - open-circuit output
    * - ss
      - 1.41 / 1.25 kHz
      - 0.198 / 0.198 V
-     - 0.001 / 0.001 V
-     - not within 20 ms, VCP 0.295 / 0.319 V
-     - 0.814 V
-     - 11 nA
+     - 0.000 / 0.000 V
+     - 14.8 / 13.2 ms
+     - not within 20 ms, VCP 0.512 V / 19.0 ms
+     - 0.666 V
+     - 12 nA
      - time to the trip
    * - ff
-     - 24.5 / 20.4 kHz
+     - 24.5 / 20.3 kHz
      - 0.199 / 0.199 V
-     - 0.001 / 0.000 V
-     - 6.63 / 6.03 ms
-     - 0.901 V
-     - 324 nA
+     - 0.001 / -0.001 V
+     - 1.24 / 1.11 ms
+     - 1.55 / 1.40 ms
+     - 0.729 V
+     - 358 nA
      - clock swing
    * - sf
      - 0.604 / 0.548 kHz
-     - 0.188 / 0.191 V
+     - 0.189 / 0.191 V
      - 0.000 / 0.000 V
-     - not within 20 ms, VCP 0.191 / 0.224 V
-     - 0.547 V
-     - 8 nA
+     - not within 20 ms / 18.5 ms
+     - not within 20 ms, VCP 0.440 / 0.455 V
+     - 0.529 V
+     - 10 nA
      - time to the trip
    * - fs
      - 11.5 / 9.73 kHz
      - 0.198 / 0.198 V
-     - 0.017 / 0.010 V
-     - not within 20 ms, VCP 0.260 / 0.297 V
-     - 0.769 V
-     - 851 nA
-     - time to the trip
+     - 0.018 / 0.011 V
+     - 7.72 / 5.41 ms
+     - 9.76 / 7.00 ms
+     - 0.660 V
+     - 966 nA
+     - clock swing
 
-VCP reaches 0.52 V within 15 ms at tt and ff only, in the model and in ngspice. At sf the
-0.6 kHz clock gives too few periods, and the open-circuit output of 0.547 V is close to
-the trip. At ss and fs the open-circuit output is high enough, but the transfer devices
-charge VCP too slowly. Over the chosen sizes and two neighbours (the next smaller buffer,
-and 2 pF flying capacitors) the model's ck high level agrees with ngspice within 2.8 mV
-and its time to the trip within 11.7 % in ``kick chain-accept --kit sky130``, run again
-on the pump bench that takes its step from the probed clock. VCP after 20 ms agrees
-within 15 % in 12 of 15 cases. The model reads 15.1 % low for the chosen sizes at sf, and
-15.0 % and 17.3 % low for the smaller buffer at sf and fs. The smaller buffer at sf read
-14.98 % low on the earlier bench, whose VCP lay 0.1 mV lower. All three are listed in
-signoff/pending.
+In ngspice VCP reaches 0.52 V within 15 ms at tt, ff and fs. At ss it takes 19.0 ms, and at
+sf it ends at 0.455 V. The model's open-circuit output at sf, 0.529 V, is also below the
+0.65 V that the detector's trip window needs. doc/joint_sky130.rst records three attempts at
+those corners. The pump alone on ideal clocks with the buffer's swing needs about twice the
+ring's sf and ss clocks, and every faster ring on the grid loses the clock's swing at sf or
+fs, or draws more than 1000 nA at fs. Both corners stand in signoff/pending.
 
-On the extracted layout of the chosen sizes, benches/osc_pump.sp gave a swing of 0.963 of
-VIN at sf and 0.946 at fs, with 853 nA of input current at fs, in ``signoff sim`` with
-kick_pump as a cell without layout. With the step that the bench now takes from its probed
+The model holds ck's high level within 7.9 mV of ngspice in all 20 cases, at 200 mV for the
+chosen sizes and two neighbours (the buffer of 48 pull-up fingers, and 2 x 8 pF a stage) and
+at 400 mV for the chosen sizes. Its time to 0.52 V agrees within 15 % at tt and ff, and its
+final VCP at sf within 4.7 %. It misses the rest. At fs it is 34 to 47 % late, because the
+ring model's fs clock runs 18 % fast, which leaves less of each half period for the charge
+to cross the switches after the buffer's slow falling edge. With ngspice's 9.73 kHz clock
+put into the model, the chosen sizes reach 0.52 V after 8.01 ms against 7.00 ms. At ss the
+model ends at 0.511 to 0.516 V after 20 ms, where ngspice crosses 0.52 V after 18.2 to
+19.2 ms. At 400 mV the ring model runs 13 to 35 % fast and the time misses by up to 26 %.
+These misses are listed in signoff/pending.
+
+At 400 mV the model's open-circuit output stays between 1.39 and 1.50 V, below the 1.8 V
+rating of the devices on VCP. One microsecond after VCP crosses 0.52 V it has risen to 0.522
+to 0.549 V, so a detector that turns VG on within 1 us of its trip holds VCP below 0.65 V
+at every corner when the pulse starts. In ngspice VCP crosses 0.52 V after 26 us at ff to 226 us at sf.
+
+On the extracted layout of the earlier joint sizes, a Dickson pump of 8 x 3 pF behind a
+buffer of 48 pull-up fingers, benches/osc_pump.sp gave a swing of 0.963 of VIN at sf and
+0.946 at fs, with 853 nA of input current at fs, in ``signoff sim`` with kick_pump as a cell
+without layout. With the step that the bench now takes from its probed
 clock, one run took the times below, each on one core of a host whose 8 cores were all
 busy with other runs. The length stays six periods of the sf clock at every corner, so the
 fast corners pay for their many periods.
@@ -252,9 +276,11 @@ is listed in signoff/pending.
 
 The bench with the pump as its load, benches/osc_pump.sp, and the pump bench,
 benches/pump.sp, take their step the same way, from ring node n0, which crosses half of
-VIN even where ck sags under the pump. Their length stays counted in periods of the sf
-clock, because their window has to lie inside the pump's charging. They take 100
-points per period.
+VIN even where ck sags under the pump. Their probe also steps at 0.5 us at 200 mV. Their
+length stays counted in periods of the sf clock, because their window has to lie inside
+the pump's charging. They take 100 points per period. The pump bench also prints the first
+crossing of a lower trip, 0.45 V, and its VCP is the mean over the last period of the
+probed clock.
 
 ``make bench-steps`` runs each of the three benches with its own settings and with a
 step ten times finer on the same netlist at every corner, the osc bench on the

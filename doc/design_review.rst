@@ -259,15 +259,15 @@ Review of the detector and chain plan
      - serious
      - The chain model steps every buffer stage with every pump node, and the joint
        search sizes the buffer's output stages and a taper stage with the pump. The
-       clock's high level agrees with ngspice within 2.8 mV in all 15 cases.
+       clock's high level agrees with ngspice within 7.9 mV in all 20 cases.
      - doc/chain_acceptance_sky130.csv; tests/test_chain_acceptance.py; pending:
-       kick:miss:chain_vcp_sf_sky130, kick:miss:osc_pump_load_sky130
+       kick:miss:chain_switched_sky130, kick:miss:osc_pump_load_sky130
    * - C3
      - With few stages the open-circuit output at ss and fs sits close to the trip.
      - serious
      - The joint search holds the open-circuit output with the loaded clock to 0.65 V
-       at every corner. With the joint sizes it is 0.81 and 0.77 V at ss and fs, and
-       0.547 V at sf, where the slow clock binds.
+       at every corner. With the joint sizes of three complementary stages it is 0.666
+       and 0.660 V at ss and fs, and 0.529 V at sf, where the slow clock binds.
      - doc/joint_sky130.rst; pending: kick:miss:joint_first_pulse_sky130
 
 
@@ -283,6 +283,18 @@ Review of the pump-stage plan
      - severity
      - fix, or reason for none
      - covered by
+   * - P1
+     - At 400 mV a cross-coupled stage has no diode drop, so three stages reach about
+       1.6 V open circuit, near the 1.8 V rating of the 01v8 devices, and its low output
+       resistance lets VCP run past the trip before the detector acts.
+     - serious
+     - The joint search holds the open-circuit output at 400 mV below 1.8 V at every
+       corner, and VCP one assumed detector delay of 1 us after it crosses 0.52 V at
+       400 mV below 0.65 V. The detector must then decide within that delay. The chain
+       acceptance runs the chosen design at 400 mV at every corner.
+     - doc/joint_sky130.rst from ``kick joint --kit sky130``, the chosen_400mv rows of
+       doc/chain_acceptance_sky130.csv from ``kick chain-accept --kit sky130``, and the
+       limit cases in tests/test_joint.py
    * - P2
      - Bench steps and caps set in 200 mV terms sample a 400 mV clock about once a
        period, a linearized grid reads a short overshoot low, and a chain stuck high at
@@ -296,6 +308,16 @@ Review of the pump-stage plan
      - doc/bench_steps_sky130.csv from ``make bench-steps``, read by
        tests/test_bench_steps.py, with the osc bench at 400 mV at every corner; the
        pulse bench's 400 mV runs join it when that bench is written
+   * - P3
+     - A tenfold cut of the flying capacitors, or an eighth of the PMOS width, may leave a
+       cross-coupled chain working at every corner where the clean chain works, so the
+       fault would fail only where the design already fails.
+     - serious
+     - Each sizing fault is predicted on the chain model at every corner with the joint
+       sizes, and counts only at a corner where the clean chain meets the row and the
+       faulted one fails it. A fault without such a corner is listed in signoff/pending.
+     - doc/fault_prediction_sky130.rst from ``kick fault-predict --kit sky130``, and
+       tests/test_fault_prediction.py
    * - P4
      - A looser tolerance or a coarser step in the pump bench and the osc bench under
        the pump, which the chain acceptance and the joint search are held to, would shift

@@ -42,6 +42,9 @@ the kit's diode (sky130_fd_pr__model__parasitic__diode_ps2dn, or isolbox with it
 tied to the well). pmos_well is a diode-connected lvt PMOS with its n-well on its source, and
 its n-well junction is not drawn. cross_coupled is a stage of a cross-coupled NMOS pair to the
 stage input and a cross-coupled PMOS pair to its output, with a flying capacitor on each phase.
+The NMOS pair sits in an isolated p-well on the stage input and the PMOS pair's n-well on the
+stage output. complementary is the cross-coupled stage with an NMOS diode pair beside the PMOS
+pair, each diode from a flying node to the stage output, in an isolated p-well on that output.
 
 We compared the three in ngspice at all five corners with ideal clocks of 0.186 V, with
 ``python -m kumo_kick.transfer --kit sky130 sg13g2 --workers 4`` (now also ``make transfer``),
@@ -68,7 +71,9 @@ On SG13G2 the NMOS diode leaks back tens of nA at 0.1 to 0.2 V, more than a 10 p
 moves at 5 kHz, so it is dead at tt, ff and fs. On SKY130 the cross-coupled stage at the
 Dickson's capacitance reached 0.70 V at its worst corner with 6 stages at 5 kHz, but collapsed
 at fs with 8 stages at 2 kHz, so it stays a candidate for the joint sizing with the ring.
-The model below covers nmos_isolated and pmos_well. A cross-coupled pump is refused by it.
+The stage equation below covers nmos_isolated and pmos_well. The switched stages,
+cross_coupled and complementary, are modelled transistor by transistor, as the section on
+switched stages describes.
 
 The model
 ---------
@@ -105,6 +110,30 @@ that the charge takes through the stages is part of it.
 The clock of each corner comes from the ring model of the committed kick_ring with the osc
 bench's 1 pF on each phase, not from VIN. A pump loads the buffer far more than that at sf, so
 the model's clock is that of an unloaded buffer until the buffer is modelled under the pump.
+
+Switched stages
+---------------
+
+A switch whose gate is driven from the other phase has no two-terminal element that a transfer
+table could hold, so kumo_kick/switched.py lays out every transistor of a cross_coupled or
+complementary pump as the template draws it, on the device tables, with the flying capacitors
+and the isolated p-wells' junctions. The nodal solver of the ring model steps them by backward
+Euler, in the chain model together with the buffer (kumo_kick/chain.py), and on testbench
+clocks in chain.ClockedPump. The open-circuit output is VCP settled with no load current and
+1 pF on VCP, read as the mean of the last clock period against the mean ten periods earlier,
+and a run that still moves by more than 5 mV there fails.
+
+While a switch conducts, its body stays on the terminal that has stopped being its source, so
+the body is forward biased by the switch's own drop. The device tables therefore run from a
+forward bias of 0.3 V (VSB = -0.3 V) to a reverse bias of 0.6 V. Where the body is forward
+biased the drain junction can carry more than the off channel, and the table floors that
+negative drain current. A stack of the ring keeps the current of zero body bias on that side.
+
+On testbench clocks of 0.19 V at 9.73 kHz at fs, with 12 pF on VCP, three complementary stages
+of 2 x 8 pF (tests/cases/pump_complementary.toml) reached 0.45 and 0.52 V after 2.47 and
+3.15 ms in ngspice and settled at 0.740 V. tests/test_switched.py holds the model to those
+figures within 15 % and 10 mV, and checks that its transistors and connections are those of
+the rendered template. The model gives 3.09 ms there.
 
 Model against ngspice
 ---------------------
@@ -250,10 +279,11 @@ at sf as on SKY130, so the first pulse with the real buffer is longer than these
 What this page does not cover
 -----------------------------
 
-- The buffer under the pump's load is not modelled, so the ring-clocked cases with the
-  committed pump miss, and every first-pulse time with the ring model's clock is optimistic
-  at sf.
-- The cross-coupled stage has no model.
+- The stage equation and ``kick pump-size`` take the ring model's unloaded clock. The chain
+  model, which carries the buffer under the pump's load, is on doc/design.rst and
+  doc/joint_sky130.rst.
+- The switched stages have no stage equation, so ``kick pump-size`` and ``kick pump-accept``
+  cover the Dickson stages only. The chain acceptance holds the switched stages to ngspice.
 - The PMOS n-well junction of pmos_well is not drawn, and the bottom-plate parasitic of the
   flying capacitors is not in the kits' schematic models. Both come with extraction.
 - Tables at -20 C and 85 C are not built by `make`, so the pump is predicted at 27 C only.

@@ -35,17 +35,18 @@ TOLERANCES = {
     "freq_khz": ("relative", 0.01),
     "iin_na": ("relative", 0.02),
     "trip_ms": ("relative", 0.01),
+    "early_ms": ("relative", 0.01),
     "vcp_v": ("absolute", 0.003),
     "ck_high_v": ("absolute", 0.003),
     "ck_low_v": ("absolute", 0.003),
 }
-MUST_CATCH = {"swing_frac": 0.02, "freq_khz": 0.05, "trip_ms": 0.05, "vcp_v": 0.010}
+MUST_CATCH = {"swing_frac": 0.02, "freq_khz": 0.05, "trip_ms": 0.05, "early_ms": 0.05, "vcp_v": 0.010}
 
 # figures that must be equal in both runs
-FLAGS = ("oscillates", "reached")
+FLAGS = ("oscillates", "reached", "early_reached")
 
 OSC_FIGURES = ("swing_frac", "freq_khz", "oscillates", "iin_na")
-PUMP_FIGURES = ("vcp_v", "trip_ms", "reached", "freq_khz", "ck_high_v", "ck_low_v")
+PUMP_FIGURES = ("vcp_v", "trip_ms", "reached", "early_ms", "early_reached", "freq_khz", "ck_high_v", "ck_low_v")
 
 # The fine run takes ten times the points per period. The osc bench also settles for ten
 # edges instead of three there, so that its short settling is held to a long one.
@@ -55,8 +56,8 @@ FINE = {
     "pump": {"points": 1000},
 }
 
-# the pump bench as the chain acceptance runs it: 20 ms, trip at 0.52 V, clock read from 6.6 to 13.2 ms
-PUMP_PARAMS = {"period": "2m", "periods": 10, "trip": 0.52, "levels_start": "6.6m", "levels_stop": "13.2m"}
+# the pump bench as the chain acceptance runs it: 20 ms, trips at 0.52 and 0.45 V, clock read from 6.6 to 13.2 ms
+PUMP_PARAMS = {"period": "2m", "periods": 10, "trip": 0.52, "early": 0.45, "levels_start": "6.6m", "levels_stop": "13.2m"}
 
 COLUMNS = ("bench", "corner", "vdd", "netlist_hash", "figure", "chosen", "fine", "chosen_s", "fine_s")
 

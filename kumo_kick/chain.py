@@ -508,14 +508,16 @@ class Prediction:
     ckb_high_v: float
     ckb_low_v: float
     iin_na: float
+    early_ms: float = math.inf
 
 
-def predict(kit_name, ring_sizes, buffer_sizes, pump_sizes, corner, stop_s, window, trip_v=0.52, root=None, vin=VIN):
+def predict(kit_name, ring_sizes, buffer_sizes, pump_sizes, corner, stop_s, window, trip_v=0.52, root=None, vin=VIN,
+            early_v=0.45):
     """The model's figures of kick_ring driving kick_pump at one corner, with the hold capacitor
     and the 10 pF gate on VCP, from 0 V up to stop_s. The clock levels are read over
     window = (start_s, stop_s), VCP is the mean over the last clock period, and a run that never
-    reaches trip_v gives an infinite trip_ms. A ring that does not run gives a zero frequency,
-    flat clocks and VCP at 0 V."""
+    reaches trip_v gives an infinite trip_ms, and the same for early_v and early_ms. A ring that
+    does not run gives a zero frequency, flat clocks and VCP at 0 V."""
     ring_text = netlist.render("kick_ring", kit_name, ring=ring_sizes, buffer=buffer_sizes)
     model = Chain(kit_name, ring_text, pump_sizes, corner, vin=vin, root=root)
     run = model.run(pump.chain_load(pump_sizes), stop_s, trip_v)
@@ -524,4 +526,4 @@ def predict(kit_name, ring_sizes, buffer_sizes, pump_sizes, corner, stop_s, wind
     levels = run.levels(*window)
     end = run.times[-1]
     return Prediction(corner, run.freq_hz / 1e3, run.trip_s * 1e3, run.mean_vcp(end - 1.0 / run.freq_hz, end), *levels,
-                      run.input_current_a() * 1e9)
+                      run.input_current_a() * 1e9, run.first_time(early_v) * 1e3)

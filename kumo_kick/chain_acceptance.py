@@ -32,6 +32,7 @@ CK_HIGH_TOLERANCE_V = 0.010
 CK_LOW_TOLERANCE_V = 0.010
 VCP_TOLERANCE = 0.15
 TRIP_V = 0.52
+EARLY_TRIP_V = joint.EARLY_TRIP_V
 
 # A time to the trip of up to 15 ms, 15 % late, still lands inside the run.
 STOP_S = 20e-3
@@ -45,10 +46,10 @@ LEVELS_START_PERIODS = 3
 LEVELS_STOP_PERIODS = 6
 
 # At 400 mV the ring runs 40 to 100 times faster and VCP passes the trip within 0.3 ms at every
-# corner on the chain model, so that run lasts a twentieth as long, with the same share of it
+# corner on the chain model, so that run lasts a fiftieth as long, with the same share of it
 # for the clock's window.
 HIGH_VIN = joint.HIGH_VIN
-HIGH_VIN_SHARE = 0.05
+HIGH_VIN_SHARE = 0.02
 
 HASH_LENGTH = 12
 RESULT = "result.txt"
@@ -62,7 +63,7 @@ PERIOD_LINE = re.compile(r"^\.param\s+period\s*=\s*(.*?)\s*$", re.IGNORECASE | r
 # what each case is judged on
 COMPARED = ("trip_ms", "vcp_v", "reach", "failed")
 
-FIGURE_NAMES = ("trip_ms", "vcp_v", "ck_high_v", "ck_low_v", "freq_khz")
+FIGURE_NAMES = ("trip_ms", "vcp_v", "ck_high_v", "ck_low_v", "freq_khz", "early_ms")
 COLUMNS = (("design", "corner", "netlist_hash", "bench_hash")
            + tuple("ngspice_" + name for name in FIGURE_NAMES)
            + tuple("model_" + name for name in FIGURE_NAMES)
@@ -179,7 +180,7 @@ def bench_params(case_design):
     start, stop = case_window(case_design)
     period = STOP_S / BENCH_PERIODS
     return {"period": period, "periods": "%.12g" % (case_design.stop_s / period), "levels_start": start,
-            "levels_stop": stop, "trip": TRIP_V, "hold": "%gp" % case_design.pump.hold_pf}
+            "levels_stop": stop, "trip": TRIP_V, "early": EARLY_TRIP_V, "hold": "%gp" % case_design.pump.hold_pf}
 
 
 def csv_path(kit_name, root=ROOT):
@@ -207,6 +208,8 @@ class Figures:
     ck_high_v: float
     ck_low_v: float
     freq_khz: float
+    # the time to the lower trip, printed beside the compared figures
+    early_ms: float = math.inf
 
     @property
     def reaches(self):
@@ -420,7 +423,8 @@ def simulate(kit_name, corner, folder, params, ring_text, pump_text):
 
 def bench_figures(figures):
     trip_ms = figures["trip_ms"] if figures["reached"] >= 0.5 else math.inf
-    return Figures(trip_ms, figures["vcp_v"], figures["ck_high_v"], figures["ck_low_v"], figures["freq_khz"])
+    early_ms = figures["early_ms"] if figures["early_reached"] >= 0.5 else math.inf
+    return Figures(trip_ms, figures["vcp_v"], figures["ck_high_v"], figures["ck_low_v"], figures["freq_khz"], early_ms)
 
 
 def model_figures(kit_name, case_design, corner, root=None):
@@ -432,7 +436,7 @@ def model_figures(kit_name, case_design, corner, root=None):
     except (chain.ChainError, ring.ModelError, ConvergenceError) as failure:
         return FAILED, str(failure).replace("\n", " ") or type(failure).__name__
     return Figures(float(prediction.trip_ms), float(prediction.vcp_v), float(prediction.ck_high_v),
-                   float(prediction.ck_low_v), float(prediction.freq_khz)), ""
+                   float(prediction.ck_low_v), float(prediction.freq_khz), float(prediction.early_ms)), ""
 
 
 def jobs(kit_name):
@@ -500,7 +504,7 @@ def _figures(fields_of_row, prefix, failed, where):
         if math.isnan(value) != failed:
             raise AcceptanceError("%s: %s is %s %s" % (
                 where, column, text, "on a run that names no error" if math.isnan(value) else "on a failed run"))
-        if math.isinf(value) and not (name == "trip_ms" and value > 0):
+        if math.isinf(value) and not (name in ("trip_ms", "early_ms") and value > 0):
             raise AcceptanceError("%s: %s is %s" % (where, column, text))
         values.append(value)
     return Figures(*values)

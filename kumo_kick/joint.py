@@ -12,7 +12,6 @@ binds at each corner.
 
 import math
 import multiprocessing
-import pickle
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -264,6 +263,34 @@ def outcome_of(kit_name, candidate, results):
     return Outcome(candidate, pump.capacitor_area_um2(get_kit(kit_name), candidate.pump), tuple(results))
 
 
+# the ring of the earlier joint design, (pull-down length, pull-up fingers), which the first
+# attempt keeps, and the clock multiples on which the pump alone runs in the third
+JOINT_RING = (1.0, 1)
+IDEAL_CLOCK_FACTORS = (1, 2)
+
+
+def ring_key(candidate):
+    return candidate.ring.nmos.l, candidate.ring.pmos.fingers
+
+
+def _ideal_clock_job(job):
+    kit_name, pump_sizes, corner, freq_hz, swing_v = job
+    model = chain.ClockedPump(kit_name, pump_sizes, corner, pump.Clock(freq_hz, swing_v))
+    run = model.run(pump.chain_load(pump_sizes), FIRST_PULSE_S, TRIP_V)
+    end = run.times[-1]
+    return run.trip_s * 1e3, run.mean_vcp(end - 1.0 / freq_hz, end)
+
+
+def ideal_clock_runs(kit_name, chosen, pool):
+    """The chosen pump alone on ideal clocks, at the loaded clock of each corner that misses the
+    time to the trip and at multiples of its frequency: {(corner, factor): (trip ms, VCP)}."""
+    missing = [item for item in chosen.corners if "time to the trip" in item.missed()]
+    keys = [(item, factor) for item in missing for factor in IDEAL_CLOCK_FACTORS]
+    jobs = [(kit_name, chosen.candidate.pump, item.corner, factor * item.freq_khz * 1e3,
+             item.ck_high_v - item.ck_low_v) for item, factor in keys]
+    return {(item.corner, factor): result for (item, factor), result in zip(keys, pool.map(_ideal_clock_job, jobs))}
+
+
 def search(kit_name, pool, window):
     """Screened outcomes at sf and fs, and the kept candidates' outcomes at every corner."""
     grid = list(candidates(kit_name))
@@ -284,11 +311,57 @@ def _ms(value):
     return "%.2f ms" % value if math.isfinite(value) else "not reached"
 
 
+def _reach(trip_ms, vcp_v):
+    if math.isfinite(trip_ms):
+        return "reaches %.2f V after %.2f ms" % (TRIP_V, trip_ms)
+    return "ends at %.3f V after %g ms" % (vcp_v, FIRST_PULSE_S * 1e3)
+
+
+def attempts(chosen, screened, ideal):
+    """The page's section on the three attempts at the corners that miss."""
+    missing = [item for item in chosen.corners if item.missed()]
+    if not missing:
+        return []
+    lines = ["Attempts at the corners that miss", "-" * 33, "",
+             "1. Buffer and pump on the joint ring. The grid holds every buffer and pump above on the ring of the",
+             "   earlier joint design. Its best, the candidate chosen above, misses %s." % "; ".join(chosen.missed())]
+    for item in missing:
+        lines.append("   At %s it %s with a %.3g kHz clock that swings %.3f of VIN, and its open-circuit output is %s."
+                     % (item.corner, _reach(item.trip_ms, item.vcp_v), item.freq_khz, item.swing,
+                        _volts(item.open_circuit_v)))
+    faster = [item for item in screened if ring_key(item.candidate) != JOINT_RING]
+    if faster:
+        at_sf = [item for item in faster if item.corners[0].corner == "sf"]
+        closest = max(at_sf, key=lambda item: (-item.corners[0].trip_ms, item.corners[0].vcp_v))
+        sf, fs = closest.corners
+        lines += ["", "2. Faster rings. %d candidates take a ring with two or three pull-up fingers or a 0.5 um"
+                  % len(faster),
+                  "   pull-down, which run faster at ss and sf. The one that comes closest at sf, %s," % closest.candidate.label(),
+                  "   %s there on a %.3g kHz clock that swings %.3f of VIN, but at fs its clock swings %.3f of VIN"
+                  % (_reach(sf.trip_ms, sf.vcp_v), sf.freq_khz, sf.swing, fs.swing),
+                  "   and the chain draws %.0f nA." % fs.iin_na]
+        holding = [item for item in at_sf if item.corners[1].swing >= SWING_MIN and item.corners[1].iin_na <= CURRENT_NA
+                   and item.corners[0].swing >= SWING_MIN]
+        if holding:
+            kept = max(holding, key=lambda item: (-item.corners[0].trip_ms, item.corners[0].vcp_v))
+            lines.append("   The best of those that hold the swing at sf and fs and the input current, %s, %s at sf."
+                         % (kept.candidate.label(), _reach(kept.corners[0].trip_ms, kept.corners[0].vcp_v)))
+        else:
+            lines.append("   None of them holds the swing at sf and fs and the input current together.")
+    if ideal:
+        lines += ["", "3. The pump alone on ideal clocks. The chosen pump runs on testbench clocks with the swing that",
+                  "   the buffer holds at each corner that misses, at the loaded frequency and at multiples of it."]
+        for (corner, factor), (trip_ms, vcp_v) in sorted(ideal.items()):
+            item = next(entry for entry in chosen.corners if entry.corner == corner)
+            lines.append("   At %s on %.3g kHz it %s." % (corner, factor * item.freq_khz, _reach(trip_ms, vcp_v)))
+    return lines + [""]
+
+
 def _volts(value):
     return "%.3f V" % value if value is not None and math.isfinite(value) else "not run"
 
 
-def page(kit_name, chosen, screened, full, window, seconds, workers):
+def page(kit_name, chosen, screened, full, window, seconds, workers, ideal=None):
     title = "Ring, buffer and pump sized together on %s" % {"sky130": "SKY130", "sg13g2": "SG13G2"}[kit_name]
     lines = [title, "=" * len(title), "",
              "Generated by ``kick joint --kit %s --workers %d``, which took %.0f s. Do not edit it by hand."
@@ -329,7 +402,8 @@ def page(kit_name, chosen, screened, full, window, seconds, workers):
                   "     - %s" % _volts(item.open_circuit_v), "     - %.0f nA" % item.iin_na,
                   "     - %s" % _volts(item.high_open_circuit_v), "     - %s" % _volts(item.high_peak_v),
                   "     - %s" % item.binding()]
-    lines += ["", "All candidates run at every corner, by rank:", "",
+    lines += [""] + attempts(chosen, screened, ideal or {})
+    lines += ["All candidates run at every corner, by rank:", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - candidate", "     - least swing", "     - corners below 0.90", "     - worst time to the trip",
               "     - lowest VCP", "     - figures missed"]
@@ -369,12 +443,10 @@ def main(kit_name, workers=2, out=print):
     context = multiprocessing.get_context("spawn")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as pool:
         screened, full = search(kit.name, pool, window)
-    (ROOT / "build").mkdir(exist_ok=True)
-    with open(ROOT / "build" / ("joint_%s.pickle" % kit.name), "wb") as handle:
-        pickle.dump((screened, full, window, time.monotonic() - start), handle)
-    chosen = best(full)
+        chosen = best(full)
+        ideal = ideal_clock_runs(kit.name, chosen, pool)
     path = ROOT / "doc" / ("joint_%s.rst" % kit.name)
-    path.write_text(page(kit.name, chosen, screened, full, window, time.monotonic() - start, workers))
+    path.write_text(page(kit.name, chosen, screened, full, window, time.monotonic() - start, workers, ideal))
     write_design(kit.name, chosen.candidate)
     out("%s: %s" % (kit.name, chosen.candidate.label()))
     for item in chosen.corners:

@@ -14,7 +14,7 @@ from .kits import get_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "pump.sp"
-FIGURES = ("vcp_v", "trip_ms", "reached", "freq_khz", "ck_high_v", "ck_low_v")
+FIGURES = ("vcp_v", "trip_ms", "reached", "early_ms", "early_reached", "freq_khz", "ck_high_v", "ck_low_v")
 VDD = 0.2
 
 DEFAULT = re.compile(r"^\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=.*$", re.MULTILINE)

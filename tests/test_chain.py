@@ -97,8 +97,8 @@ class Stepper:
         self.trial_v = trial_v
         self.trials = 0
 
-    def feed_at(self, time):
-        return 0.0
+    def fixed_at(self, time):
+        return np.array([self.vin, 0.0, 0.0])
 
     def _newton(self, previous, fixed, step, load_current):
         self.trials += 1

@@ -190,7 +190,7 @@ def test_garbled_row_is_an_error(tmp_path, line, column, value, message):
 def test_short_line_and_wrong_columns_are_errors(tmp_path):
     path, lines = written(tmp_path)
     path.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0]]) + "\n")
-    with pytest.raises(acceptance.AcceptanceError, match="holds 17 values, not 18"):
+    with pytest.raises(acceptance.AcceptanceError, match="holds 19 values, not 20"):
         acceptance.read_rows(path)
     path.write_text("\n".join([lines[0], lines[1].replace("bench_hash", "hash")] + lines[2:]) + "\n")
     with pytest.raises(acceptance.AcceptanceError, match="has the columns"):
@@ -273,7 +273,8 @@ def test_osc_period_must_be_one_plain_number(tmp_path):
         acceptance.osc_period(tmp_path / "none.sp")
 
 
-FIGURES = {"vcp_v": 0.45, "trip_ms": 20.0, "reached": 0.0, "freq_khz": 5.0, "ck_high_v": 0.18, "ck_low_v": 0.01}
+FIGURES = {"vcp_v": 0.45, "trip_ms": 20.0, "reached": 0.0, "early_ms": 20.0, "early_reached": 0.0, "freq_khz": 5.0,
+           "ck_high_v": 0.18, "ck_low_v": 0.01}
 
 
 @pytest.fixture
@@ -325,17 +326,15 @@ def test_stopped_run_is_rerun(tmp_path, bench_runs):
 
 def test_bench_figures_of_a_run_that_never_trips():
     assert acceptance.bench_figures(FIGURES).trip_ms == INF
-    assert acceptance.bench_figures({**FIGURES, "reached": 1.0, "trip_ms": 12.5}).trip_ms == 12.5
+    assert acceptance.bench_figures(FIGURES).early_ms == INF
+    reaching = acceptance.bench_figures({**FIGURES, "reached": 1.0, "trip_ms": 12.5, "early_reached": 1.0,
+                                         "early_ms": 10.5})
+    assert (reaching.trip_ms, reaching.early_ms) == (12.5, 10.5)
 
 
 # Cases of the committed file held again with the model at sf, the slowest clock and so the
-# cheapest corner to run. The chosen design misses by 15.1 % and the smaller buffer by 15.0 %,
-# and both stay as listed misses.
-SF_CASES = [
-    pytest.param("chosen", marks=pytest.mark.xfail(strict=True, reason="kick:miss:chain_vcp_sf_sky130")),
-    pytest.param("smaller_buffer", marks=pytest.mark.xfail(strict=True, reason="kick:miss:chain_vcp_sf_sky130")),
-    "lighter_pump",
-]
+# cheapest corner to run.
+SF_CASES = ["chosen", "smaller_buffer", "heavier_pump"]
 
 
 @pytest.mark.parametrize("name", SF_CASES)

@@ -92,7 +92,13 @@ def test_current_at_grid_points_equals_the_table(built, kind):
     rows = frame[(frame.device == kind) & (frame.l == LENGTH) & (frame.vds > 0)]
     device = built.device(kind, LENGTH)
     current = device.current(rows.vgs.to_numpy(), rows.vds.to_numpy(), rows.vsb.to_numpy())
-    assert np.allclose(current, rows.id.to_numpy(), rtol=1e-9, atol=0)
+    positive = rows.id.to_numpy() > 0
+    assert np.allclose(current[positive], rows.id.to_numpy()[positive], rtol=1e-9, atol=0)
+
+    # With the body forward biased the drain junction can carry more than the off channel,
+    # so the drain current turns negative, and the table floors it.
+    assert positive[rows.vsb.to_numpy() >= 0].all()
+    assert np.allclose(current[~positive], tables.CURRENT_FLOOR, rtol=1e-6, atol=0)
 
 
 def test_gm_is_the_slope_along_vgs(built):
