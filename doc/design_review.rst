@@ -22,10 +22,12 @@ Ordinary operation
        stage to body effect, and PMOS diodes with the well on the source leak
        backwards at ff and fs.
      - serious
-     - The transfer stage is chosen per kit from ngspice at all five corners: an lvt
-       NMOS in an isolated p-well with its body on its source on SKY130, and a PMOS with
-       its well on its source on SG13G2, where the NMOS diode leaks back more than it
-       pumps. The pump model's transfer tables carry the body tie and the reverse leakage.
+     - The transfer stage is chosen per kit from ngspice at all five corners: on SKY130,
+       on each corner's loaded clock, the complementary stage, whose NMOS switches and
+       diodes sit in isolated p-wells, and on SG13G2 a PMOS with its well on its source,
+       where the NMOS diode leaks back more than it pumps. The pump model's transfer
+       tables carry the body tie and the reverse leakage, and the switched stages are
+       modelled transistor by transistor on the device tables.
      - transfer-stage comparison in doc/pump_transfer.rst (every corner, with the upper
        and middle pump nodes); tests/test_pump_acceptance.py at every corner
    * - R2
@@ -161,8 +163,9 @@ Limits, errors and mode changes
      - serious
      - Ring part: the sweep reports the slowest clock at each size and chooses the
        fastest one that keeps the swing. Pump part: the first-pulse bound per corner,
-       now on the chain model with the loaded clock. With the joint sizes VCP reaches
-       0.52 V within 20 ms at tt and ff only.
+       now on the chain model with the loaded clock. With the joint sizes of three
+       complementary stages VCP reaches 0.52 V in ngspice within 15 ms at tt, ff and
+       fs, after 19.0 ms at ss, and not within 20 ms at sf.
      - ring sweep report (ring part); doc/joint_sky130.rst and
        doc/chain_acceptance_sky130.csv (pump part); pending:
        kick:miss:joint_first_pulse_sky130
@@ -177,15 +180,16 @@ Limits, errors and mode changes
      - The PMOS-diode pump has no gain at fs and ff.
      - serious
      - Same as R1.
-     - doc/pump_transfer.rst, where pmos_well on SKY130 stays under 0.37 V at ff, sf and
-       fs; tests/test_pump_acceptance.py at ff and fs
+     - doc/pump_transfer.rst, where pmos_well on SKY130 stays under 0.29 V at sf and fs
+       on the loaded clock; tests/test_pump_acceptance.py at ff and fs
    * - B4
      - Taking the whole flying capacitance as the clock load makes the buffer ten
        times too large and its fs leakage breaks the input-current row.
      - minor
      - The chain model takes the pump itself as the load, and the joint search bounds
-       the input current at every corner. The joint sizes draw 851 nA at fs on the
-       model and 854 nA in the extracted osc bench under the pump.
+       the input current at every corner. The joint sizes draw 966 nA at fs on the
+       model. The earlier Dickson joint sizes drew 851 nA there on the model and
+       854 nA in the extracted osc bench under the pump.
      - doc/joint_sky130.rst; benches/osc_pump.sp
    * - B5
      - The benches at all five corners may not fit CI's 60 minutes on two cores.

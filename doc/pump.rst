@@ -46,10 +46,13 @@ The NMOS pair sits in an isolated p-well on the stage input and the PMOS pair's 
 stage output. complementary is the cross-coupled stage with an NMOS diode pair beside the PMOS
 pair, each diode from a flying node to the stage output, in an isolated p-well on that output.
 
-We compared the three in ngspice at all five corners with ideal clocks of 0.186 V, with
+We compared the stages in ngspice at all five corners with
 ``python -m kumo_kick.transfer --kit sky130 sg13g2 --workers 4`` (now also ``make transfer``),
-in doc/pump_transfer.rst. We take the stage whose lowest VCP over both test pumps and all
-corners is highest, among those with the Dickson's flying capacitance.
+in doc/pump_transfer.rst. On SKY130 each corner runs on the clock that the joint ring and buffer
+hold under the complementary pump in ngspice, from doc/chain_acceptance_sky130.csv, and on
+SG13G2 on ideal clocks of 0.186 V. We take the stage whose lowest VCP over both test pumps and
+all corners is highest, among those with the Dickson's flying capacitance, so the switched
+stages run at half the capacitor value.
 
 .. list-table::
    :header-rows: 1
@@ -59,18 +62,20 @@ corners is highest, among those with the Dickson's flying capacitance.
      - lowest VCP after 20 ms
      - the others
    * - SKY130
-     - nmos_isolated
-     - 0.337 V, fs, 8 x 5 pF at 2 kHz
-     - pmos_well 0.206 V (dead at ff, sf and fs), cross-coupled with half the capacitance 0.080 V
+     - complementary, half the capacitance
+     - 0.337 V, sf, 8 x 2 x 2.5 pF at 0.55 kHz
+     - cross-coupled with half the capacitance 0.334 V, nmos_isolated 0.323 V, pmos_well 0.209 V, all at sf
    * - SG13G2
      - pmos_well
      - 0.508 V, ff, 8 x 5 pF at 2 kHz
      - nmos_isolated 0.201 V, cross-coupled with half the capacitance 0.218 V
 
 On SG13G2 the NMOS diode leaks back tens of nA at 0.1 to 0.2 V, more than a 10 pF capacitor
-moves at 5 kHz, so it is dead at tt, ff and fs. On SKY130 the cross-coupled stage at the
-Dickson's capacitance reached 0.70 V at its worst corner with 6 stages at 5 kHz, but collapsed
-at fs with 8 stages at 2 kHz, so it stays a candidate for the joint sizing with the ring.
+moves at 5 kHz, so it is dead at tt, ff and fs. On SKY130 the loaded sf clock of 0.55 kHz is
+too slow for every stage, and the four lie within 30 mV of each other there. Away from sf the
+switched stages reach 0.45 to 1.55 V against 0.25 to 0.82 V for the diode stages, and the
+complementary stage holds its output at fs on the larger pump, 1.26 V against 0.71 V for the
+plain cross-coupled stage.
 The stage equation below covers nmos_isolated and pmos_well. The switched stages,
 cross_coupled and complementary, are modelled transistor by transistor, as the section on
 switched stages describes.
@@ -134,6 +139,17 @@ of 2 x 8 pF (tests/cases/pump_complementary.toml) reached 0.45 and 0.52 V after 
 3.15 ms in ngspice and settled at 0.740 V. tests/test_switched.py holds the model to those
 figures within 15 % and 10 mV, and checks that its transistors and connections are those of
 the rendered template. The model gives 3.09 ms there.
+
+The chosen stage
+----------------
+
+``kick joint --kit sky130`` chose three complementary stages of 2 x 5 pF, with NMOS switches of
+8 x 10/0.5, PMOS switches of 1 x 3.36/2 and NMOS diodes of 8 x 10/0.5, and a 2 pF hold
+capacitor, driven by the joint ring and a buffer of 56 pull-up and 108 pull-down fingers
+(designs/sky130_joint.toml and doc/joint_sky130.rst). The section on the buffer under the pump
+in doc/design.rst gives its loaded clock, its times to 0.45 and 0.52 V from the chain model and
+ngspice, its open-circuit output, its input current and the figure that binds at each corner.
+designs/sky130.toml keeps the signed-off Dickson pump until these sizes are signed off.
 
 Model against ngspice
 ---------------------

@@ -360,7 +360,7 @@ echo "middle_low_v = $&middle_low_v"
     return "\n".join(header + [pump_netlist.rstrip(), bench.lstrip("\n")])
 
 
-def read_figures(figures, where, pump, clock):
+def read_figures(figures, where, pump, clock, switched=False):
     """The figures of a finished run, checked; a missing, garbled or impossible figure raises."""
     values = {}
     for name in FIGURES:
@@ -384,7 +384,10 @@ def read_figures(figures, where, pump, clock):
         raise TransferError("%s printed reached = 0 with vcp_v = %g at or above %g V"
                             % (where, values["vcp_v"], LEVEL_V))
 
-    ceiling = VIN + pump.stages * clock.swing_v
+    # The input of a switched stage has no capacitor of its own and ripples with the clock, and
+    # the next stage charges its flying node from the ripple's peak. A switched pump can
+    # therefore pass VIN plus one swing a stage, and twice that bounds it.
+    ceiling = VIN + (2 if switched else 1) * pump.stages * clock.swing_v
     for name in ("vcp_v", "top_low_v", "middle_low_v"):
         if not -clock.swing_v <= values[name] <= ceiling:
             raise TransferError("%s printed %s = %g V, outside -%g to %g V, the reach of an ideal %d-stage pump"
@@ -405,7 +408,7 @@ def simulate(kit_name, candidate, pump, corner, clock, run_root):
         return Run(kit_name, candidate.name, pump.name, corner, seconds=time.monotonic() - start, error=str(error),
                    clock=clock)
     seconds = time.monotonic() - start
-    values = read_figures(figures, folder, pump, clock)
+    values = read_figures(figures, folder, pump, clock, candidate.capacitors_per_stage == 2)
     return Run(kit_name, candidate.name, pump.name, corner, values["vcp_v"], values["t_half_ms"],
                values["reached"] == 1.0, values["top_low_v"], values["middle_low_v"], seconds, clock=clock)
 
@@ -574,7 +577,7 @@ def _csv_run(row, columns, where):
         run = Run(*head, seconds=seconds, error=row["error"], clock=clock)
     else:
         figures = {name: _csv_number(row, name, where) for name in FIGURES}
-        values = read_figures(figures, where, pump, clock)
+        values = read_figures(figures, where, pump, clock, candidate.capacitors_per_stage == 2)
         run = Run(*head, values["vcp_v"], values["t_half_ms"], values["reached"] == 1.0, values["top_low_v"],
                   values["middle_low_v"], seconds, clock=clock)
     written = csv_row(run)

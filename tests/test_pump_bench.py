@@ -34,6 +34,19 @@ def test_trip_just_missed(tmp_path):
     assert figures["vcp_v"] == pytest.approx(0.3370, abs=0.001)
 
 
+def test_lower_trip_read_beside_the_trip(tmp_path):
+    figures = run_ideal(tmp_path, "pump_ramp.spice", trip=0.5, early=0.398)
+    assert (figures["reached"], figures["early_reached"]) == (0, 1)
+    assert figures["trip_ms"] == pytest.approx(4.0, abs=1e-6)
+    assert figures["early_ms"] == pytest.approx(3.985, abs=0.002)
+
+
+def test_lower_trip_just_missed(tmp_path):
+    figures = run_ideal(tmp_path, "pump_ramp.spice", trip=0.5, early=0.4)
+    assert figures["early_reached"] == 0
+    assert figures["early_ms"] == pytest.approx(4.0, abs=1e-6)
+
+
 def test_first_crossing_counts(tmp_path):
     figures = run_ideal(tmp_path, "pump_twice.spice", trip=0.25)
     assert figures["reached"] == 1

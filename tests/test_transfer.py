@@ -113,6 +113,16 @@ def test_read_figures_holds_levels_inside_the_reach_of_an_ideal_pump():
         transfer.read_figures(dict(GOOD, top_low_v=-transfer.CLOCK_SWING - 1e-6), "run", A, IDEAL)
 
 
+def test_a_switched_pump_may_pass_one_swing_a_stage_but_not_two():
+    single = transfer.VIN + A.stages * IDEAL.swing_v
+    double = transfer.VIN + 2 * A.stages * IDEAL.swing_v
+    assert transfer.read_figures(dict(GOOD, vcp_v=single + 0.03), "run", A, IDEAL, switched=True)["vcp_v"] == \
+        pytest.approx(single + 0.03)
+    assert transfer.read_figures(dict(GOOD, vcp_v=double), "run", A, IDEAL, switched=True)["vcp_v"] == double
+    with pytest.raises(transfer.TransferError, match="reach of an ideal 6-stage pump"):
+        transfer.read_figures(dict(GOOD, vcp_v=double + 1e-6), "run", A, IDEAL, switched=True)
+
+
 def test_cross_coupled_candidates_carry_twice_and_equal_capacitance():
     assert NMOS.total_pf(A) == 60 and NMOS.equal_capacitance(A)
     assert CROSS.total_pf(A) == 120 and not CROSS.equal_capacitance(A)
