@@ -186,9 +186,18 @@ from the model in ``kick joint``, whose run ends at 15 ms.
 In ngspice VCP reaches 0.52 V within 15 ms at tt, ff and fs. At ss it takes 19.0 ms, and at
 sf it ends at 0.455 V. The model's open-circuit output at sf, 0.529 V, is also below the
 0.65 V that the detector's trip window needs. doc/joint_sky130.rst records three attempts at
-those corners. The pump alone on ideal clocks with the buffer's swing needs about twice the
-ring's sf and ss clocks, and every faster ring on the grid loses the clock's swing at sf or
-fs, or draws more than 1000 nA at fs. Both corners stand in signoff/pending.
+those corners, all on the chain model.
+
+At sf the ring runs at 0.6 kHz, so 15 ms hold only nine clock periods, and the buffer's PMOS
+pull-up is at its weakest, so ck peaks at 0.189 V under the pump. The chosen pump alone on
+that clock ends at 0.433 V after 15 ms, and it reaches 0.52 V after 12.9 ms on twice the
+frequency. A ring with two or three pull-up fingers or a 0.5 um pull-down runs at 0.9 to
+1.8 kHz at sf, but the same change speeds the fs clock to 13 to 19 kHz. There the buffer's
+weak NMOS no longer pulls the flying capacitors low within a half period, and ck's swing at
+fs stays between 0.13 and 0.87 of VIN on every one of the 440 candidates on a faster ring,
+with 790 to 1200 nA drawn there. At ss the clock swings fully but runs at 1.4 kHz, and the pump alone ends at
+0.492 V after 15 ms, so ss needs about twice its clock too, which the same trade at fs
+prevents. Both corners stand in signoff/pending with these figures.
 
 The model holds ck's high level within 7.9 mV of ngspice in all 20 cases, at 200 mV for the
 chosen sizes and two neighbours (the buffer of 48 pull-up fingers, and 2 x 8 pF a stage) and
@@ -287,12 +296,14 @@ step ten times finer on the same netlist at every corner, the osc bench on the
 extracted kick_ring and with ten settling edges in its fine run, and writes the figures
 of both to doc/bench_steps_sky130.csv. tests/test_bench_steps.py holds every figure of
 the chosen settings to the fine run: the swing within 0.005 of VIN, the clock and the
-time to the trip within 1 %, the input current within 2 %, and VCP and the clock levels
+times to both trips within 1 %, the input current within 2 %, and VCP and the clock levels
 within 3 mV. Each tolerance is at most half of the error that it must catch: a swing off
-by 0.02 of VIN, a clock or a time to the trip off by 5 %, and a final VCP off by 10 mV. In
-the committed run every figure lies inside its tolerance. The closest are the clock at sf
-and 400 mV, 0.81 % off the fine run, and the input current under the pump at tt, 0.48 %
-off. The fine runs took 55 s to 37 minutes each, the pump bench at ff the longest.
+by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. The
+benches with the pump run on the complementary joint sizes. In the committed run every
+figure lies inside its tolerance. The closest are the clock at sf and 400 mV, 0.81 % off
+the fine run, the time to 0.45 V at fs, 0.73 % off, and the input current under the pump
+at tt, 0.68 % off. The fine runs took 55 s to 71 minutes each, the osc bench under the pump
+at ff the longest, on a host busy with other runs.
 
 CI time
 -------
@@ -381,6 +392,13 @@ minutes of CI's 60 are held for the benches still to come: the detect, pulse and
 benches at five corners, the 400 mV row, the osc bench under the pump with its mismatch
 samples, and the chain's faults. The osc bench under the pump does not fit that share yet
 (see Buffer under the pump).
+
+A run in the same way at commit bb97cdf, with the switched pump stages, took 780 s. make took
+155 s, of which the device tables took 114 s, now with ten body biases. The tests took 380 s,
+signoff's spec check 154 s and its faults, now five entries, 86 s. That run failed only in
+the bench-step test, whose file was renewed afterwards. One file went past its budget. The
+SG13G2 chain in tests/test_pump_bench.py now runs to its end instead of stopping early, and
+took 131 s of the file's 200 s, so it now runs one sf period, 51 s on one core.
 
 On the same host, held to two cores in the same way, the steps of .ci/run took 2349 s at
 commit a24e8c8, before these changes: make 129 s, the tests 996 s in one process, and

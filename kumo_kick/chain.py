@@ -125,8 +125,7 @@ class _Trace:
 
     def run(self, chain):
         history = np.array(self.history)
-        times = np.array(self.times)
-        return Run(chain.freq_hz, times, *chain.clocks(times, history),
+        return Run(chain.freq_hz, np.array(self.times), history[:, chain.ck], history[:, chain.ckb],
                    history[:, chain.vcp], np.array(self.supplies), chain.ring_current_a, self.trip_s)
 
 
@@ -236,10 +235,6 @@ class Chain:
     def fixed_at(self, time):
         """VIN, ground and the ring node that feeds the buffer."""
         return np.array([self.vin, 0.0, self.feed_at(time)])
-
-    def clocks(self, times, history):
-        """ck and ckb at the points of a run."""
-        return history[:, self.ck], history[:, self.ckb]
 
     def _couple(self, first, second, value):
         """Adds a capacitor between two free nodes, or from one free node to a fixed one."""

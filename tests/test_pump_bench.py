@@ -136,6 +136,8 @@ def test_clock_read_over_placed_window(tmp_path):
 # A probe of 1/440 of the bench's period, about 4 us, stopped the committed SG13G2 ring with
 # Timestep too small at tt. The 0.5 us probe runs it.
 def test_committed_sg13g2_chain_runs_at_tt(tmp_path):
-    figures = pump_bench.run("sg13g2", "tt", tmp_path, {"period": "1.8m", "periods": 3})
+    # One sf period is long enough: the earlier probe stopped SG13G2 within 60 us.
+    figures = pump_bench.run("sg13g2", "tt", tmp_path, {"period": "1.8m", "periods": 1, "levels_start": "0.9m",
+                                                        "levels_stop": "1.8m"})
     assert figures["freq_khz"] > 0
     assert 0 < figures["vcp_v"] < 1
