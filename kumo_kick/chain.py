@@ -84,6 +84,11 @@ class Run:
         levels = np.concatenate([[self.vcp_at(start_s)], self.vcp[inside], [self.vcp_at(min(stop_s, self.times[-1]))]])
         return float(np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times)) / (stop_s - start_s))
 
+    def final_vcp(self):
+        """VCP averaged over the run's last clock period."""
+        end = self.times[-1]
+        return self.mean_vcp(end - 1.0 / self.freq_hz, end)
+
     def first_time(self, level):
         """The first time VCP reaches level, by linear interpolation between points, or inf."""
         above = np.nonzero(self.vcp >= level)[0]
@@ -219,6 +224,9 @@ class Chain:
             self.pump_nodes = ["p%d" % number for number in range(1, self.pump.stages + 1)] + ["vcp"]
             self.free = list(self.circuit.free) + self.pump_nodes
         self.stage_capacitance = ring._capacitance_matrix(self.circuit, models, vin, {})
+        self._place_nodes()
+
+    def _place_nodes(self):
         self.position = {node: index for index, node in enumerate(self.free)}
         self.ck = self.position["ck"]
         self.ckb = self.position["ckb"]
@@ -472,11 +480,7 @@ class ClockedPump(Chain):
         self.free = list(self.circuit.free) + ["ck", "ckb"]
         self.stage_capacitance = ring._capacitance_matrix(self.circuit, models, vin, {})
         self.pump_nodes = switched.nodes(pump_sizes)
-        self.position = {node: index for index, node in enumerate(self.free)}
-        self.ck = self.position["ck"]
-        self.ckb = self.position["ckb"]
-        self.vcp = self.position["vcp"]
-        self.pump_index = np.array([self.position[node] for node in self.pump_nodes])
+        self._place_nodes()
         period = self.period_s
         edge = self.EDGE_SHARE * period
         self.clock_times = np.array([0.0, edge / 2, period / 2 - edge / 2, period / 2 + edge / 2, period - edge / 2, period])
@@ -519,6 +523,5 @@ def predict(kit_name, ring_sizes, buffer_sizes, pump_sizes, corner, stop_s, wind
     if run is None:
         return Prediction(corner, 0.0, math.inf, 0.0, 0.0, 0.0, 0.0, 0.0, model.ring_current_a * 1e9)
     levels = run.levels(*window)
-    end = run.times[-1]
-    return Prediction(corner, run.freq_hz / 1e3, run.trip_s * 1e3, run.mean_vcp(end - 1.0 / run.freq_hz, end), *levels,
+    return Prediction(corner, run.freq_hz / 1e3, run.trip_s * 1e3, run.final_vcp(), *levels,
                       run.input_current_a() * 1e9, run.first_time(early_v) * 1e3)

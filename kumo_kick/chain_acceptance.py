@@ -1,10 +1,10 @@
 """Acceptance of the chain model against ngspice.
 
 Each case runs kick_ring driving kick_pump on the pump bench at one corner, and the chain model
-runs the same design for the same time. The time to the trip must agree, and so must
-ck's high and low levels over the osc bench's window. Where neither run reaches the trip, the
-final VCP is compared instead. The chosen design also runs once at each corner at the
-datasheet's greatest VIN, on a shorter run. `kick chain-accept` writes both sets of figures to doc/chain_acceptance_KIT.csv,
+runs the same design for the same time. The time to the trip must agree, and so must ck's high
+and low levels over the osc bench's window. Where neither run reaches the trip, the final VCP is
+compared instead. The chosen design also runs at each corner at the datasheet's greatest VIN, on
+a shorter run. `kick chain-accept` writes both sets of figures to doc/chain_acceptance_KIT.csv,
 and the check computes the model afresh and holds it against the file's ngspice figures.
 """
 
@@ -87,16 +87,15 @@ class Design:
         return STOP_S * (HIGH_VIN_SHARE if self.vin > chain.VIN else 1.0)
 
 
+# the flying capacitances of the earlier joint grid of Dickson pumps, in pF
+DICKSON_FLYING_PF = (2.0, 3.0, 5.0)
+
+
 def _flying_grid(pump_sizes):
     if pump_sizes.transfer in switched.STAGES:
         return sorted({item[2] for item in joint.SWITCHED_PUMPS if item[0] == pump_sizes.transfer
                        and item[1] == pump_sizes.stages})
-    return sorted({value for _, value, _, _ in DICKSON_PUMPS})
-
-
-# the Dickson pumps of the earlier joint grid: (stages, flying pF, transfer fingers, hold pF)
-DICKSON_PUMPS = ((8, 2.0, 8, 2.0), (8, 3.0, 8, 2.0), (8, 5.0, 8, 5.0), (12, 2.0, 8, 2.0), (12, 3.0, 16, 2.0),
-                 (8, 3.0, 16, 2.0))
+    return list(DICKSON_FLYING_PF)
 
 
 def neighbours(chosen):
@@ -253,19 +252,19 @@ class Comparison:
             return None
         return _relative(self.model.vcp_v, self.ngspice.vcp_v)
 
-    @property
-    def ck_high_error_v(self):
+    def _level_error(self, name):
         if self.compared == "failed":
             return None
-        error = self.model.ck_high_v - self.ngspice.ck_high_v
+        error = getattr(self.model, name) - getattr(self.ngspice, name)
         return error if math.isfinite(error) else math.inf
 
     @property
+    def ck_high_error_v(self):
+        return self._level_error("ck_high_v")
+
+    @property
     def ck_low_error_v(self):
-        if self.compared == "failed":
-            return None
-        error = self.model.ck_low_v - self.ngspice.ck_low_v
-        return error if math.isfinite(error) else math.inf
+        return self._level_error("ck_low_v")
 
     def reasons(self):
         """Why the case disagrees, empty where it agrees."""
@@ -432,7 +431,7 @@ def model_figures(kit_name, case_design, corner, root=None):
     try:
         prediction = chain.predict(kit_name, case_design.ring, case_design.buffer, case_design.pump, corner,
                                    case_design.stop_s, case_window(case_design), TRIP_V, root=root,
-                                   vin=case_design.vin)
+                                   vin=case_design.vin, early_v=EARLY_TRIP_V)
     except (chain.ChainError, ring.ModelError, ConvergenceError) as failure:
         return FAILED, str(failure).replace("\n", " ") or type(failure).__name__
     return Figures(float(prediction.trip_ms), float(prediction.vcp_v), float(prediction.ck_high_v),

@@ -59,9 +59,7 @@ def figures(kit_name, candidate, corner, window):
     run = model.run(pump.chain_load(candidate.pump), TIME_TO_PULSE_S, TRIP_V)
     if run is None:
         return Figures(math.inf, math.inf, 0.0, 0.0)
-    end = run.times[-1]
-    return Figures(run.trip_s * 1e3, run.first_time(LOWEST_TRIP_V) * 1e3,
-                   run.mean_vcp(end - 1.0 / run.freq_hz, end), run.swing(*window))
+    return Figures(run.trip_s * 1e3, run.first_time(LOWEST_TRIP_V) * 1e3, run.final_vcp(), run.swing(*window))
 
 
 def meets(fault, item):

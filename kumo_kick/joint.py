@@ -204,17 +204,22 @@ def evaluate_corner(kit_name, candidate, corner, window, high_vin=False):
         return CornerResult(corner, 0.0, 0.0, 0.0, 0.0, math.inf, 0.0, model.vin, model.ring_current_a * 1e9)
     ck_high, ck_low, _, _ = run.levels(*window)
     swing = run.swing(*window)
-    if model.switched:
-        open_circuit = chain.open_circuit(model) if high_vin else math.nan
-    else:
-        open_circuit = model.pump.open_circuit(pump.Clock(run.freq_hz, swing * model.vin))
+    # The first pass leaves out a switched pump's open-circuit run, which costs the most.
+    open_circuit = math.nan if model.switched and not high_vin else _open_circuit(model, swing * model.vin)
     high = {}
     if high_vin:
         high = dict(zip(("high_open_circuit_v", "high_peak_v"), high_vin_figures(kit_name, ring_text, candidate.pump, corner)))
-    end = run.times[-1]
     return CornerResult(corner, run.freq_hz / 1e3, ck_high, ck_low, swing, run.trip_s * 1e3,
-                        run.mean_vcp(end - 1.0 / run.freq_hz, end), open_circuit, run.input_current_a() * 1e9,
+                        run.final_vcp(), open_circuit, run.input_current_a() * 1e9,
                         run.first_time(EARLY_TRIP_V) * 1e3, **high)
+
+
+def _open_circuit(model, swing_v):
+    """The open-circuit output of a chain's pump: a switched pump's from a run of the chain, and a
+    Dickson pump's from the stage equation with the clock's frequency and the given swing."""
+    if model.switched:
+        return chain.open_circuit(model)
+    return model.pump.open_circuit(pump.Clock(model.freq_hz, swing_v))
 
 
 def high_vin_figures(kit_name, ring_text, pump_sizes, corner):
@@ -223,10 +228,7 @@ def high_vin_figures(kit_name, ring_text, pump_sizes, corner):
     model = chain.Chain(kit_name, ring_text, pump_sizes, corner, vin=HIGH_VIN)
     if not model.freq_hz > 0:
         raise JointError("the ring does not run at %s and %g V" % (corner, HIGH_VIN))
-    if model.switched:
-        open_circuit = chain.open_circuit(model)
-    else:
-        open_circuit = model.pump.open_circuit(pump.Clock(model.freq_hz, HIGH_VIN))
+    open_circuit = _open_circuit(model, HIGH_VIN)
     run = model.run(pump.chain_load(pump_sizes), HIGH_VIN_PERIODS * model.period_s, TRIP_V,
                     stop_at_trip=True, after_trip_s=DETECTOR_DELAY_S)
     if not math.isfinite(run.trip_s):
@@ -277,8 +279,7 @@ def _ideal_clock_job(job):
     kit_name, pump_sizes, corner, freq_hz, swing_v = job
     model = chain.ClockedPump(kit_name, pump_sizes, corner, pump.Clock(freq_hz, swing_v))
     run = model.run(pump.chain_load(pump_sizes), FIRST_PULSE_S, TRIP_V)
-    end = run.times[-1]
-    return run.trip_s * 1e3, run.mean_vcp(end - 1.0 / freq_hz, end)
+    return run.trip_s * 1e3, run.final_vcp()
 
 
 def ideal_clock_runs(kit_name, chosen, pool):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, tables
+from . import netlist, switched, tables
 from .kits import CORNERS, get_kit
 
 # the gate of the start-up switch on VCP
@@ -67,7 +67,7 @@ def chain_load(pump, leakage_a=0.0):
 
 def capacitor_area_um2(kit, pump):
     """Area of the flying and hold capacitors, at the kit's MIM density."""
-    per_stage = 2 if pump.transfer in ("cross_coupled", "complementary") else 1
+    per_stage = 2 if pump.transfer in switched.STAGES else 1
     drawn = netlist.capacitance_pf(kit, pump.flying_pf)
     return (pump.stages * per_stage * drawn + pump.hold_pf) * 1e3 / kit.mim_density_ff_um2
 

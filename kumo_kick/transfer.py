@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import design, ngspice, netlist
+from . import design, ngspice, netlist, switched
 from .kits import CORNERS, KITS, get_kit
 
 ROOT = design.ROOT
@@ -52,8 +52,6 @@ LOADED_CLOCKS = {"sky130": ROOT / "doc" / "chain_acceptance_sky130.csv"}
 LOADED_DESIGN = "chosen"
 LOADED_FIGURES = {"freq_khz": "ngspice_freq_khz", "low_v": "ngspice_ck_low_v", "high_v": "ngspice_ck_high_v"}
 
-# the stages whose transfer devices the other phase switches, with a flying capacitor on each phase
-SWITCHED = ("cross_coupled", "complementary")
 
 # line width of the page
 WIDTH = 100
@@ -107,7 +105,7 @@ class Candidate:
 
     @property
     def capacitors_per_stage(self):
-        return 2 if self.transfer in SWITCHED else 1
+        return 2 if self.transfer in switched.STAGES else 1
 
     def capacitor_pf(self, pump):
         return pump.flying_pf * self.capacitor_share
@@ -126,7 +124,7 @@ class Candidate:
     def nodes(self, pump):
         """The pump nodes of the middle and the top stage, whose low levels the run prints."""
         middle = pump.stages // 2
-        if self.transfer in SWITCHED:
+        if self.transfer in switched.STAGES:
             return "c%d_a" % (middle - 1), "c%d_a" % (pump.stages - 1)
         return "p%d" % middle, "p%d" % pump.stages
 
@@ -424,7 +422,7 @@ def effort(job):
     """Time steps times transfer-device fingers, which sets a run's length."""
     _, candidate, pump, _, clock = job
     fingers = sum(size.fingers for size in candidate.sizes(pump).devices().values())
-    per_stage = fingers * (2 if candidate.transfer in SWITCHED else 1)
+    per_stage = fingers * (2 if candidate.transfer in switched.STAGES else 1)
     return clock.freq_khz * pump.stages * per_stage
 
 

@@ -211,17 +211,24 @@ def test_committed_pumps_load():
     assert sg13g2.transfer == "pmos_well" and sg13g2.nmos is None
 
 
-@pytest.mark.parametrize("table, old, new, message", [
-    ("pump", 'transfer = "nmos_isolated"', 'transfer = "schottky"', "transfer 'schottky' is not one"),
-    ("pump", "stages = 8", "stages = 0", "whole stage count of 1 or more"),
-    ("pump", "flying_pf = 5", "flying_pf = 0", "flying_pf must be positive"),
-    ("pump", 'transfer = "nmos_isolated"', 'transfer = "pmos_well"', "a pmos_well pump has no nmos"),
-    ("pump.nmos", "w = 10", "w = 0.41", "W = 0.41 um is under the floor of 0.42 um"),
-    ("pump.nmos", "fingers = 8", "fingers = 0", "has 0 fingers"),
-    ("pump.nmos", "fingers = 8", "fingers = 8\nstack = 2", "has keys stack"),
+COMPLEMENTARY = CASES / "pump_complementary.toml"
+
+
+@pytest.mark.parametrize("source, table, old, new, message", [
+    (SKY130, "pump", 'transfer = "nmos_isolated"', 'transfer = "schottky"', "transfer 'schottky' is not one"),
+    (SKY130, "pump", "stages = 8", "stages = 0", "whole stage count of 1 or more"),
+    (SKY130, "pump", "flying_pf = 5", "flying_pf = 0", "flying_pf must be positive"),
+    (SKY130, "pump", 'transfer = "nmos_isolated"', 'transfer = "pmos_well"', "a pmos_well pump has no nmos"),
+    (SKY130, "pump.nmos", "w = 10", "w = 0.41", "W = 0.41 um is under the floor of 0.42 um"),
+    (SKY130, "pump.nmos", "fingers = 8", "fingers = 0", "has 0 fingers"),
+    (SKY130, "pump.nmos", "fingers = 8", "fingers = 8\nstack = 2", "has keys stack"),
+    (COMPLEMENTARY, "pump.diode", "w = 10", "w = 0.41", "pump.diode: W = 0.41 um is under the floor of 0.42 um"),
+    (COMPLEMENTARY, "pump.pmos", "l = 2", "l = 0.3", "pump.pmos: L = 0.3 um is under the floor of 0.35 um"),
+    (COMPLEMENTARY, "pump", 'transfer = "complementary"', 'transfer = "cross_coupled"',
+     "a cross_coupled pump has no diode"),
 ])
-def test_pump_refusals(tmp_path, table, old, new, message):
-    path = edited_in(tmp_path, SKY130, table, old, new)
+def test_pump_refusals(tmp_path, source, table, old, new, message):
+    path = edited_in(tmp_path, source, table, old, new)
     with pytest.raises(design.DesignError, match=message):
         design.load_pump("sky130", path)
 
@@ -231,24 +238,10 @@ def test_pump_at_the_width_floor_loads(tmp_path):
     assert design.load_pump("sky130", path).nmos.w == 0.42
 
 
-COMPLEMENTARY = CASES / "pump_complementary.toml"
-
-
 def test_complementary_pump_loads_with_its_diodes():
     sizes = design.load_pump("sky130", COMPLEMENTARY)
     assert (sizes.transfer, sizes.stages, sizes.diode.fingers, sizes.pmos.l) == ("complementary", 3, 8, 2)
     assert set(sizes.devices()) == {"nmos", "pmos", "diode"}
-
-
-@pytest.mark.parametrize("table, old, new, message", [
-    ("pump.diode", "w = 10", "w = 0.41", "pump.diode: W = 0.41 um is under the floor of 0.42 um"),
-    ("pump.pmos", "l = 2", "l = 0.3", "pump.pmos: L = 0.3 um is under the floor of 0.35 um"),
-    ("pump", 'transfer = "complementary"', 'transfer = "cross_coupled"', "a cross_coupled pump has no diode"),
-])
-def test_complementary_pump_refusals(tmp_path, table, old, new, message):
-    path = edited_in(tmp_path, COMPLEMENTARY, table, old, new)
-    with pytest.raises(design.DesignError, match=message):
-        design.load_pump("sky130", path)
 
 
 def test_complementary_pump_without_diodes_fails(tmp_path):

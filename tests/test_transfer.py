@@ -367,12 +367,16 @@ def test_loaded_clocks_fail_on_a_missing_file(tmp_path):
         transfer.kit_clocks("sky130", {"sky130": tmp_path / "chain_acceptance_sky130.csv"})
 
 
-def edited_case(tmp_path, old, new):
-    text = CLOCK_CASE.read_text()
+def edited(tmp_path, source, old, new):
+    text = source.read_text()
     assert old in text
-    path = tmp_path / "chain_acceptance.csv"
+    path = tmp_path / source.name
     path.write_text(text.replace(old, new))
     return path
+
+
+def edited_case(tmp_path, old, new):
+    return edited(tmp_path, CLOCK_CASE, old, new)
 
 
 def test_loaded_clocks_fail_on_a_missing_column(tmp_path):
@@ -487,11 +491,7 @@ def test_carried_rows_keep_the_other_kit_and_check_its_clock(tmp_path):
 
 
 def edited_table(tmp_path, old, new):
-    text = (CASES / "pump_transfer_ideal.csv").read_text()
-    assert old in text
-    path = tmp_path / "pump_transfer.csv"
-    path.write_text(text.replace(old, new))
-    return path
+    return edited(tmp_path, CASES / "pump_transfer_ideal.csv", old, new)
 
 
 def test_csv_fails_on_a_garbled_number(tmp_path):
