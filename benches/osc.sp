@@ -1,77 +1,82 @@
-* osc: buffered clock swing and frequency of the ring oscillator
-* Each clock phase carries the pump's clock load of 1 pF. The pumped charge of a
-* 12-stage probe pump was 0.5 nA at 10 kHz and 0.19 V, about 0.3 pF. The met3
-* bottom plates of 20 pF of flying capacitors per phase add 0.12 pF at the 12 aF/um2
-* of the kit's Magic rules. We round the sum up to 1 pF.
+* osc: buffered clock swing and frequency of the ring oscillator under the pump
+* The clock phases drive a copy of kick_pump with the hold capacitor and the 10 pF gate of
+* the start-up switch on VCP, which starts from 0 V. Each flying capacitor passes the pumped
+* charge on, so the buffer sources that charge through its pull-up while its phase is high
+* and sinks it through its pull-down while its phase is low. The input current includes what
+* the pump draws from VIN through its first stage.
+* vdd has no default here. ngspice keeps the last definition of a parameter, so a default
+* would override the vdd that the caller puts in front of the deck.
 *
-* signoff gives a deck its VIN but not its corner, and the clock moves by a factor of 40
-* between corners, so the deck finds its own time step. A probe run at a coarse step
-* measures the clock period up to the third rising edge of ck. The main run then takes
-* its step from that period and stops at its sixth rising edge. Edges count only once
-* VIN has finished its ramp. The first three settle the ring, and the figures are read
-* over the three whole periods after them.
-* A ring that gives no such edges before the cap, or swings less than 0.1 of VIN, is
-* read over the late half of its run with a frequency of 0.
+* The window lies early in the pump's charging, where the pump draws the most charge and the
+* clock sags the most. The run is counted in periods of the slowest corner, sf, whose clock
+* under the pump is 0.46 kHz after extraction. One period lets the ring start, and the two
+* after it are read, so that sf shows two rising edges in the window.
+* The time step follows the corner's own clock. A probe run measures the period of ring node
+* n0 up to its third rising edge, and the main run takes a step of that period over points.
+* n0 is probed rather than ck, because under the pump ck can sag so far that it never crosses
+* half of VIN. Where the probe finds no period, the main run steps at 1/440 of the sf period.
+* The probe takes 4400 points in the sf period, 0.5 us at 200 mV. A probe of 1/440 of the
+* period, 5 us, stopped SG13G2's ring with Timestep too small.
 *
-* period is the clock period of the slowest corner at 200 mV, sf at 0.46 kHz after
-* extraction. The cap holds four such periods more than the edges that the run counts, which
-* leaves room for the start and for a ring almost twice as slow as sf. The probe takes
-* 4400 points in one such period, 0.5 us at 200 mV. Coarser probes stop SG13G2's ring with
-* Timestep too small at its Schmitt stages' inner nodes.
-* Both follow VIN by the ring's period against VIN relative to 200 mV, taken between a
-* subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV.
-* The cap takes the slower of the two and the probe step the faster.
+* The lengths and steps follow VIN by the ring's period against VIN relative to 200 mV, taken
+* between a subthreshold slope of 36 mV and the milder 60 mV that the ring shows above 200 mV.
+* The run takes the slower of the two and the steps the faster.
 .param period = 2.2m
+.param settle_periods = 1
+.param window_periods = 2
 .param probe_points = 4400
-.param points = 400
-.param settle_edges = 3
-.param window_edges = 3
-.param ramp = 10u
+.param points = 100
 .param steep = {(vdd / 0.2) * exp((0.2 - vdd) / 0.036)}
 .param mild = {(vdd / 0.2) * exp((0.2 - vdd) / 0.060)}
-.param cap = {(settle_edges + window_edges + 4) * period * max(steep, mild)}
+.param settle = {settle_periods * period * max(steep, mild)}
+.param window = {window_periods * period * max(steep, mild)}
 .param probe_step = {period / probe_points * min(steep, mild)}
+.param fallback_step = {period / 440 * min(steep, mild)}
+* SKY130's hold capacitor, hold_pf in the [pump] table of its design file
+.param hold = 2p
+.param gate = 10p
 .csparam vdd = {vdd}
-.csparam ramp = {ramp}
-.csparam cap = {cap}
+.csparam tstart = {settle}
+.csparam tstop = {settle + window}
 .csparam probe_step = {probe_step}
+.csparam fallback_step = {fallback_step}
 .csparam points = {points}
-.csparam settle_edges = {settle_edges}
-.csparam window_edges = {window_edges}
 
 XDUT vin 0 ck ckb kick_ring
-VIN vin 0 pwl(0 0 {ramp} {vdd})
-CCK ck 0 1p
-CCKB ckb 0 1p
+XPUMP vin 0 ck ckb vcp kick_pump
+* VIN steps from 0 V, so the operating point holds every node, VCP too, at 0 V.
+VIN vin 0 pwl(0 0 10u {vdd})
+* The hold capacitor belongs to kick_startup, which is not built yet, so it sits here.
+CVCP vcp 0 {hold + gate}
+
+* The pump's net current into VCP near the trip at sf is below a nanoampere, so the
+* absolute current tolerance stays at ngspice's 1 pA.
+.option abstol = 1e-12
 
 .control
 set num_threads = 1
 
-* Every vector that outlives a run is made here, in the constant plot, because a new run
-* makes a new plot.
+* Every vector that outlives a run is made here, in the constant plot. A run that stops
+* at its first point and then resumes starts a new plot, which drops the vectors made
+* in the plot before.
 let level = vdd / 2
-let wanted = settle_edges + window_edges
 let counted = 0
-let edges = 0
 let clock = 0
-let main_step = 0
-let limit = 0
-let reached = 0
+let main_step = fallback_step
 let aborted = 0
 let tries = 0
 
-* A run that cannot start, a resume that does not move time on after a transient that
-* ngspice gave up, and a loop past its count all end the bench with no figures. Each pass
-* of a loop counts one edge or ends it, so the counts leave one pass to spare.
+* A run that cannot start or a probe loop past its count ends the bench with no figures.
+* Each pass of the loop counts one edge or ends it, so the count leaves one pass to spare.
 if vdd le 0
-  echo "osc: VIN is $&vdd V, so nothing runs"
+  echo "VIN is $&vdd V, so nothing runs"
   let aborted = 1
 end
 
-* probe run up to the third rising edge of ck after the ramp of VIN
+* probe run up to the third rising edge of n0
 if aborted eq 0
-  stop when time > $&ramp
-  tran $&probe_step $&cap
+  stop when v(xdut.n0) < $&level
+  tran $&probe_step $&tstop
 end
 while counted lt 3 and aborted eq 0
   let tries = tries + 1
@@ -79,104 +84,57 @@ while counted lt 3 and aborted eq 0
     let aborted = 1
     break
   end
-  if vecmax(time) ge cap * 0.999
+  if vecmax(time) ge tstop * 0.999
     break
   end
   delete all
-  stop when v(ck) < $&level
-  let reached = vecmax(time)
+  stop when v(xdut.n0) > $&level
   resume
-  if vecmax(time) le reached
-    let aborted = 1
+  if vecmax(time) ge tstop * 0.999
     break
   end
-  if vecmax(time) ge cap * 0.999
-    break
-  end
+  let counted = counted + 1
   delete all
-  stop when v(ck) > $&level
-  let reached = vecmax(time)
+  stop when v(xdut.n0) < $&level
   resume
-  if vecmax(time) le reached
-    let aborted = 1
-    break
-  end
-  if vecmax(time) lt cap * 0.999
-    let counted = counted + 1
-  end
 end
 delete all
 if counted ge 3
-  meas tran probe_first when v(ck)=$&level rise=1 td=$&ramp
-  meas tran probe_third when v(ck)=$&level rise=3 td=$&ramp
+  meas tran probe_first when v(xdut.n0)=$&level rise=1
+  meas tran probe_third when v(xdut.n0)=$&level rise=3
   let clock = (probe_third - probe_first) / 2
   let main_step = clock / points
-  let limit = probe_first + 2 * wanted * clock
-  if limit gt cap
-    let limit = cap
-  end
 end
 
-* main run at a step set by the probed period, up to the last edge of the window
-if clock gt 0 and aborted eq 0
-  let tries = 0
-  stop when time > $&ramp
-  tran $&main_step $&limit
-  while edges lt wanted and aborted eq 0
-    let tries = tries + 1
-    if tries gt wanted + 1
-      let aborted = 1
-      break
-    end
-    if vecmax(time) ge limit * 0.999
-      break
-    end
-    delete all
-    stop when v(ck) < $&level
-    let reached = vecmax(time)
-    resume
-    if vecmax(time) le reached
-      let aborted = 1
-      break
-    end
-    if vecmax(time) ge limit * 0.999
-      break
-    end
-    delete all
-    stop when v(ck) > $&level
-    let reached = vecmax(time)
-    resume
-    if vecmax(time) le reached
-      let aborted = 1
-      break
-    end
-    if vecmax(time) lt limit * 0.999
-      let edges = edges + 1
-    end
-  end
-  delete all
-end
-
+* main run over the whole length
 if aborted eq 0
-  * window of whole periods after settling, or the late half of the run
-  if edges ge wanted
-    let settled_edge = settle_edges
-    meas tran tstart when v(ck)=$&level rise=$&settled_edge td=$&ramp
-    meas tran tstop when v(ck)=$&level rise=$&wanted td=$&ramp
-    let freq_khz = window_edges / (tstop - tstart) / 1e3
-  else
-    let tstop = vecmax(time)
-    let tstart = tstop / 2
-    let freq_khz = 0
-  end
+  tran $&main_step $&tstop
+
+  * levels and input current over the late window, on the simulator's own points
   meas tran high max v(ck) from=$&tstart to=$&tstop
   meas tran low min v(ck) from=$&tstart to=$&tstop
   meas tran supplied avg i(vin) from=$&tstart to=$&tstop
   let swing_frac = (high - low) / vdd
   let iin_na = -1e9 * supplied
 
+  * rising crossings of the swing's middle between neighbouring points inside the window
+  let middle = (high + low) / 2
+  let npoints = length(time)
+  let before = v(ck)[0, npoints - 2]
+  let after = v(ck)[1, npoints - 1]
+  let starts = time[0, npoints - 2]
+  let ends = time[1, npoints - 1]
+  let rising = (before lt middle) * (after ge middle) * (starts ge tstart)
+  let rise = rising * (after - before) + (1 - rising)
+  let crossing = starts + rising * (middle - before) / rise * (ends - starts)
+  let edges = mean(rising) * length(rising)
+  let first = vecmin(rising * crossing + (1 - rising) * 1e3)
+  let last = vecmax(rising * crossing)
+
   * Edges of a dead ring are noise about a flat level, so its frequency is 0.
-  if swing_frac lt 0.1
+  if edges ge 2 and swing_frac ge 0.1
+    let freq_khz = (edges - 1) / (last - first) / 1e3
+  else
     let freq_khz = 0
   end
   let oscillates = swing_frac ge 0.9
@@ -185,7 +143,6 @@ if aborted eq 0
   echo "freq_khz = $&freq_khz"
   echo "oscillates = $&oscillates"
   echo "iin_na = $&iin_na"
-  echo "edges = $&edges"
 end
 .endc
 .end

@@ -53,7 +53,7 @@ steps and refines the crossing six times, to about 0.1 mV. A corner where the ri
 passes has an infinite minimum supply.
 
 The clock frequency, the swing at a given supply and the input current come from a
-backward-Euler run of the whole cell on the same tables, with the osc bench's 1 pF on
+backward-Euler run of the whole cell on the same tables, with the ring bench's 1 pF on
 each clock phase. It starts from alternate levels on the ring and runs five rising edges of
 ck, and the last three periods give the frequency, the swing and the mean current. Each device's
 capacitances are taken at half the supply, with the gate-drain coupling as an off-diagonal
@@ -233,7 +233,7 @@ lower static minimum supply, 15 missed the area and 9 the ss floor of 2.1 kHz.
 Model against ngspice
 ---------------------
 
-``make accept`` runs an ngspice bisection of the minimum supply on the osc bench for the
+``make accept`` runs an ngspice bisection of the minimum supply on the ring bench for the
 committed design of each kit and for two others whose ring has its width ratio doubled and
 halved, at every corner, from 40 to 200 mV in six steps (2.5 mV), and writes the figures to
 doc/ring_acceptance_sky130.csv and doc/ring_acceptance_sg13g2.csv. Each run lasts six
@@ -241,7 +241,7 @@ estimated clock periods with a margin, never a fixed time. The bench's probe tak
 in such a period and its main run a thousand in each probed period, so both steps follow the
 estimate at every VIN. A run that ngspice stops with "Timestep too small" is repeated once
 with both steps ten times finer. The committed files come from the earlier form of the
-bisection, whose runs read a fixed window of the osc bench at a thousandth of an estimated
+bisection, whose runs read a fixed window of the ring bench at a thousandth of an estimated
 period per step. The acceptance test (tests/test_ring_acceptance.py) computes the model's
 minimum supply again from the tables, holds it within 20 mV of the committed figure at every
 corner of every design, prints the largest gap per corner, and fails where the file does not

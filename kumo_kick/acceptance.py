@@ -2,7 +2,7 @@
 
 For each kit we take the committed design and two others whose ring has its PMOS-to-NMOS width
 ratio doubled and halved, and hold the model's minimum supply at every corner against the
-bisection on the osc bench, and the model's clock figures at 200 mV against the bisection's run
+bisection on the ring bench, and the model's clock figures at 200 mV against the bisection's run
 there. `kick accept` runs the bisections side by side and writes the figures to
 doc/ring_acceptance_KIT.csv. The acceptance test reads that file back and holds the model,
 computed again from the tables, against its ngspice figures.
@@ -27,7 +27,7 @@ ROOT = design.ROOT
 TOLERANCE = 0.020
 NOMINAL = 0.20
 
-# the osc bench's load on each clock phase
+# the ring bench's load on each clock phase
 CLOCK_LOAD = 1e-12
 
 LOW = 0.04
@@ -578,7 +578,7 @@ def benchmark_page(marks, workers, cores):
         "",
         "For each kit we predict the minimum supply of the committed design and of the two with the ring's",
         "width ratio doubled and halved at every corner, once with the ring model on the device tables and once",
-        "by bisection on the osc bench in ngspice (%g to %g V, %d steps), each in a pool of %d workers."
+        "by bisection on the ring bench in ngspice (%g to %g V, %d steps), each in a pool of %d workers."
         % (LOW, HIGH, STEPS, workers),
         "The bisections take no period hint from the model. The gap is the model's minimum supply less",
         "the bisection's, and the acceptance holds it within %g mV." % (TOLERANCE * 1e3),

@@ -23,10 +23,6 @@ from .kits import CORNERS, get_kit
 ROOT = design.ROOT
 BENCHES = ROOT / "benches"
 
-# The chain acceptance holds the model to the pump bench on these sizes, and the osc bench
-# under the pump moves into signoff with them.
-PUMP_DESIGN = ROOT / "designs" / "sky130_joint.toml"
-
 # A figure of the chosen settings must lie this close to the fine run. Each tolerance is at most
 # half of the error that it must catch, so a swing off by 0.02 of VIN, a clock or a time to the
 # trip off by 5 % and a final VCP off by 10 mV all fall outside it.
@@ -48,11 +44,11 @@ FLAGS = ("oscillates", "reached", "early_reached")
 OSC_FIGURES = ("swing_frac", "freq_khz", "oscillates", "iin_na")
 PUMP_FIGURES = ("vcp_v", "trip_ms", "reached", "early_ms", "early_reached", "freq_khz", "ck_high_v", "ck_low_v")
 
-# The fine run takes ten times the points per period. The osc bench also settles for ten
+# The fine run takes ten times the points per period. The ring bench also settles for ten
 # edges instead of three there, so that its short settling is held to a long one.
 FINE = {
-    "osc": {"points": 4000, "settle_edges": 10},
-    "osc_pump": {"points": 1000},
+    "ring": {"points": 4000, "settle_edges": 10},
+    "osc": {"points": 1000},
     "pump": {"points": 1000},
 }
 
@@ -78,11 +74,13 @@ class Case:
 
 
 def cases():
-    """The osc bench at 200 mV at every corner, at 120 mV at tt and at 400 mV at every corner,
-    and the two benches with the pump at 200 mV at every corner."""
-    found = [Case("osc", corner, 0.2) for corner in CORNERS]
-    found += [Case("osc", "tt", 0.12)] + [Case("osc", corner, 0.4) for corner in CORNERS]
-    found += [Case(bench, corner, 0.2) for bench in ("osc_pump", "pump") for corner in CORNERS]
+    """The ring bench at 200 mV at every corner, at 120 mV at tt and at 400 mV at every corner,
+    the osc bench at 200 mV at every corner and at 120 mV at tt, and the pump bench at 200 mV
+    at every corner."""
+    found = [Case("ring", corner, 0.2) for corner in CORNERS]
+    found += [Case("ring", "tt", 0.12)] + [Case("ring", corner, 0.4) for corner in CORNERS]
+    found += [Case("osc", corner, 0.2) for corner in CORNERS] + [Case("osc", "tt", 0.12)]
+    found += [Case("pump", corner, 0.2) for corner in CORNERS]
     return found
 
 
@@ -110,37 +108,36 @@ def set_params(text, params):
 
 def netlists(kit_name, extracted):
     """The cells of each bench and the schematic that each was drawn from: the extracted
-    kick_ring of the committed design for the osc bench, and the schematic ring and pump of the
-    pump design for the other two. The schematic names a case in the file, because the
-    extraction is not at hand where the file is read back."""
+    kick_ring for the ring bench, the extracted kick_ring and the schematic kick_pump for the
+    osc bench, as signoff runs it, and the schematic ring and pump for the pump bench. The
+    schematic names a case in the file, because the extraction is not at hand where the file
+    is read back."""
     extracted = Path(extracted)
     if not extracted.is_file():
         raise StepError("no extracted kick_ring at %s; make bench-steps writes it with signoff extract" % extracted)
     ring_text = extracted.read_text()
     if not re.search(r"^\.subckt\s+kick_ring\s", ring_text, re.MULTILINE):
         raise StepError("%s holds no .subckt kick_ring" % extracted)
+    pump_text = netlist.render("kick_pump", kit_name)
     chain_text = pump_chain(kit_name)
-    cells = {"osc": ring_text, "osc_pump": chain_text, "pump": chain_text}
-    drawn = {"osc": netlist.render("kick_ring", kit_name), "osc_pump": chain_text, "pump": chain_text}
-    return cells, drawn, design.load_pump(kit_name, PUMP_DESIGN).hold_pf
+    cells = {"ring": ring_text, "osc": ring_text.rstrip() + "\n" + pump_text, "pump": chain_text}
+    drawn = {"ring": netlist.render("kick_ring", kit_name), "osc": chain_text, "pump": chain_text}
+    return cells, drawn, design.load_pump(kit_name).hold_pf
 
 
 def pump_chain(kit_name):
-    _, ring_sizes, buffer_sizes, _ = design.load(kit_name, PUMP_DESIGN)
-    pump_sizes = design.load_pump(kit_name, PUMP_DESIGN)
-    return (netlist.render("kick_ring", kit_name, ring=ring_sizes, buffer=buffer_sizes).rstrip() + "\n"
-            + netlist.render("kick_pump", kit_name, pump=pump_sizes))
+    return netlist.render("kick_ring", kit_name).rstrip() + "\n" + netlist.render("kick_pump", kit_name)
 
 
 def schematic_hash(kit_name, bench):
     """The hash that a case of the bench carries in the file, from today's design files."""
-    return text_hash(netlist.render("kick_ring", kit_name) if bench == "osc" else pump_chain(kit_name))
+    return text_hash(netlist.render("kick_ring", kit_name) if bench == "ring" else pump_chain(kit_name))
 
 
 def bench_text(case, hold_pf, fine):
     """The bench with the settings of the case, the chosen ones or the fine ones."""
     params = dict(PUMP_PARAMS) if case.bench == "pump" else {}
-    if case.bench != "osc":
+    if case.bench != "ring":
         params["hold"] = "%gp" % hold_pf
     if fine:
         params.update(FINE[case.bench])
@@ -186,7 +183,7 @@ def run(kit_name, extracted, workers=2, run_root=None):
             jobs.append((kit, case, cells[case.bench], hold_pf, fine, folder))
 
     # the long runs first, so that none of them is left to run alone at the end
-    order = sorted(range(len(jobs)), key=lambda index: (not jobs[index][4], jobs[index][1].bench == "osc"))
+    order = sorted(range(len(jobs)), key=lambda index: (not jobs[index][4], jobs[index][1].bench == "ring"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {index: pool.submit(_run, jobs[index]) for index in order}
         outcomes = [futures[index].result() for index in range(len(jobs))]

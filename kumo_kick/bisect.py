@@ -1,4 +1,4 @@
-"""Minimum supply of the ring at one corner, found by bisection on the osc bench.
+"""Minimum supply of the ring at one corner, found by bisection on the ring bench.
 
 This is the ngspice reference that the ring model's prediction is held against, so its
 verdicts take nothing from the model. Every run is as long as a few clock periods,
@@ -17,7 +17,7 @@ from pathlib import Path
 from . import ngspice, sweep
 from .kits import get_kit
 
-OSC_BENCH = sweep.OSC_BENCH
+RING_BENCH = sweep.RING_BENCH
 
 STEPS = 6
 RERUNS = 3
@@ -51,7 +51,7 @@ SLOPE = 0.036
 # still gives all its edges, when its first comes within one of its periods.
 PERIOD_MARGIN = 1.5
 
-# Under this swing the osc bench takes the ring as dead and prints no frequency, so the
+# Under this swing the ring bench takes the ring as dead and prints no frequency, so the
 # run fails its VIN with no rerun. A live ring whose half period outlasts the late half of
 # the run would read as dead too, which takes a ring about nine times slower than estimated.
 DEAD_SWING = 0.1
@@ -92,7 +92,7 @@ def _set_param(deck, name, value):
     pattern = re.compile(r"^\.param\s+%s\s*=.*$" % name, re.M)
     deck, count = pattern.subn(lambda match: ".param %s = %s" % (name, value), deck)
     if count != 1:
-        raise BenchError("the osc bench needs one .param %s line, and the deck has %d" % (name, count))
+        raise BenchError("the ring bench needs one .param %s line, and the deck has %d" % (name, count))
     return deck
 
 
@@ -100,17 +100,17 @@ def _count_param(deck, name):
     values = [value.strip() for value in re.findall(r"^\.param\s+%s\s*=(.*)$" % name, deck, re.M)]
     if len(values) != 1 or not values[0].isdigit() or int(values[0]) < 1:
         found = "; ".join(".param %s = %s" % (name, value) for value in values) or "no such line"
-        raise BenchError("the osc bench needs one .param %s line with a whole number of edges, not %s"
+        raise BenchError("the ring bench needs one .param %s line with a whole number of edges, not %s"
                          % (name, found))
     return int(values[0])
 
 
 def osc_deck(kit, corner, netlist_text, vdd, period, temperature=27.0, points=POINTS_PER_PERIOD,
              probe_points=PROBE_POINTS_PER_PERIOD):
-    """The osc bench at one VIN, capped at one period for each edge that it counts, probed at
+    """The ring bench at one VIN, capped at one period for each edge that it counts, probed at
     probe_points per period and stepped at points per probed clock period, and the number of
     rising edges that a whole run counts."""
-    deck = ngspice.bench_deck(OSC_BENCH, kit, corner, netlist_text, {"vdd": vdd}, temp=temperature)
+    deck = ngspice.bench_deck(RING_BENCH, kit, corner, netlist_text, {"vdd": vdd}, temp=temperature)
     edges = sum(_count_param(deck, name) for name in EDGE_COUNTS)
     deck = _set_param(deck, "cap", "%.6g" % (edges * period))
     deck = _set_param(deck, "probe_step", "%.6g" % (period / probe_points))

@@ -249,7 +249,7 @@ CLOCK_MARGIN = {"sky130": 1.25, "sg13g2": 1.4}
 CURRENT_NA = 500.0
 AREA_UM2 = 5000.0
 
-# the osc bench's clock load on each phase
+# the ring bench's clock load on each phase
 CLOCK_LOAD_F = 1e-12
 
 # The timed swing at 200 mV must clear the 0.90 row by this much, for the wiring that

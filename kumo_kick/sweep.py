@@ -1,6 +1,6 @@
 """Corner sweep of the ring oscillator.
 
-Each point of a small grid of stage sizes is simulated with the osc bench at every
+Each point of a small grid of stage sizes is simulated with the ring bench at every
 corner, in parallel runs of one thread each. The report lists buffered swing, clock
 frequency and input current per corner. The chosen point is the one with the fastest
 clock at its slowest corner among those that meet the swing at every corner with a
@@ -15,7 +15,7 @@ from . import design, netlist, ngspice
 from .kits import CORNERS
 
 ROOT = design.ROOT
-OSC_BENCH = ROOT / "benches" / "osc.sp"
+RING_BENCH = ROOT / "benches" / "ring.sp"
 OSC_FIGURES = ("swing_frac", "freq_khz", "oscillates", "iin_na")
 SWING_MIN = 0.90
 
@@ -78,7 +78,7 @@ def simulate(kit_name, point, corner, run_root, vdd=0.2):
     for where, sizes in (("ring", ring), ("buffer", buffer)):
         design.check_size(kit, sizes.nmos, "nmos", where + ".nmos")
     text = netlist.render("kick_ring", kit_name, ring=ring, buffer=buffer)
-    deck = ngspice.bench_deck(OSC_BENCH, kit, corner, text, {"vdd": vdd})
+    deck = ngspice.bench_deck(RING_BENCH, kit, corner, text, {"vdd": vdd})
     folder = Path(run_root) / ("%s_%s" % (point.folder(), corner))
     return ngspice.run(deck, folder, kit, expect=OSC_FIGURES)
 
@@ -169,7 +169,7 @@ def report_text(kit_name, table, chosen, command):
         "(ring_sweep_%s.csv) and the design file." % kit_name,
         "",
         "Each point is an 11-stage P-side Schmitt ring with its two-phase buffer, simulated",
-        "with benches/osc.sp at VIN = 200 mV, 27 C, with 1 pF on each clock phase. A cell",
+        "with benches/ring.sp at VIN = 200 mV, 27 C, with 1 pF on each clock phase. A cell",
         "gives the buffered swing as a share of VIN, the clock frequency in kHz and the",
         "input current in nA over the bench's late window.",
         "",

@@ -81,7 +81,7 @@ def test_largest_is_the_worse_of_two_unequal_rows_in_either_order():
 # reading the file
 
 def test_short_file_reads_back():
-    rows = steps.read_rows(CASES / "bench_steps_short.csv", expected=[steps.Case("osc", "tt", 0.2)])
+    rows = steps.read_rows(CASES / "bench_steps_short.csv", expected=[steps.Case("ring", "tt", 0.2)])
     assert [item.figure for item in rows] == list(steps.OSC_FIGURES)
     assert rows[0].chosen == 1.01724 and rows[0].fine == 1.01739
 
@@ -95,8 +95,8 @@ def test_missing_file_fails(tmp_path):
     ("# test input", "bench", "comment"),
     (",swing_frac,1.01724,", ",swing_frac,1.01724V,", "chosen = '1.01724V' is not a number"),
     (",swing_frac,1.01724,", ",swing_frac,nan,", "chosen is not finite"),
-    ("osc,tt,0.2,", "ring,tt,0.2,", "no bench 'ring'"),
-    ("osc,tt,0.2,", "osc,typical,0.2,", "no corner 'typical'"),
+    ("ring,tt,0.2,", "light,tt,0.2,", "no bench 'light'"),
+    ("ring,tt,0.2,", "ring,typical,0.2,", "no corner 'typical'"),
     (",swing_frac,", ",swing,", "no figure 'swing'"),
     (",iin_na,", ",swing_frac,", "twice"),
     ("chosen_s,fine_s", "chosen_s", "columns"),
@@ -107,12 +107,12 @@ def test_garbled_file_fails(tmp_path, old, new, message):
     path = tmp_path / "bad.csv"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(steps.StepError, match=message):
-        steps.read_rows(path, expected=[steps.Case("osc", "tt", 0.2)])
+        steps.read_rows(path, expected=[steps.Case("ring", "tt", 0.2)])
 
 
 def test_missing_case_fails():
-    with pytest.raises(steps.StepError, match="holds no swing_frac of the osc bench at sf"):
-        steps.read_rows(CASES / "bench_steps_short.csv", expected=[steps.Case("osc", "tt", 0.2), steps.Case("osc", "sf", 0.2)])
+    with pytest.raises(steps.StepError, match="holds no swing_frac of the ring bench at sf"):
+        steps.read_rows(CASES / "bench_steps_short.csv", expected=[steps.Case("ring", "tt", 0.2), steps.Case("ring", "sf", 0.2)])
 
 
 def test_every_corner_is_a_case_of_every_bench():

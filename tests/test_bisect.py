@@ -13,7 +13,7 @@ HIGH = 0.20
 RESOLUTION = (HIGH - LOW) / 2 ** bisect.STEPS
 UPWARD_RESOLUTION = (bisect.UPPER - HIGH) / 2 ** bisect.STEPS
 
-# rising edges of a whole run of the osc bench, three to settle and three to read over
+# rising edges of a whole run of the ring bench, three to settle and three to read over
 EDGES = 6
 
 
@@ -267,11 +267,11 @@ def test_finer_deck_sets_finer_steps(no_models):
     ".param window_edges = 3",
 ])
 def test_bench_without_a_line_that_the_bisection_sets_fails(no_models, tmp_path, monkeypatch, line):
-    text = bisect.OSC_BENCH.read_text()
+    text = bisect.RING_BENCH.read_text()
     assert line in text
     bench = tmp_path / "osc.sp"
     bench.write_text(text.replace(line, "* " + line))
-    monkeypatch.setattr(bisect, "OSC_BENCH", bench)
+    monkeypatch.setattr(bisect, "RING_BENCH", bench)
     with pytest.raises(bisect.BenchError):
         bisect.minimum_supply("sky130", case("osc_swing_everywhere.spice"), "tt", tmp_path / "runs")
     assert not (tmp_path / "runs").exists()
@@ -288,18 +288,18 @@ def test_bench_with_two_such_lines_fails(no_models, line):
 
 @pytest.mark.parametrize("count", ["{3}", "2.5", "0", "-3", "three", ""])
 def test_bench_with_a_garbled_edge_count_fails(no_models, tmp_path, monkeypatch, count):
-    text = bisect.OSC_BENCH.read_text()
+    text = bisect.RING_BENCH.read_text()
     line = ".param settle_edges = 3\n"
     assert line in text
     bench = tmp_path / "osc.sp"
     bench.write_text(text.replace(line, ".param settle_edges = %s\n" % count))
-    monkeypatch.setattr(bisect, "OSC_BENCH", bench)
+    monkeypatch.setattr(bisect, "RING_BENCH", bench)
     with pytest.raises(bisect.BenchError, match="settle_edges"):
         bisect.osc_deck(get_kit("sky130"), "tt", "", 0.1, 0.5e-3)
 
 
 def printing_bench(folder, oscillates="1", edges="6"):
-    """A stand-in of the osc bench that holds the lines the bisection sets and prints fixed
+    """A stand-in of the ring bench that holds the lines the bisection sets and prints fixed
     figures, edges left out when it is None."""
     lines = ["* osc stand-in printing fixed figures", ".param cap = 1m", ".param probe_step = 1u",
              ".param points = 400", ".param settle_edges = 3", ".param window_edges = 3", ".control",
@@ -313,7 +313,7 @@ def printing_bench(folder, oscillates="1", edges="6"):
 
 
 def test_printing_bench_passes_everywhere(no_models, tmp_path, monkeypatch):
-    monkeypatch.setattr(bisect, "OSC_BENCH", printing_bench(tmp_path))
+    monkeypatch.setattr(bisect, "RING_BENCH", printing_bench(tmp_path))
     result = bisect.minimum_supply("sky130", "", "tt", tmp_path / "runs")
     assert result.vdd == LOW and result.passed_at_low
     assert [run.vdd for run in result.runs] == [HIGH, LOW]
@@ -327,7 +327,7 @@ def test_printing_bench_passes_everywhere(no_models, tmp_path, monkeypatch):
     ("1", None, "printed no edges"),
 ])
 def test_garbled_figures_fail(no_models, tmp_path, monkeypatch, oscillates, edges, message):
-    monkeypatch.setattr(bisect, "OSC_BENCH", printing_bench(tmp_path, oscillates, edges))
+    monkeypatch.setattr(bisect, "RING_BENCH", printing_bench(tmp_path, oscillates, edges))
     with pytest.raises(ngspice.SimulationError, match=message):
         bisect.minimum_supply("sky130", "", "tt", tmp_path / "runs")
 

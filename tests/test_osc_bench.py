@@ -23,7 +23,7 @@ CAP_400MV = CAP_200MV * 2 * math.exp(-0.2 / 0.060)
 
 
 def run_osc(netlist_text, folder, corner="tt", vdd=0.2):
-    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, corner, netlist_text, {"vdd": vdd})
+    deck = ngspice.bench_deck(sweep.RING_BENCH, KIT, corner, netlist_text, {"vdd": vdd})
     return ngspice.run(deck, folder, KIT, expect=sweep.OSC_FIGURES + ("edges",))
 
 
@@ -173,7 +173,7 @@ def test_aborted_run_prints_no_figures(no_models, tmp_path):
 
 @pytest.mark.parametrize("params", [{}, {"vdd": "abc"}, {"vdd": 0}, {"vdd": -0.2}])
 def test_missing_or_garbled_vin_fails(no_models, tmp_path, params):
-    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, "tt", sine(2e3), params)
+    deck = ngspice.bench_deck(sweep.RING_BENCH, KIT, "tt", sine(2e3), params)
     with pytest.raises(ngspice.SimulationError, match="ngspice failed|printed no swing_frac"):
         ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES)
 
@@ -189,7 +189,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_missing_figure_fails(tmp_path):
-    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, "tt", case("osc_swing_above.spice"), {"vdd": 0.2})
+    deck = ngspice.bench_deck(sweep.RING_BENCH, KIT, "tt", case("osc_swing_above.spice"), {"vdd": 0.2})
     with pytest.raises(ngspice.SimulationError, match="printed no duty_pct"):
         ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES + ("duty_pct",))
 

@@ -16,7 +16,7 @@ KIT = get_kit("sg13g2")
 def test_committed_ring_oscillates(tmp_path, corner):
     # the osc bench as signoff runs it, given only VIN
     text = netlist.render("kick_ring", "sg13g2")
-    deck = ngspice.bench_deck(sweep.OSC_BENCH, KIT, corner, text, {"vdd": 0.2})
+    deck = ngspice.bench_deck(sweep.RING_BENCH, KIT, corner, text, {"vdd": 0.2})
     figures = ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES + ("edges", "tstop"))
     assert figures["oscillates"] == 1
     assert figures["swing_frac"] >= sweep.SWING_MIN
