@@ -2,7 +2,7 @@
 
 Each case runs kick_ring driving kick_pump on the pump bench at one corner, and the chain model
 runs the same design for the same time. The time to the trip must agree, and so must ck's high
-and low levels over the osc bench's window. Where neither run reaches the trip, the final VCP is
+and low levels over a late window of the charging. Where neither run reaches the trip, the final VCP is
 compared instead. The chosen design also runs at each corner at the datasheet's greatest VIN, on
 a shorter run. `kick chain-accept` writes both sets of figures to doc/chain_acceptance_KIT.csv,
 and the check computes the model afresh and holds it against the file's ngspice figures.
@@ -25,7 +25,7 @@ from .circuit import ConvergenceError
 from .kits import CORNERS, get_kit
 
 ROOT = design.ROOT
-OSC_BENCH = ROOT / "benches" / "osc_pump.sp"
+OSC_BENCH = ROOT / "benches" / "osc.sp"
 
 TIME_TOLERANCE = 0.15
 CK_HIGH_TOLERANCE_V = 0.010
@@ -41,7 +41,7 @@ STOP_S = 20e-3
 # of 2 ms make the run. The model reads VCP over its own last clock period.
 BENCH_PERIODS = 10
 
-# the window of the osc bench under the pump, in periods of that bench
+# the late window over which the clock levels are read, in periods of the slowest corner
 LEVELS_START_PERIODS = 3
 LEVELS_STOP_PERIODS = 6
 
@@ -143,7 +143,7 @@ def spice_number(text):
 
 
 def osc_period(path=OSC_BENCH):
-    """The default of the period parameter of the osc bench under the pump, in seconds."""
+    """The default of the period parameter of the osc bench, in seconds."""
     path = Path(path)
     if not path.is_file():
         raise AcceptanceError("no osc bench %s" % path)
@@ -165,7 +165,7 @@ def levels_window(path=OSC_BENCH, share=1.0):
     period = osc_period(path)
     start, stop = LEVELS_START_PERIODS * period, LEVELS_STOP_PERIODS * period
     if stop > STOP_S:
-        raise AcceptanceError("the osc bench's window ends at %.4g s, after the %.4g s run" % (stop, STOP_S))
+        raise AcceptanceError("the late window ends at %.4g s, after the %.4g s run" % (stop, STOP_S))
     return start * share, stop * share
 
 

@@ -4,7 +4,7 @@ Every candidate on a grid of rings, buffers and pumps is first run at sf and fs,
 where the buffer's pull-up and pull-down are weakest under the pump, and the candidates that come
 closest there are run at all five corners. At each corner a candidate is held to the time VCP
 takes to reach the trip, the pump's open-circuit output with the loaded clock, the loaded clock
-swing over the osc bench's window and the input current, and once to the capacitor area. At the
+swing over a late window of its charging and the input current, and once to the capacitor area. At the
 datasheet's greatest VIN it is held to the open-circuit output against the rating of the
 devices on VCP, and to VCP one detector delay after the trip. The page names the figure that
 binds at each corner.
@@ -21,7 +21,7 @@ from . import chain, design, netlist, pump, pump_size, switched
 from .kits import CORNERS, get_kit
 
 ROOT = design.ROOT
-OSC_BENCH = ROOT / "benches" / "osc_pump.sp"
+OSC_BENCH = ROOT / "benches" / "osc.sp"
 
 TRIP_V = pump_size.TRIP_V
 FIRST_PULSE_S = pump_size.FIRST_PULSE_S
@@ -72,15 +72,32 @@ class JointError(ValueError):
     pass
 
 
+def _bench_value(text, name, path):
+    match = re.findall(r"^\.param\s+%s\s*=\s*([0-9.]+)(m|u)?\s*$" % name, text, re.MULTILINE)
+    if len(match) != 1:
+        raise JointError("%s has no single %s default that we can read" % (path, name))
+    number, suffix = match[0]
+    return float(number) * {"m": 1e-3, "u": 1e-6, "": 1.0}[suffix]
+
+
 def osc_window(path=OSC_BENCH):
-    """The late window of the osc bench under the pump, in seconds, from its period default:
-    three periods to settle and three to read."""
-    text = path.read_text()
-    match = re.search(r"^\.param\s+period\s*=\s*([0-9.]+)(m|u)?\s*$", text, re.MULTILINE)
-    if not match:
-        raise JointError("%s has no period default that we can read" % path)
-    period = float(match.group(1)) * {"m": 1e-3, "u": 1e-6, None: 1.0}[match.group(2)]
+    """The late window over which the clock levels are read, in seconds: from three to six
+    periods of the slowest corner, whose period is the osc bench's period default. The osc bench
+    itself reads an earlier window, where the pump draws more."""
+    period = _bench_value(path.read_text(), "period", path)
     return 3 * period, 6 * period
+
+
+def bench_window(path=OSC_BENCH):
+    """The window that the osc bench reads at 200 mV, in seconds, from its defaults of the
+    period and of the periods that it settles and reads for."""
+    text = path.read_text()
+    period = _bench_value(text, "period", path)
+    settle = _bench_value(text, "settle_periods", path)
+    window = _bench_value(text, "window_periods", path)
+    if not (period > 0 and settle >= 0 and window > 0):
+        raise JointError("%s: the window of %g periods of %g s after %g periods is empty" % (path, window, period, settle))
+    return settle * period, (settle + window) * period
 
 
 @dataclass(frozen=True)
@@ -373,7 +390,7 @@ def page(kit_name, chosen, screened, full, window, seconds, workers, ideal=None)
              "from 0 V on VCP, with the hold capacitor and the 10 pF gate on VCP. A corner meets its figures when",
              "VCP reaches %.2f V within %g ms, the open-circuit output with the loaded clock is at least %.2f V,"
              % (TRIP_V, FIRST_PULSE_S * 1e3, OPEN_CIRCUIT_V),
-             "the loaded clock swings at least %.2f of VIN from %.1f to %.1f ms (the osc bench's window) and the"
+             "the loaded clock swings at least %.2f of VIN from %.1f to %.1f ms (a late window of the charging) and the"
              % (SWING_MIN, window[0] * 1e3, window[1] * 1e3),
              "input current is at most %.0f nA. At VIN = %g mV the open-circuit output must stay below the %.1f V"
              % (CURRENT_NA, HIGH_VIN * 1e3, RATING_V),
@@ -389,7 +406,7 @@ def page(kit_name, chosen, screened, full, window, seconds, workers, ideal=None)
     missed = chosen.missed()
     if missed:
         lines += ["No candidate meets every figure. The one that ranks first misses %s." % "; ".join(missed), ""]
-    lines += ["It is %s, with %.0f um2 of capacitors. Its sizes are written to designs/%s_joint.toml."
+    lines += ["It is %s, with %.0f um2 of capacitors. Its sizes are written to designs/%s.toml."
               % (chosen.candidate.label(), chosen.area_um2, kit_name), "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - corner", "     - clock", "     - ck high", "     - ck low", "     - swing",
@@ -425,15 +442,14 @@ def page(kit_name, chosen, screened, full, window, seconds, workers, ideal=None)
 
 
 def design_path(kit_name):
-    return design.DESIGNS / ("%s_joint.toml" % kit_name)
+    return design.DESIGNS / ("%s.toml" % kit_name)
 
 
 def write_design(kit_name, candidate):
-    """The chosen ring, buffer and pump into designs/KIT_joint.toml."""
+    """The chosen ring, buffer and pump into designs/KIT.toml."""
     header = ["Sizes of the start-up chain on %s that `kick joint --kit %s` chose on the chain model, in microns."
               % ({"sky130": "SKY130", "sg13g2": "SG13G2"}[kit_name], kit_name),
-              "Widths are per finger. Written by kumo_kick.joint with doc/joint_%s.rst." % kit_name,
-              "designs/%s.toml keeps the signed-off sizes until the osc bench under the pump signs these off." % kit_name]
+              "Widths are per finger. Written by kumo_kick.joint with doc/joint_%s.rst." % kit_name]
     design_path(kit_name).write_text(design.text(kit_name, candidate.ring, candidate.buffer, header, candidate.pump))
 
 

@@ -91,6 +91,31 @@ def test_osc_window_without_a_readable_period_fails(tmp_path, text):
         joint.osc_window(bench)
 
 
+def test_bench_window_is_the_settling_then_the_read_periods(tmp_path):
+    bench = tmp_path / "osc.sp"
+    bench.write_text("* osc\n.param period = 2.2m\n.param settle_periods = 1\n.param window_periods = 2\n")
+    assert joint.bench_window(bench) == pytest.approx((2.2e-3, 6.6e-3))
+
+
+def test_committed_bench_window_lies_before_the_late_window():
+    start, stop = joint.bench_window()
+    assert 0 < start < stop <= joint.osc_window()[0]
+
+
+@pytest.mark.parametrize("text, name", [
+    (".param period = 2.2m\n.param window_periods = 2\n", "settle_periods"),
+    (".param period = 2.2m\n.param settle_periods = 1\n.param window_periods = 2\n.param window_periods = 3\n",
+     "window_periods"),
+    (".param period = 2.2m\n.param settle_periods = one\n.param window_periods = 2\n", "settle_periods"),
+    (".param period = 2.2m\n.param settle_periods = 1\n.param window_periods = 0\n", "empty"),
+])
+def test_bench_window_missing_twice_garbled_or_empty_fails(tmp_path, text, name):
+    bench = tmp_path / "osc.sp"
+    bench.write_text("* osc\n" + text)
+    with pytest.raises(joint.JointError, match=name):
+        joint.bench_window(bench)
+
+
 def test_joint_design_is_on_the_grid():
     grid = list(joint.candidates("sky130"))
     assert len(grid) == len(joint.RINGS) * len(joint.BUFFERS) * len(joint.SWITCHED_PUMPS)

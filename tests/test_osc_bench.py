@@ -10,7 +10,7 @@ from kumo_kick.kits import get_kit
 from conftest import CASES, ROOT
 
 KIT = get_kit("sky130")
-PUMPED_BENCH = ROOT / "benches" / "osc_pump.sp"
+PUMPED_BENCH = ROOT / "benches" / "osc.sp"
 
 
 # the rising edges that a whole run counts, three to settle and three to read over
@@ -194,7 +194,7 @@ def test_missing_figure_fails(tmp_path):
         ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES + ("duty_pct",))
 
 
-# the same bench with a copy of the pump and its VCP load on the clock phases
+# the osc bench, with a copy of the pump and its VCP load on the clock phases
 
 def run_pumped(netlist_text, folder, pump="osc_pump.spice"):
     text = netlist_text.rstrip() + "\n" + case(pump)
@@ -220,6 +220,16 @@ def test_pumped_bench_reads_a_clock_just_below_the_limit(tmp_path):
     figures = run_pumped(case("osc_swing_below.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.895, abs=0.002)
     assert figures["oscillates"] == 0
+
+
+# The run settles for one period of 2.2 ms and reads the next two, so a bump of ck at the
+# sine's peak counts inside that window and not before it.
+@pytest.mark.parametrize("bump_at, swing", [("1.125m", 0.905), ("3.125m", 1.005), ("6.125m", 1.005)])
+def test_pumped_bench_reads_from_one_period_to_three(tmp_path, bump_at, swing):
+    text = case("osc_bump.spice")
+    assert ".param bump_at = 3.125m\n" in text
+    figures = run_pumped(text.replace(".param bump_at = 3.125m\n", ".param bump_at = %s\n" % bump_at), tmp_path)
+    assert figures["swing_frac"] == pytest.approx(swing, abs=0.002)
 
 
 def test_dead_pump_leaves_the_clock_figures_readable(tmp_path):
