@@ -81,7 +81,8 @@ fault-predict: $(VENV)/installed $(TABLES)
 	for kit in $(KITS); do $(KICK) fault-predict --kit $$kit --workers $$(nproc) || exit 1; done
 
 # The pump sizes on the model, which rewrite doc/pump_size_KIT.rst and, where a size meets every
-# figure, the [pump] tables of designs/KIT.toml.
+# figure, the [pump] tables of designs/KIT.toml, except on SKY130, whose design file holds the
+# joint sizes.
 pump-size: $(VENV)/installed $(TABLES)
 	for kit in $(TABLE_KITS); do $(KICK) pump-size --kit $$kit --workers $$(nproc) || exit 1; done
 

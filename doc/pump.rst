@@ -3,7 +3,7 @@ Sizing core: pump model, its acceptance and the pump sizes
 
 This page covers the second half of the sizing core: the Dickson pump kick_pump, the model
 that predicts its output and first-pulse time from the tables, how that model holds against
-ngspice, and the pump sizes that the model chooses with the committed ring's clock. The
+ngspice, and the pump sizes that the model chooses with the ring model's clock. The
 boost converter's external parts are in the datasheets, doc/datasheet_sky130.rst and
 doc/datasheet_sg13g2.rst.
 
@@ -94,7 +94,8 @@ run of the kit's diode.
 Each pump node carries its flying capacitance C and a parasitic Cp, the well junction on it
 and its share of the elements' capacitance. Adjacent nodes swing in opposite senses, so each
 element's capacitance counts twice on a node that swings and once beside VIN or VCP. With the
-committed SKY130 pump, C/(C+Cp) is 0.91 at sf on the inner nodes.
+eight-stage Dickson pump of designs/sky130_dickson.toml, C/(C+Cp) is 0.91 at sf on the inner
+nodes.
 
 The steady figures come from the stage equation. Each stage gains the clock swing times
 C/(C+Cp), less the forward drop of its element and I/(f (C+Cp)). The element carries the
@@ -112,9 +113,10 @@ transfer elements from the table, by backward Euler on 30 substeps that grow by 
 edge. The first-pulse time is when VCP first reaches the trip, and the count of clock periods
 that the charge takes through the stages is part of it.
 
-The clock of each corner comes from the ring model of the committed kick_ring with the osc
-bench's 1 pF on each phase, not from VIN. A pump loads the buffer far more than that at sf, so
-the model's clock is that of an unloaded buffer until the buffer is modelled under the pump.
+The clock of each corner comes from the ring model of the base design's kick_ring, which the
+section on the model against ngspice names, with the osc bench's 1 pF on each phase, not from
+VIN. A pump loads the buffer far more than that at sf, so the model's clock is that of an
+unloaded buffer until the buffer is modelled under the pump.
 
 Switched stages
 ---------------
@@ -149,10 +151,17 @@ capacitor, driven by the joint ring and a buffer of 56 pull-up and 108 pull-down
 (designs/sky130_joint.toml and doc/joint_sky130.rst). The section on the buffer under the pump
 in doc/design.rst gives its loaded clock, its times to 0.45 and 0.52 V from the chain model and
 ngspice, its open-circuit output, its input current and the figure that binds at each corner.
-designs/sky130.toml keeps the signed-off Dickson pump until these sizes are signed off.
+designs/sky130.toml now holds these sizes. The earlier SKY130 chain, with the eight-stage Dickson
+pump of NMOS diodes in isolated p-wells behind a buffer of 6 pull-up and 36 pull-down fingers, is
+kept in designs/sky130_dickson.toml, on which the pump model's acceptance runs.
 
 Model against ngspice
 ---------------------
+
+The cases vary the pump of a base design per kit, and the ring cases run its kick_ring. On
+SKY130 the base is the earlier chain with the Dickson pump, designs/sky130_dickson.toml, which
+no command rewrites, so that the acceptance stays on the pump that the model covers while
+designs/sky130.toml takes the joint sizes. On SG13G2 it is the committed designs/sg13g2.toml.
 
 ``kick pump-accept --kit KIT`` runs kick_pump in ngspice from 0 V at all five corners, over
 2 to 6 stages, 2 to 10 pF, 2 to 20 kHz, two transfer widths and two loads, each clocked by
@@ -182,14 +191,14 @@ held by the model at 30 substeps.
    * - clocked by kick_ring
      - 4
      - 2
-     - +233 %, the committed 8 x 5 pF pump at sf
+     - +233 %, the 8 x 5 pF pump of designs/sky130_dickson.toml at sf
 
 The model reads a little low on the charging cases, by 0.1 to 6 %. Two misses stand in
 signoff/pending. With 1 nA drawn at fs the SKY130 pump holds VCP at 21 mV, and the model gives
-16 mV. kick_ring driving the committed pump at sf and fs falls short because the pump loads
-the buffer, and ck swings far less than the ring model's unloaded clock gives. The same ring
-driving a light pump of 4 x 1 pF agrees within 13.4 %. The loaded buffer is the next step of
-the sizing core.
+16 mV. kick_ring driving the Dickson pump of designs/sky130_dickson.toml at sf and fs falls
+short because the pump loads the buffer, and ck swings far less than the ring model's unloaded
+clock gives. The same ring driving a light pump of 4 x 1 pF agrees within 13.4 %. The loaded
+buffer is the next step of the sizing core.
 
 The SG13G2 figures come from ``kick pump-accept --kit sg13g2``, 39 runs, which resumed the
 finished runs of earlier starts of the same command and ran the ring-clocked cases of the
@@ -243,25 +252,27 @@ Over those 15 runs the model reaches 0.5 V 10 to 24 % later than ngspice, becaus
 reads a few percent low where the charging curve is flat. The prediction is therefore on the
 slow side.
 
-The pump bench with kick_ring at ff on SKY130 (``kumo_kick.pump_bench.run`` at ff, committed
-designs) reached 0.5 V after 9.55 ms with ck at 20.35 kHz and 0.193 V of swing in its late
-window. The model with that clock gives 6.80 ms, 29 % early. The late window shows the clock
-once VCP has come up, and early in the run the pump loads the buffer more, so the bench's
-clock swings less there than the model is given. At tt the bench reached 0.438 V after
-19.8 ms against 0.530 V from the model with the bench's late clock of 6.30 kHz and 0.186 V.
+The pump bench with kick_ring at ff on SKY130 (``kumo_kick.pump_bench.run`` at ff, on the chain
+now in designs/sky130_dickson.toml) reached 0.5 V after 9.55 ms with ck at 20.35 kHz and
+0.193 V of swing in its late window. The model with that clock gives 6.80 ms, 29 % early. The
+late window shows the clock once VCP has come up, and early in the run the pump loads the
+buffer more, so the bench's clock swings less there than the model is given. At tt the bench
+reached 0.438 V after 19.8 ms against 0.530 V from the model with the bench's late clock of
+6.30 kHz and 0.186 V.
 
 Pump sizes
 ----------
 
-``kick pump-size --kit KIT`` holds a grid of pumps of the committed transfer stage to three
+``kick pump-size --kit KIT`` holds a grid of pumps of the base design's transfer stage to three
 figures at every corner, on the model with the ring model's clock: the first pulse to 0.52 V,
 the top of the detector's target trip, within 15 ms with the hold capacitor and the 10 pF gate
 on VCP; an open-circuit output of at least 0.65 V; and flying and hold capacitors within
 40000 um2, which leaves 10000 um2 of the 50000 um2 for the ring, the detector and their wiring.
 It reports the detector's budget, a tenth of the modelled pump current at the trip, and per
 corner the least clock at which the pump would meet its first pulse. Where a pump meets every
-figure it is written to designs/KIT.toml. The pages doc/pump_size_sky130.rst and
-doc/pump_size_sg13g2.rst hold every figure per corner.
+figure it is written to designs/KIT.toml, except on SKY130, whose design file holds the sizes of
+the joint search. The pages doc/pump_size_sky130.rst and doc/pump_size_sg13g2.rst hold every
+figure per corner.
 
 .. list-table::
    :header-rows: 1
@@ -282,12 +293,13 @@ doc/pump_size_sg13g2.rst hold every figure per corner.
      - 9.85 ms at ss
      - 0.079 nA at ss to 1.25 nA at ff
 
-On SKY130 the committed ring's clock of 0.60 kHz at sf is too slow. The closest pump would meet
-its first pulse at sf with 2.69 kHz, which is the frequency bound that the ring search must
-take there for this pump. At ss and fs its NMOS diodes are too weak to bring VCP to 0.52 V
-within 15 ms at any clock up to 64 times the ring's, so the pump's stages or devices must
-change as well, which the joint sizing of ring, buffer and pump takes up. designs/sky130.toml
-keeps the 8 x 5 pF pump of the tool notes' probe with a 5 pF hold capacitor.
+On SKY130 the clock of the ring and buffer of designs/sky130_dickson.toml, 0.60 kHz at sf, is
+too slow. The closest pump would meet its first pulse at sf with 2.69 kHz, which is the
+frequency bound that the ring search must take there for this pump. At ss and fs its NMOS
+diodes are too weak to bring VCP to 0.52 V within 15 ms at any clock up to 64 times the ring's,
+so the pump's stages or devices must change as well, which the joint sizing of ring, buffer and
+pump takes up. The 8 x 5 pF pump of the tool notes' probe with a 5 pF hold capacitor stays in
+designs/sky130_dickson.toml.
 
 The SG13G2 sizes hold with the ring model's unloaded clock. kick_ring driving a pump there sags
 at sf as on SKY130, so the first pulse with the real buffer is longer than these figures.

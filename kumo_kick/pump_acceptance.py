@@ -55,9 +55,15 @@ class Case:
     periods: int
 
 
+# The design on each kit whose pump the cases vary and whose kick_ring clocks the ring cases.
+# SKY130 stays on the earlier chain with the Dickson pump, which the pump model covers, while
+# designs/sky130.toml takes the joint sizes.
+BASE_DESIGNS = {"sky130": "sky130_dickson.toml", "sg13g2": "sg13g2.toml"}
+
 # Every case loads VCP with 15 pF, the 10 pF gate and a hold capacitor of 5 pF. Steady cases add
 # a DC load and run for long enough that every stage has settled. Ring cases are
 # clocked by kick_ring at the corners where its swing is smallest and its clock slowest.
+# ring_committed runs the base design's own pump.
 CASES = (
     Case("two_stages", "charge", 2, 5.0, 8, 5.0, 15.0, 0.0, 100),
     Case("four_stages_slow", "charge", 4, 10.0, 8, 2.0, 15.0, 0.0, 40),
@@ -81,13 +87,25 @@ def csv_path(kit_name, root=ROOT):
     return Path(root) / "doc" / ("pump_acceptance_%s.csv" % get_kit(kit_name).name)
 
 
+def base_design(kit_name):
+    return design.DESIGNS / BASE_DESIGNS[get_kit(kit_name).name]
+
+
 def case_pump(kit_name, case):
-    """The committed pump, or one of its transfer stage and device with the case's sizes."""
-    committed = design.load_pump(kit_name)
+    """The base design's pump, or one of its transfer stage and device with the case's sizes."""
+    base = design.load_pump(kit_name, base_design(kit_name))
     if case.kind == "ring" and case.stages == 0:
-        return committed
-    devices = {part: replace(size, fingers=case.fingers) for part, size in committed.devices().items()}
-    return design.PumpSizes(committed.transfer, case.stages, case.flying_pf, committed.hold_pf, **devices)
+        return base
+    devices = {part: replace(size, fingers=case.fingers) for part, size in base.devices().items()}
+    return design.PumpSizes(base.transfer, case.stages, case.flying_pf, base.hold_pf, **devices)
+
+
+def cell_text(kit_name, case):
+    """The netlists of a case, kick_pump and, on a ring case, kick_ring, from the base design."""
+    base = base_design(kit_name)
+    pump_text = netlist.render("kick_pump", kit_name, base, pump=case_pump(kit_name, case))
+    ring_text = netlist.render("kick_ring", kit_name, base) if case.kind == "ring" else None
+    return pump_text, ring_text
 
 
 def load_current(kit_name, case):
@@ -202,8 +220,7 @@ def _run_job(job):
     kit_name, case, corner, folder = job
     kit = get_kit(kit_name)
     sizes = case_pump(kit_name, case)
-    pump_text = netlist.render("kick_pump", kit.name, pump=sizes)
-    ring_text = netlist.render("kick_ring", kit.name) if case.kind == "ring" else None
+    pump_text, ring_text = cell_text(kit.name, case)
     load_a = load_current(kit_name, case)
     expect = ("vcp_v", "swing_v", "freq_khz")
     error = ""
@@ -312,11 +329,8 @@ def check_cases(kit_name, rows, path):
         row = held.pop((case.name, corner), None)
         if row is None:
             raise AcceptanceError("%s holds no case %s at %s; run kick pump-accept" % (path, case.name, corner))
-        sizes = case_pump(kit.name, case)
-        text = netlist.render("kick_pump", kit.name, pump=sizes)
-        if case.kind == "ring":
-            text += netlist.render("kick_ring", kit.name)
-        if row.netlist_hash != netlist_hash(text):
+        pump_text, ring_text = cell_text(kit.name, case)
+        if row.netlist_hash != netlist_hash(pump_text + (ring_text or "")):
             raise AcceptanceError("%s holds case %s at %s on another netlist; run kick pump-accept"
                                   % (path, case.name, corner))
     if held:
@@ -326,8 +340,8 @@ def check_cases(kit_name, rows, path):
 
 @functools.lru_cache(maxsize=None)
 def ring_clock(kit_name, corner):
-    """The clock of the committed ring at a corner from the ring model, with the osc bench's load."""
-    _, ring_sizes, buffer_sizes, _ = design.load(kit_name)
+    """The clock of the base design's ring at a corner from the ring model, with the osc bench's load."""
+    _, ring_sizes, buffer_sizes, _ = design.load(kit_name, base_design(kit_name))
     candidate = search.Candidate(ring=ring_sizes, buffer=buffer_sizes)
     figures = search.timed_figures(kit_name, candidate, [corner], search.CLOCK_LOAD_F)[corner]
     return pump.Clock(figures.freq_khz * 1e3, figures.swing_frac * VIN)

@@ -6,6 +6,8 @@ from kumo_kick.design import Size, StageSizes
 from conftest import CASES
 
 SKY130 = design.DESIGNS / "sky130.toml"
+# the earlier SKY130 chain with the eight-stage Dickson pump, the base of the pump model's acceptance
+DICKSON = design.DESIGNS / "sky130_dickson.toml"
 
 
 def edited(tmp_path, old, new):
@@ -146,7 +148,8 @@ def test_stack_on_a_schmitt_fails(tmp_path):
     text = SKY130.read_text().replace('[buffer]\nstage = "schmitt_p"', '[buffer]\nstage = "schmitt"')
     path.write_text(text + "\n[buffer.nfeedback]\nw = 5\nl = 0.5\nfingers = 2\n")
     design.load("sky130", path)
-    path = edited_in(tmp_path, path, "buffer.nmos", "fingers = 36", "fingers = 36\nstack = 2")
+    fingers = "fingers = %d" % design.load("sky130")[2].nmos.fingers
+    path = edited_in(tmp_path, path, "buffer.nmos", fingers, fingers + "\nstack = 2")
     with pytest.raises(design.DesignError, match="buffer.nmos has keys stack that we do not read"):
         design.load("sky130", path)
 
@@ -190,10 +193,30 @@ def test_sky130_finger_limit(tmp_path):
         design.load("sky130", path)
 
 
+def tables_of(text):
+    return [line for line in text.splitlines() if not line.startswith("#")]
+
+
 def test_design_text_writes_the_committed_sky130_file():
-    text = sweep.design_text("sky130", sweep.point_of_design("sky130"), "make sweep")
-    assert text == SKY130.read_text()
-    assert "stack" not in text
+    # The committed file holds the joint search's sizes under its header. The sweep writes the
+    # point that it holds with the same tables.
+    committed = SKY130.read_text()
+    _, ring, buffer, _ = design.load("sky130")
+    header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
+    assert "kick joint --kit sky130" in " ".join(header)
+    assert design.text("sky130", ring, buffer, header, design.load_pump("sky130")) == committed
+    swept = sweep.design_text("sky130", sweep.point_of_design("sky130"), "make sweep")
+    assert tables_of(swept) == tables_of(committed)
+    assert "stack" not in committed
+
+
+def test_dickson_file_holds_the_earlier_sizes_as_the_design_text_writes_them():
+    _, ring, buffer, _ = design.load("sky130", DICKSON)
+    text = DICKSON.read_text()
+    header = [line[2:] for line in text.splitlines() if line.startswith("# ")]
+    assert "designs/sky130.toml" in " ".join(header)
+    assert design.text("sky130", ring, buffer, header, design.load_pump("sky130", DICKSON)) == text
+    assert (ring.stages, buffer.taper, buffer.nmos.fingers, buffer.pmos.fingers) == (11, 1, 36, 6)
 
 
 def test_committed_sg13g2_file_is_what_the_search_writes():
@@ -206,7 +229,11 @@ def test_committed_sg13g2_file_is_what_the_search_writes():
 
 def test_committed_pumps_load():
     sky130 = design.load_pump("sky130")
-    assert sky130.transfer == "nmos_isolated" and sky130.pmos is None
+    assert (sky130.transfer, sky130.stages, sky130.hold_pf) == ("complementary", 3, 2)
+    assert set(sky130.devices()) == {"nmos", "pmos", "diode"}
+    dickson = design.load_pump("sky130", DICKSON)
+    assert (dickson.transfer, dickson.stages, dickson.hold_pf) == ("nmos_isolated", 8, 5)
+    assert dickson.pmos is None and dickson.diode is None
     sg13g2 = design.load_pump("sg13g2")
     assert sg13g2.transfer == "pmos_well" and sg13g2.nmos is None
 
@@ -215,10 +242,10 @@ COMPLEMENTARY = CASES / "pump_complementary.toml"
 
 
 @pytest.mark.parametrize("source, table, old, new, message", [
-    (SKY130, "pump", 'transfer = "nmos_isolated"', 'transfer = "schottky"', "transfer 'schottky' is not one"),
-    (SKY130, "pump", "stages = 8", "stages = 0", "whole stage count of 1 or more"),
+    (DICKSON, "pump", 'transfer = "nmos_isolated"', 'transfer = "schottky"', "transfer 'schottky' is not one"),
+    (DICKSON, "pump", "stages = 8", "stages = 0", "whole stage count of 1 or more"),
     (SKY130, "pump", "flying_pf = 5", "flying_pf = 0", "flying_pf must be positive"),
-    (SKY130, "pump", 'transfer = "nmos_isolated"', 'transfer = "pmos_well"', "a pmos_well pump has no nmos"),
+    (DICKSON, "pump", 'transfer = "nmos_isolated"', 'transfer = "pmos_well"', "a pmos_well pump has no nmos"),
     (SKY130, "pump.nmos", "w = 10", "w = 0.41", "W = 0.41 um is under the floor of 0.42 um"),
     (SKY130, "pump.nmos", "fingers = 8", "fingers = 0", "has 0 fingers"),
     (SKY130, "pump.nmos", "fingers = 8", "fingers = 8\nstack = 2", "has keys stack"),

@@ -3,7 +3,7 @@ from dataclasses import replace
 
 import pytest
 
-from kumo_kick import design, netlist
+from kumo_kick import design, netlist, switched
 from kumo_kick.design import RingSizes, Size, StageSizes
 from kumo_kick.kits import get_kit
 
@@ -230,7 +230,9 @@ def test_committed_pump_renders(kit_name):
     assert ".subckt kick_pump vin vss ck ckb vcp" in text
     pump = design.load_pump(kit_name)
     capacitors = [row for row in devices(text) if row[0].startswith("Xf")]
-    assert len(capacitors) == pump.stages
+    # a switched stage has a flying capacitor on each phase
+    per_stage = 2 if pump.transfer in switched.STAGES else 1
+    assert len(capacitors) == pump.stages * per_stage
 
 
 @pytest.mark.parametrize("kit_name", KITS)

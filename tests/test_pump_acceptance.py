@@ -2,6 +2,7 @@ import math
 
 import pytest
 
+from kumo_kick import design
 from kumo_kick import pump_acceptance as acceptance
 
 from conftest import ROOT
@@ -152,3 +153,25 @@ def test_stage_equation_against_ngspice_at_a_settled_load():
     model = pump.corner_pump("sky130", acceptance.case_pump("sky130", case), row.corner)
     found = model.output(pump.Clock(row.freq_khz * 1e3, row.swing_v), row.load_na * 1e-9, row.load_pf * 1e-12)
     assert comparison(found, row.simulated_v).agrees, (found, row.simulated_v)
+
+
+def test_sky130_cases_stand_on_the_dickson_design_alone(tmp_path, monkeypatch):
+    # with only the base design in the designs folder, the committed rows still hold their netlists
+    (tmp_path / "sky130_dickson.toml").write_text((design.DESIGNS / "sky130_dickson.toml").read_text())
+    monkeypatch.setattr(design, "DESIGNS", tmp_path)
+    rows = acceptance.read_rows(acceptance.csv_path("sky130"))
+    acceptance.check_cases("sky130", rows, "committed")
+    ring_case = next(case for case in acceptance.RING_CASES if case.name == "ring_committed")
+    sizes = acceptance.case_pump("sky130", ring_case)
+    assert (sizes.transfer, sizes.stages, sizes.hold_pf) == ("nmos_isolated", 8, 5)
+
+
+def test_missing_base_design_fails(monkeypatch):
+    monkeypatch.setitem(acceptance.BASE_DESIGNS, "sky130", "absent.toml")
+    with pytest.raises(design.DesignError, match="no design file"):
+        acceptance.case_pump("sky130", acceptance.CASES[0])
+
+
+def test_kit_without_a_base_design_fails():
+    with pytest.raises(ValueError, match="nokit"):
+        acceptance.base_design("nokit")

@@ -16,9 +16,11 @@ def run_ideal(folder, pump, **params):
     return pump_bench.run("sky130", "tt", folder, {**SHORT, **params}, case("pump_ideal_clock.spice"), case(pump))
 
 
+# The ramp's crossings below are worked out on 15 pF on VCP, 5 pF of hold and the 10 pF gate, so
+# these tests give the hold rather than take the committed design's.
 def test_trip_just_reached(tmp_path):
     # VIN settles 10 us after the step, so the ramp lags its ideal by 5 us and ends at 0.3995 V
-    figures = run_ideal(tmp_path, "pump_ramp.spice", trip=0.398)
+    figures = run_ideal(tmp_path, "pump_ramp.spice", hold="5p", trip=0.398)
     assert figures["reached"] == 1
     assert figures["trip_ms"] == pytest.approx(3.985, abs=0.002)
     assert figures["vcp_v"] == pytest.approx(0.3745, abs=0.001)
@@ -35,14 +37,14 @@ def test_trip_just_missed(tmp_path):
 
 
 def test_lower_trip_read_beside_the_trip(tmp_path):
-    figures = run_ideal(tmp_path, "pump_ramp.spice", trip=0.5, early=0.398)
+    figures = run_ideal(tmp_path, "pump_ramp.spice", hold="5p", trip=0.5, early=0.398)
     assert (figures["reached"], figures["early_reached"]) == (0, 1)
     assert figures["trip_ms"] == pytest.approx(4.0, abs=1e-6)
     assert figures["early_ms"] == pytest.approx(3.985, abs=0.002)
 
 
 def test_lower_trip_just_missed(tmp_path):
-    figures = run_ideal(tmp_path, "pump_ramp.spice", trip=0.5, early=0.4)
+    figures = run_ideal(tmp_path, "pump_ramp.spice", hold="5p", trip=0.5, early=0.4)
     assert figures["early_reached"] == 0
     assert figures["early_ms"] == pytest.approx(4.0, abs=1e-6)
 

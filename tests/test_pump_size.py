@@ -73,3 +73,38 @@ def test_closest_misses_fewest_then_reaches_first_in_either_order():
     assert pump_size.closest([late, early]) is early
     assert pump_size.closest([early, late]) is early
     assert pump_size.closest([outcome(area=40001.0)]) is None
+
+
+def copied_designs(folder):
+    for name in ("sky130.toml", "sg13g2.toml"):
+        (folder / name).write_text((design.DESIGNS / name).read_text())
+    return folder
+
+
+def test_chosen_pump_is_written_to_the_design_file(tmp_path):
+    path = pump_size.write_design("sg13g2", SIZES, copied_designs(tmp_path))
+    assert path == tmp_path / "sg13g2.toml"
+    assert design.load_pump("sg13g2", path) == SIZES
+    assert design.load("sg13g2", path)[1:3] == design.load("sg13g2")[1:3]
+
+
+def test_no_design_file_is_written_on_a_joint_sized_kit(tmp_path):
+    committed = copied_designs(tmp_path) / "sky130.toml"
+    before = committed.read_text()
+    assert pump_size.write_design("sky130", SIZES, tmp_path) is None
+    assert committed.read_text() == before
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="no design file"):
+        pump_size.write_design("sg13g2", SIZES, tmp_path)
+
+
+def test_page_says_where_the_sizes_go():
+    chosen = outcome()
+    needed = {corner: 1.0 for corner in CORNERS}
+    written = pump_size.page("sg13g2", chosen, chosen, needed, 48, 1.0, 1)
+    assert "are written to designs/sg13g2.toml" in written
+    kept = " ".join(pump_size.page("sky130", chosen, chosen, needed, 48, 1.0, 1).split())
+    assert "writes no design file" in kept and "written to designs" not in kept
+    assert "designs/sky130_dickson.toml" in kept

@@ -32,8 +32,14 @@ def test_parse_merges_fingers_and_finds_the_chain():
     first = {t.name: t for t in parsed.ring[0].transistors}
     assert first["s0_n"].count == ring_sizes.nmos.fingers
     assert (first["s0_n"].drain, first["s0_n"].gate) == ("n1", "n0")
-    assert [stage.name for stage in ring._buffer_chain(parsed)] == ["b0", "b1"]
-    assert {t.name: t.count for t in parsed.buffer[1].transistors}["b1_n"] == buffer_sizes.nmos.fingers
+
+    # The committed buffer is tapered by 3, so b1 holds a third of the 108 output fingers and
+    # b2 drives ck.
+    assert buffer_sizes.taper == 3
+    assert [stage.name for stage in ring._buffer_chain(parsed)] == ["b0", "b1", "b2"]
+    counts = {t.name: t.count for stage in parsed.buffer for t in stage.transistors}
+    assert counts["b1_n"] == buffer_sizes.tapered().nmos.fingers == 36
+    assert counts["b2_n"] == buffer_sizes.nmos.fingers
 
 
 def test_parse_merges_a_stack_into_one_device():
@@ -64,9 +70,10 @@ def test_parse_refuses_fingers_that_differ():
 
 
 def test_a_buffer_that_leads_back_into_itself_fails():
-    # b1 drives the ring node n0 that feeds b0, in place of ck
+    # the stage that drives ck drives the ring node n0 that feeds b0 in its place
     text = netlist.render("kick_ring", "sky130")
-    looped = "\n".join(line.replace(" ck ", " n0 ") if line.startswith("Xb1_") else line for line in text.splitlines())
+    driver = "X%s_" % ring._buffer_chain(ring.parse(text, KIT))[-1].name
+    looped = "\n".join(line.replace(" ck ", " n0 ") if line.startswith(driver) else line for line in text.splitlines())
     with pytest.raises(ring.ModelError, match="no chain of buffer stages"):
         ring._buffer_chain(ring.parse(looped, KIT))
 

@@ -37,7 +37,7 @@ Other targets:
 | make joint | the ring's buffer and the pump sized together on the chain model, which rewrite doc/joint_KIT.rst and designs/KIT_joint.toml |
 | make fault-predict | the sizing faults predicted per corner on the chain model with the joint sizes, which rewrite doc/fault_prediction_KIT.rst |
 | make chain-accept | kick_ring driving kick_pump in ngspice for the joint sizes and two neighbours, which rewrite doc/chain_acceptance_KIT.csv |
-| make pump-size | the pump sizes on the pump model, which rewrite doc/pump_size_KIT.rst and, where a size meets every figure, the pump of designs/KIT.toml |
+| make pump-size | the pump sizes on the pump model, which rewrite doc/pump_size_KIT.rst and, where a size meets every figure, the pump of designs/KIT.toml, except on SKY130, whose design file holds the joint sizes |
 | make datasheet | the datasheet pages doc/datasheet_KIT.rst |
 | make bench-steps | each bench with its own time step and with a ten times finer one at every corner, which rewrites doc/bench_steps_sky130.csv |
 
