@@ -348,7 +348,8 @@ class Circuit:
         current, _ = self.evaluate(voltages)
         return current[:, self.index[node]]
 
-    def transients(self, fixed_values, start, capacitance, stops, first_step, largest_change, steps, sets=None):
+    def transients(self, fixed_values, start, capacitance, stops, first_step, largest_change, steps, sets=None,
+                   largest_step=None):
         """Backward-Euler runs of a batch of operating points side by side, each on its own time step.
 
         fixed_values, start, capacitance (the capacitance matrix of the free nodes in farads) and
@@ -356,13 +357,17 @@ class Circuit:
         each. stop(time, voltages) is called with each accepted step's time and node voltages and
         ends its run when it returns true. The time step of a run adapts so that no node moves more
         than its largest_change volts in one step. Each pass tries one step of every run that goes
-        on, so steps bounds the tried steps of each. Returns, for each run, its times and the
-        voltage of every node at each accepted step, or the ConvergenceError that ended it.
+        on, so steps bounds the tried steps of each. largest_step, a row per run, caps the step,
+        which would otherwise grow without bound once a run stops moving. Returns, for each run,
+        its times and the voltage of every node at each accepted step, or the ConvergenceError
+        that ended it.
         """
         fixed_values = np.asarray(fixed_values, dtype=float)
         voltages = np.concatenate([fixed_values, np.asarray(start, dtype=float)], axis=1)
         capacitance = np.asarray(capacitance, dtype=float)
         largest_change = np.asarray(largest_change, dtype=float)
+        batch = fixed_values.shape[0]
+        largest_step = np.full(batch, np.inf) if largest_step is None else np.asarray(largest_step, dtype=float)
         free = self.free_index
         batch = voltages.shape[0]
         times = [[0.0] for _ in range(batch)]
@@ -400,10 +405,11 @@ class Circuit:
                     ended[run] = (np.asarray(times[run]), np.asarray(history[run]))
                     continue
                 if change[place] < largest_change[run] / 3:
-                    step[run] *= 1.5
+                    step[run] = min(step[run] * 1.5, largest_step[run])
             going = np.array([run for run in going if ended[run] is None], dtype=np.intp)
         for run in going:
-            ended[run] = ConvergenceError("transient ran %d steps without reaching its stop condition" % steps)
+            ended[run] = ConvergenceError("transient ran %d steps without reaching its stop condition, up to %.4g s"
+                                          % (steps, time[run]))
         return ended
 
 

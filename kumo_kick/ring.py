@@ -36,12 +36,31 @@ EDGES = 5
 AVERAGED_EDGES = 3
 TRANSIENT_STEPS = 60000
 
+# A run without its EDGES-th rising edge by the ring bench's cap has no clock, as that bench
+# reads it: ten periods of the slowest corner's 2.2 ms clock at 200 mV, scaled with VIN by the
+# slower of a 36 mV and a 60 mV subthreshold slope. The step stays under a 200th of the cap.
+# A run also ends without a clock once ring node n0 has risen RING_EDGES times, because a
+# buffer that misses so many of the ring's edges swings short of half of VIN.
+CAP_PERIODS = 10
+CAP_PERIOD_S = 2.2e-3
+CAP_STEPS = 200
+RING_EDGES = 3 * EDGES
+
 # bisection steps of the timed swing, where it falls short at the static minimum supply
 TIMED_STEPS = 5
 
 
 class ModelError(ValueError):
     pass
+
+
+class NoClock(ConvergenceError):
+    """A timed run whose clock gave too few rising edges, by the cap or while the ring ran on."""
+
+
+def time_cap(supply):
+    scale = max((supply / NOMINAL) * math.exp((NOMINAL - supply) / slope) for slope in (0.036, 0.060))
+    return CAP_PERIODS * CAP_PERIOD_S * scale
 
 
 @dataclass
@@ -330,7 +349,11 @@ class RingModel:
         try:
             supply = next(bisection)
             while True:
-                supply = bisection.send(run_cell(self.netlist, self.tables, supply, clock_load)[1] >= SWING_MIN)
+                try:
+                    swings = run_cell(self.netlist, self.tables, supply, clock_load)[1] >= SWING_MIN
+                except NoClock:
+                    swings = False
+                supply = bisection.send(swings)
         except StopIteration as end:
             return end.value
 
@@ -377,6 +400,8 @@ def timed_minimum_supplies(models, clock_load):
                              [asked[number][1] for number in order], clock_load)
         for number, outcome in zip(order, outcomes):
             bisection, _ = asked.pop(number)
+            if isinstance(outcome, NoClock):
+                outcome = (0.0, 0.0, 0.0)
             if isinstance(outcome, ConvergenceError):
                 failed[number] = outcome
                 continue
@@ -438,10 +463,11 @@ def _capacitance_matrix(circuit, models, supply, loads):
 
 
 class _EdgeCounter:
-    """Rising crossings of one node through a level, found step by step."""
+    """Rising crossings of one node through a level, found step by step, up to a count of them or
+    a time cap."""
 
-    def __init__(self, position, level, edges):
-        self.position, self.level, self.edges = position, level, edges
+    def __init__(self, position, level, edges, cap=math.inf):
+        self.position, self.level, self.edges, self.cap = position, level, edges, cap
         self.times = []
         self.last = None
 
@@ -452,7 +478,21 @@ class _EdgeCounter:
             if last_value < self.level <= value:
                 self.times.append(last_time + (time - last_time) * (self.level - last_value) / (value - last_value))
         self.last = (time, value)
-        return len(self.times) >= self.edges
+        return len(self.times) >= self.edges or time >= self.cap
+
+
+class _ClockStop:
+    """Stops a run at the clock's edges or its cap, or once the ring has run on without it."""
+
+    def __init__(self, clock, ring=None):
+        self.clock, self.ring = clock, ring
+        self.times = clock.times
+
+    def __call__(self, time, voltages):
+        done = self.clock(time, voltages)
+        if self.ring is not None:
+            done = self.ring(time, voltages) or done
+        return done
 
 
 def _cell_transients(netlist, corner_tables, supplies, clock_load, edge_node):
@@ -491,11 +531,16 @@ def _cell_transients(netlist, corner_tables, supplies, clock_load, edge_node):
         for node in inner:
             starts[:, circuit.free.index(node)] = solved[:, held.position(node)]
 
-    counters = [_EdgeCounter(circuit.position(edge_node), supply / 2, EDGES) for supply in supplies]
+    caps = np.array([time_cap(supply) for supply in supplies])
+    ring_node = "n0" if edge_node != "n0" and "n0" in circuit.free else None
+    counters = [_ClockStop(_EdgeCounter(circuit.position(edge_node), supply / 2, EDGES, cap),
+                           _EdgeCounter(circuit.position(ring_node), supply / 2, RING_EDGES) if ring_node else None)
+                for supply, cap in zip(supplies, caps)]
     going = np.flatnonzero(settled)
     ended = iter(circuit.transients(np.stack([supplies, np.zeros_like(supplies)], axis=1)[going], starts[going],
                                     capacitance[going], [counters[run] for run in going], first_step=1e-9,
-                                    largest_change=supplies[going] / 12, steps=TRANSIENT_STEPS, sets=sets[going]))
+                                    largest_change=supplies[going] / 12, steps=TRANSIENT_STEPS, sets=sets[going],
+                                    largest_step=caps[going] / CAP_STEPS))
     runs = []
     for run, table_set in enumerate(sets):
         if not settled[run]:
@@ -504,7 +549,11 @@ def _cell_transients(netlist, corner_tables, supplies, clock_load, edge_node):
         else:
             outcome = next(ended)
             if not isinstance(outcome, ConvergenceError):
-                outcome = outcome + (counters[run].times,)
+                if len(counters[run].times) < EDGES:
+                    outcome = NoClock("%d of %d rising edges of %s in the %.3g s run at %.3g V"
+                                      % (len(counters[run].times), EDGES, edge_node, outcome[0][-1], supplies[run]))
+                else:
+                    outcome = outcome + (counters[run].times,)
         runs.append((models[table_set], table_set, outcome))
     return circuit, runs
 

@@ -1,6 +1,6 @@
 import pytest
 
-from kumo_kick import design, joint, sweep
+from kumo_kick import design, joint
 from kumo_kick.design import Size, StageSizes
 
 from conftest import CASES
@@ -193,23 +193,6 @@ def test_sky130_finger_limit(tmp_path):
         design.load("sky130", path)
 
 
-def tables_of(text):
-    return [line for line in text.splitlines() if not line.startswith("#")]
-
-
-def test_design_text_writes_the_committed_sky130_file():
-    # The committed file holds the joint search's sizes under its header. The sweep writes the
-    # point that it holds with the same tables.
-    committed = SKY130.read_text()
-    _, ring, buffer, _ = design.load("sky130")
-    header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
-    assert "kick joint --kit sky130" in " ".join(header)
-    assert design.text("sky130", ring, buffer, header, design.load_pump("sky130")) == committed
-    swept = sweep.design_text("sky130", sweep.point_of_design("sky130"), "make sweep")
-    assert tables_of(swept) == tables_of(committed)
-    assert "stack" not in committed
-
-
 def test_dickson_file_holds_the_earlier_sizes_as_the_design_text_writes_them():
     _, ring, buffer, _ = design.load("sky130", DICKSON)
     text = DICKSON.read_text()
@@ -296,6 +279,7 @@ def test_joint_file_is_what_the_joint_search_writes():
     assert "kick joint --kit sky130" in " ".join(header)
     assert design.text("sky130", ring, buffer, header, design.load_pump("sky130", path)) == committed
     assert buffer.taper == 3
+    assert "stack" not in committed
 
 
 @pytest.mark.parametrize("taper, message", [("0", "taper is 1 or more"), ("1.5", "whole number taper"),

@@ -142,6 +142,44 @@ def test_ring_that_never_starts_has_an_infinite_minimum_supply():
     assert math.isinf(model.timed_minimum_supply(1e-12))
 
 
+@pytest.mark.parametrize("supply, cap", [
+    (0.2, 22e-3),
+    (0.4, 22e-3 * 2 * math.exp(-0.2 / 0.060)),
+    (0.12, 22e-3 * 0.6 * math.exp(0.08 / 0.036)),
+])
+def test_time_cap_is_the_ring_bench_cap(supply, cap):
+    assert ring.time_cap(supply) == pytest.approx(cap, rel=1e-9)
+
+
+def test_dead_ring_stops_at_the_cap_without_a_clock():
+    leaky = tables.load("sky130", "fs", root=BUILT)
+    _, ring_sizes, buffer_sizes, _ = design.load("sky130")
+    dead = design.RingSizes("inverter", 11, replace(ring_sizes.nmos, fingers=1, l=4.0),
+                            replace(ring_sizes.pmos, fingers=8, l=0.35))
+    parsed = ring.parse(netlist.render("kick_ring", "sky130", ring=dead, buffer=buffer_sizes), KIT)
+    with pytest.raises(ring.NoClock, match=r"0 of 5 rising edges of ck in the 0\.022\d* s run at 0\.2 V"):
+        ring.run_cell(parsed, leaky, 0.2, 1e-12)
+
+
+def test_edge_counter_stops_at_its_count_or_its_cap():
+    counter = ring._EdgeCounter(0, 0.1, 2, cap=1.0)
+    assert not counter(0.0, [0.0]) and not counter(0.1, [0.2]) and not counter(0.2, [0.0])
+    assert counter(0.3, [0.2]) and counter.times == pytest.approx([0.05, 0.25])
+    late = ring._EdgeCounter(0, 0.1, 2, cap=1.0)
+    assert not late(0.999, [0.0]) and late(1.0, [0.0]) and late.times == []
+
+
+def test_clock_stop_ends_a_run_whose_ring_runs_on_without_the_clock():
+    stop = ring._ClockStop(ring._EdgeCounter(0, 0.1, 2), ring._EdgeCounter(1, 0.1, 2))
+    steps = [[0.0, 0.0], [0.0, 0.2], [0.0, 0.0], [0.0, 0.2]]
+    assert [stop(0.1 * index, values) for index, values in enumerate(steps)] == [False, False, False, True]
+    assert stop.times == []
+    ticking = ring._ClockStop(ring._EdgeCounter(0, 0.1, 2), ring._EdgeCounter(1, 0.1, 3))
+    steps = [[0.0, 0.0], [0.2, 0.2], [0.0, 0.0], [0.2, 0.2]]
+    assert [ticking(0.1 * index, values) for index, values in enumerate(steps)] == [False, False, False, True]
+    assert ticking.times == pytest.approx([0.05, 0.25])
+
+
 class TimedSwing:
     """Stands in for run_cell, with a swing of 0.95 of VIN at and above a threshold supply and
     of 0.5 below it."""
@@ -211,6 +249,23 @@ def test_corners_side_by_side_take_the_supplies_of_one_corner_at_a_time(three_co
         assert model.timed_minimum_supply(1e-12, statics[model.corner]) == supply
         assert [asked for run in batched.rounds for corner, asked in run if corner == model.corner] == alone.supplies
     assert [len(run) for run in batched.rounds] == [3, 2, 2, 2, 2, 2, 2, 1]
+
+
+def test_corners_side_by_side_count_a_run_without_a_clock_as_failing(three_corners, monkeypatch):
+    # the same bisections when every run that falls short at sf gives no clock rather than a short one
+    statics = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
+    thresholds = {"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}
+    for model in three_corners:
+        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: statics[corner])
+    swings = TimedSwings(thresholds)
+
+    def dead_at_sf(netlist, corner_tables, supplies, clock_load, counted=None):
+        found = swings(netlist, corner_tables, supplies, clock_load)
+        return [ring.NoClock("no edges") if tables.corner == "sf" and figures[1] < 0.9 else figures
+                for tables, figures in zip(corner_tables, found)]
+
+    monkeypatch.setattr(ring, "run_cells", dead_at_sf)
+    assert ring.timed_minimum_supplies(three_corners, 1e-12) == pytest.approx([0.072, 0.092, 0.30625], abs=1e-9)
 
 
 @pytest.mark.parametrize("failing, rounds", [
