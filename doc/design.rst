@@ -3,8 +3,8 @@ kick_ring on SKY130
 
 kick_ring is the first cell of the start-up chain. It is an 11-stage ring oscillator
 that runs directly from the harvester input and drives the two clock phases of the
-Dickson pump. This page describes the circuit, its sizes, the bench that judges it and
-the figures of its sign-off run.
+pump. This page describes the circuit, its sizes, the ring sized together with its buffer
+and the pump, the benches that judge it and the figures of its sign-off run.
 
 Circuit
 -------
@@ -15,11 +15,12 @@ the PMOS pair to vss and is gated by the output. While the output is low, pf hol
 middle node near ground, so pd sees a reversed gate-source voltage and leaks far less
 into the output. At 200 mV every device works in weak inversion, and the ratio of lvt
 PMOS to NMOS current on SKY130 moves by about 8000 times between sf and fs. The
-feedback keeps the output low at fs, where the PMOS leaks most.
+Schmitt feedback is what keeps a full swing across that range.
 
-The buffer takes ring node n0 through a stage of ring size (b0) and two larger P-side
-Schmitt stages, b1 driving ck and b2 driving ckb from ck. The buffer restores the
-swing that the pump needs where a ring node falls short of a rail.
+The buffer is a chain of P-side Schmitt stages. b0 has the ring's sizes and takes ring
+node n0. b1, a third of the output stages' size, drives b2, which drives ck. b3 drives ckb
+from ck. The output stages carry the pumped charge, so they are the largest devices of the
+cell, and b1 keeps the load on b0 small.
 
 All PMOS sit in one n-well on vin. The NMOS bodies are on vss.
 
@@ -48,25 +49,29 @@ Ports
 Sizes
 -----
 
-The sizes live in designs/sky130.toml, which the ring sweep first wrote (see
-doc/ring_sweep_sky130.rst) and the ratio search of the sizing core may renew (see
-doc/sizing.rst). Widths are per finger, in microns.
+The sizes live in designs/sky130.toml, which ``kick joint --kit sky130`` writes from the joint
+search of the ring, its buffer and the pump (doc/joint_sky130.rst). Widths are per finger, in
+microns.
 
 .. list-table::
    :header-rows: 1
 
    * - device
      - ring and b0
-     - b1 and b2
+     - b1
+     - b2 and b3
    * - NMOS
      - 8 fingers of 5/1
      - 36 fingers of 5/0.5
+     - 108 fingers of 5/0.5
    * - PMOS pu and pd, each
      - 1 finger of 3.36/0.5
-     - 6 fingers of 3.36/0.5
+     - 19 fingers of 3.36/0.5
+     - 56 fingers of 3.36/0.5
    * - feedback PMOS pf
      - 1 finger of 3.36/0.5
-     - 6 fingers of 3.36/0.5
+     - 19 fingers of 3.36/0.5
+     - 56 fingers of 3.36/0.5
 
 Every PMOS is at least 3.36 um wide, eight times the width floor, so a PMOS cut to one
 eighth still has a model. The design loader refuses a narrower one.
@@ -74,35 +79,33 @@ eighth still has a model. The design loader refuses a narrower one.
 How the goals pull against each other
 -------------------------------------
 
-The ring sweep shows three trades. The PMOS length sets the sf clock against fs. At
+The ring sweep (doc/ring_sweep_sky130.rst, with 1 pF on each phase and the earlier buffer
+of one untapered stage) shows three trades. The PMOS length sets the sf clock against fs. At
 0.35 um and 0.4 um the ring is dead at fs, where the lvt PMOS leaks through every stage,
 and at 0.45 um the sf clock rises from 0.55 kHz to 0.91 kHz, but none of the three
 buffers tried with that ring keeps both sf and fs at 0.90. The buffer ratio sets the sf
 swing against the fs swing. More buffer NMOS pulls ck and ckb down at fs but leaks
 against the weak PMOS at sf, and its larger gate loads b0, whose rising edge is slowest
-at sf. The buffer's drive costs input current at fs, which is 188 nA for the chosen
-buffer against 157 nA for one two thirds its size.
+at sf. The buffer's drive costs input current at fs, which is 188 nA for the buffer that
+the sweep chose against 157 nA for one two thirds its size.
 
-We chose the slower ring at 0.5 um because it is the only length in the sweep that
-keeps 0.90 of VIN at every corner with margin. Its sf clock, 0.46 kHz after
-extraction, is well below the 1.5 kHz at sf with which the pump probe of the tool notes
-reached its first pulse in time. The ratio search of the sizing core looked for a faster
-ring with full and P-side Schmitt buffers and found none in its grid that meets the pump
-probe's clock floors with a swing of 0.92 at every corner, so these sizes stay. Sizing the
-ring, its buffer and the pump together is the next step.
+The ring sweep chose the slower ring at 0.5 um because it was the only length in the sweep
+that kept 0.90 of VIN at every corner with margin under 1 pF. The ratio search of the sizing
+core found no faster ring in its grid that meets the pump probe's clock floors with a swing of
+0.92 at every corner. The joint search below kept this ring and sized the buffer with the pump.
 
 Buffer under the pump
 ---------------------
 
 The pump is a heavy load on the buffer. Each flying capacitor passes the pumped charge on,
-and the phase that drives it sources that charge through its pull-up while it is high. We
-ran benches/osc_pump.sp, the osc bench with a copy of the committed pump, the hold
-capacitor and the 10 pF gate on the clock, with ``signoff sim`` on the extracted layout. The
-committed buffer then swings only 0.27 of VIN at sf, against 0.94 with 1 pF.
+and the phase that drives it sources that charge through its pull-up while it is high and
+sinks it through its pull-down while it is low. Under a copy of the earlier eight-stage
+Dickson pump (designs/sky130_dickson.toml), the earlier buffer of 6 pull-up and 36 pull-down
+fingers swung only 0.27 of VIN at sf on the extracted layout, against 0.94 with 1 pF.
 
 The chain model (kumo_kick/chain.py) runs one period of the ring node n0 from the ring model
 and steps every buffer stage together with every pump node, so the clock levels are those
-that the buffer holds while it sources the pumped charge. A Dickson pump's elements come
+that the buffer holds while it moves the pumped charge. A Dickson pump's elements come
 from its transfer tables. A switched pump's transistors join the buffer's circuit on the
 device tables (doc/pump.rst, section on switched stages).
 
@@ -113,15 +116,13 @@ strongest at sf, where the PMOS is weakest, so each corner keeps one strong path
 output, and the small PMOS leaks little at fs, where the clock is fastest.
 ``kick joint --kit sky130`` ran 528 candidates over six rings, four buffers and 22 switched
 pumps, first at sf and fs and then at all five corners for the eight that came closest
-(doc/joint_sky130.rst). It chose the ring of the earlier joint design, output stages of 108
-NMOS fingers of 5/0.5 and 56 fingers each of pu, pd and pf of 3.36/0.5 behind a taper stage
-of a third their size, and a pump of three stages of 2 x 5 pF. The pump's switches are
-8 x 10/0.5 NMOS and 1 x 3.36/2 PMOS, its diodes 8 x 10/0.5 NMOS, and the hold capacitor is
-2 pF. These sizes are in designs/sky130_joint.toml.
+(doc/joint_sky130.rst). It chose the sizes of the table above and a pump of three stages of
+2 x 5 pF. The pump's switches are 8 x 10/0.5 NMOS and 1 x 3.36/2 PMOS, its diodes
+8 x 10/0.5 NMOS, and the hold capacitor is 2 pF.
 
 The table gives the chosen sizes at each corner at 200 mV. The model's figures and ngspice's
 come from ``kick chain-accept --kit sky130``, which runs kick_ring driving kick_pump for 20 ms
-with benches/pump.sp and reads ck over the osc bench's window from 6.6 to 13.2 ms. The
+with benches/pump.sp and reads ck over a late window of the charging, 6.6 to 13.2 ms. The
 open-circuit output, the input current, the 400 mV figures and the figure that binds come
 from the model in ``kick joint``, whose run ends at 15 ms.
 
@@ -215,95 +216,71 @@ rating of the devices on VCP. One microsecond after VCP crosses 0.52 V it has ri
 to 0.549 V, so a detector that turns VG on within 1 us of its trip holds VCP below 0.65 V
 at every corner when the pulse starts. In ngspice VCP crosses 0.52 V after 26 us at ff to 226 us at sf.
 
-On the extracted layout of the earlier joint sizes, a Dickson pump of 8 x 3 pF behind a
-buffer of 48 pull-up fingers, benches/osc_pump.sp gave a swing of 0.963 of VIN at sf and
-0.946 at fs, with 853 nA of input current at fs, in ``signoff sim`` with kick_pump as a cell
-without layout. With the step that the bench now takes from its probed
-clock, one run took the times below, each on one core of a host whose 8 cores were all
-busy with other runs. The length stays six periods of the sf clock at every corner, so the
-fast corners pay for their many periods.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - tt
-     - ss
-     - ff
-     - sf
-     - fs
-   * - seconds
-     - 121
-     - 44
-     - 528
-     - 167
-     - 294
-   * - swing, share of VIN
-     - 0.991
-     - 0.988
-     - 0.993
-     - 0.963
-     - 0.945
-
-The five corners take about 1150 s of processor time and the 40 mismatch samples at tt
-about 4800 s, so the spec check with this bench would take about 50 minutes on two cores.
-That does not fit the budget of the section below, so designs/sky130.toml and signoff's osc
-bench stay as they are, and both items stand in signoff/pending.
+The osc bench reads the clock earlier, from 2.2 to 6.6 ms, where the pump draws more charge
+(section Osc bench). There the chain model is more pessimistic at fs than ngspice. It gives a
+swing of 0.861 of VIN (doc/fault_prediction_sky130.rst, clean chain), where the osc bench on
+the extracted layout reads 0.911 (doc/bench_steps_sky130.csv). The joint search held the swing
+over the late window, where the model gives 0.900 at fs. This miss stands in signoff/pending.
 
 Osc bench
 ---------
 
-benches/osc.sp steps vin from 0 to the corner's supply and loads each clock phase with
-1 pF, which stands for the pump's pumped charge and the bottom plates of its flying
-capacitors. signoff gives a deck its VIN but not its corner, and the clock moves by a
-factor of 40 between corners, so the bench finds its own time step. A probe run at a
-coarse step, 0.5 us at 200 mV, stops at the third rising crossing of half of VIN on ck
-and takes the clock period from its first and third crossings. The main run takes a
-step of 1/400 of that period and stops at its sixth rising crossing. Crossings count
-only once VIN has finished its 10 us ramp. The first three settle the ring, and the
-figures are read over the three whole periods after them: the peak-to-peak swing of ck
-as a share of VIN with meas MAX and MIN on the simulator's own points, the frequency
-from the crossings that bound the window, and the mean input current with meas AVG.
-oscillates is 1 when the swing is at least 0.90.
+benches/osc.sp judges the clock under its real load. It steps vin from 0 to the corner's
+supply, and ck and ckb drive a copy of kick_pump with the hold capacitor and the 10 pF gate
+of the start-up switch on VCP, which starts from 0 V. signoff takes the copy from the pump's
+schematic netlist through the include of signoff/startup_sky130.toml, because kick_pump has no
+layout yet. The bench prints the peak-to-peak swing of ck as a share of VIN (meas MAX and MIN
+on the simulator's own points), the clock frequency from the rising crossings of the swing's
+middle, and the mean input current, which includes what the pump draws through its first
+stage. oscillates is 1 when the swing is at least 0.90.
 
-Both runs stop from the control script at their edges, so a corner pays for its own
-six periods and not for the slowest corner's. The cap on both runs is ten periods of
-the sf clock at 200 mV. A ring that gives no such edges before the cap, or swings less
-than 0.1 of VIN, is read over the late half of its run with a frequency of 0, so a dead
-ring prints a failing swing and never voids the run. The cap and the probe step follow
-VIN by the ring's period against VIN relative to 200 mV, taken between a subthreshold
-slope of 36 mV and the milder 60 mV that the ring shows above 200 mV. The cap takes the
-slower of the two and the probe step the faster, so the 400 mV clock, 30 to 50 times
-faster than at 200 mV, is sampled at least as finely as the 200 mV one. A VIN that is
-not above 0 V, a transient that ngspice gives up, or a loop that passes its count of
-edges ends the bench without figures, so the run fails instead of printing a number.
+The window has to lie inside the pump's charging, so the run is counted in periods of the
+slowest corner, sf, whose clock under the pump is 0.46 kHz after extraction. The bench lets
+the ring start for one such period of 2.2 ms and reads the next two, from 2.2 to 6.6 ms at
+200 mV. That is early in the charge, where the pump draws the most and the clock sags the
+most. At fs ck's low level still falls from 18.8 mV in the first half of the window to
+16.1 mV in the second, so a window of one period would read 0.897 there instead of 0.911.
+Both figures are from single runs of the bench on the extracted layout with ngspice, the
+second the one in doc/bench_steps_sky130.csv.
 
-The probe step is finer than the SKY130 ring needs. Probes of 1 to 5 us stopped the
-SG13G2 ring with Timestep too small at the inner node of a Schmitt stage, and 0.5 us
-runs it at every corner but ff, where ngspice stops it at any step we tried. That miss
-is listed in signoff/pending.
+signoff gives a deck its VIN but not its corner, and the clock moves by a factor of 40
+between corners, so the bench finds its own time step. A probe run at 0.5 us, at 200 mV,
+measures the period of ring node n0 up to its third rising edge. n0 is probed rather than
+ck, because under the pump ck can sag so far that it never crosses half of VIN. The main run
+then steps at a hundredth of that period, or at 1/440 of the sf period where the probe finds
+no period. The lengths and steps follow VIN by the ring's period against VIN relative to
+200 mV, taken between a subthreshold slope of 36 mV and the milder 60 mV that the ring shows
+above 200 mV. The lengths take the slower of the two and the steps the faster. A dead ring
+prints a swing under 0.1 of VIN and a frequency of 0, and never voids the run. A VIN that
+is not above 0 V or a probe loop past its count ends the bench without figures.
 
-The bench with the pump as its load, benches/osc_pump.sp, and the pump bench,
-benches/pump.sp, take their step the same way, from ring node n0, which crosses half of
-VIN even where ck sags under the pump. Their probe also steps at 0.5 us at 200 mV. Their
-length stays counted in periods of the sf clock, because their window has to lie inside
-the pump's charging. They take 100 points per period. The pump bench also prints the first
-crossing of a lower trip, 0.45 V, and its VCP is the mean over the last period of the
-probed clock.
+benches/ring.sp is the ring alone with 1 pF on each phase. The ring sweep, the ratio search's
+acceptance bisections and the ring model's benchmark run it. It stops at the sixth rising
+edge of ck, reads the three whole periods after the first three, and caps its run at ten
+periods of the sf clock, so a corner pays for its own six periods. The probe step is finer
+than the SKY130 ring needs. Probes of 1 to 5 us stopped the SG13G2 ring with Timestep too
+small at the inner node of a Schmitt stage, and 0.5 us runs it at every corner but ff,
+where ngspice stops it at any step we tried. That miss is listed in signoff/pending.
 
-``make bench-steps`` runs each of the three benches with its own settings and with a
-step ten times finer on the same netlist at every corner, the osc bench on the
-extracted kick_ring and with ten settling edges in its fine run, and writes the figures
-of both to doc/bench_steps_sky130.csv. tests/test_bench_steps.py holds every figure of
-the chosen settings to the fine run: the swing within 0.005 of VIN, the clock and the
-times to both trips within 1 %, the input current within 2 %, and VCP and the clock levels
-within 3 mV. Each tolerance is at most half of the error that it must catch: a swing off
-by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. The
-benches with the pump run on the complementary joint sizes. In the committed run every
-figure lies inside its tolerance. The closest are the clock at sf and 400 mV, 0.81 % off
-the fine run, the time to 0.45 V at fs, 0.73 % off, and the input current under the pump
-at tt, 0.68 % off. The fine runs took 55 s to 71 minutes each, the osc bench under the pump
-at ff the longest, on a host busy with other runs.
+The pump bench, benches/pump.sp, takes its step the same way as the osc bench, from n0,
+with 100 points per period. It also prints the first crossing of a lower trip, 0.45 V, and
+its VCP is the mean over the last period of the probed clock.
+
+``make bench-steps`` runs each of the three benches with its own settings and with a step
+ten times finer on the same netlist at every corner, the ring bench on the extracted
+kick_ring with ten settling edges in its fine run, the osc bench on the extracted kick_ring
+with the schematic kick_pump as signoff runs it, and the pump bench on the schematics. It
+writes the figures of both to doc/bench_steps_sky130.csv. tests/test_bench_steps.py holds
+every figure of the chosen settings to the fine run: the swing within 0.005 of VIN, the clock
+and the times to both trips within 1 %, the input current within 2 %, and VCP and the clock
+levels within 3 mV. Each tolerance is at most half of the error that it must catch: a swing
+off by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. In
+the committed run, which took 2056 s with four workers, every figure lies inside its
+tolerance. The closest are the time to 0.45 V at fs, 0.73 % off the fine run, the input
+current of the ring bench at tt and 400 mV, 0.70 % off, and the ring bench's clock at sf and
+400 mV, 0.63 % off. The osc bench's swing at fs lies 0.0011 from its fine run. One chosen run
+of the osc bench took 48 to 141 s, and its fine runs 120 to 1048 s, on a host busy with other
+runs.
 
 CI time
 -------
@@ -417,9 +394,16 @@ Layout
 The layout is drawn by kumo_kick/layout/ on our own laygo2 technology. Every stage is a
 column with its PMOS row over a band of met2 tracks and its NMOS row, between a vin
 n-tap rail and a vss p-tap rail. The ring is folded in the order 0, 10, 1, 9, and so on,
-so that no ring wire spans more than two stages, and the buffer sits left of stage 0.
-All 11 ring stages are the same placement, and each device row ends in a shorted dummy
-at both sides. vin and vss are labelled on the met1 rails, ck and ckb on met2.
+so that no ring wire spans more than two stages. All 11 ring stages are the same placement,
+and each device row ends in a shorted dummy at both sides.
+
+The output stages are too long for one tier beside the ring, so the cell has three tiers.
+The ring and b0 sit in the bottom tier. b2 and b3 each take a tier of
+their own above it, each beside one half of b1, so the two clock phases see the same
+placement, the same wiring and the same neighbours. Every other tier is flipped, so that
+neighbouring tiers share a rail. The nets between tiers run on met1 wires at the cell's
+left edge, and the rails of each supply are joined on met2 at its right edge. vin and vss
+are labelled on the met1 rails of the bottom tier, ck and ckb on met2.
 
 Results
 -------

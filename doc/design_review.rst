@@ -146,13 +146,13 @@ Limits, errors and mode changes
    * - L10
      - A swing met on the ring alone could drop once the pump loads the clock.
      - minor
-     - It does. Under a copy of the pump, the committed buffer swings 0.27 of VIN at sf
-       on the extracted layout. The chain model steps the buffer with the pump, and
-       the joint search chose a tapered buffer that keeps 0.96 at sf and 0.95 at fs
-       under the pump there. signoff's osc bench keeps 1 pF per phase until those sizes
-       and the pump-loaded bench fit CI's time.
-     - benches/osc_pump.sp; doc/joint_sky130.rst; pending: kick:miss:osc_pump_load_sky130,
-       kick:miss:joint_sizes_sky130
+     - It does. Under a copy of the earlier Dickson pump, the earlier buffer swung 0.27 of
+       VIN at sf on the extracted layout. The chain model steps the buffer with the pump,
+       and the joint search chose a tapered buffer. signoff's osc bench now loads the clock
+       with a copy of kick_pump and reads it early in the charge, where the extracted
+       layout swings 0.959 of VIN at sf and 0.911 at fs.
+     - benches/osc.sp in ``signoff run``; doc/joint_sky130.rst; pending:
+       kick:miss:chain_swing_early_fs_sky130
    * - id
      - failing case
      - severity
@@ -188,15 +188,15 @@ Limits, errors and mode changes
      - minor
      - The chain model takes the pump itself as the load, and the joint search bounds
        the input current at every corner. The joint sizes draw 966 nA at fs on the
-       model. The earlier Dickson joint sizes drew 851 nA there on the model and
-       854 nA in the extracted osc bench under the pump.
-     - doc/joint_sky130.rst; benches/osc_pump.sp
+       model and 963 nA in the extracted osc bench from 2.2 to 6.6 ms.
+     - doc/joint_sky130.rst; benches/osc.sp in ``signoff run``
    * - B5
      - The benches at all five corners may not fit CI's 60 minutes on two cores.
      - serious
      - Bench lengths are counted in periods of the slowest corner, and one extracted
-       run of the osc bench is timed at every corner.
-     - osc bench timing in the ring sweep report
+       run of the osc bench under the pump is timed at every corner. It settles for one
+       such period and reads two, so that its 40 mismatch samples fit.
+     - doc/design.rst, sections Osc bench and CI time; doc/bench_steps_sky130.csv
    * - B6
      - cap_cmim on SG13G2 is about 1.5 fF/um2, so the capacitors take a third more
        area than on SKY130.
@@ -265,7 +265,7 @@ Review of the detector and chain plan
        search sizes the buffer's output stages and a taper stage with the pump. The
        clock's high level agrees with ngspice within 7.9 mV in all 20 cases.
      - doc/chain_acceptance_sky130.csv; tests/test_chain_acceptance.py; pending:
-       kick:miss:chain_switched_sky130, kick:miss:osc_pump_load_sky130
+       kick:miss:chain_switched_sky130, kick:miss:chain_swing_early_fs_sky130
    * - C3
      - With few stages the open-circuit output at ss and fs sits close to the trip.
      - serious

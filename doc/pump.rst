@@ -148,7 +148,7 @@ The chosen stage
 ``kick joint --kit sky130`` chose three complementary stages of 2 x 5 pF, with NMOS switches of
 8 x 10/0.5, PMOS switches of 1 x 3.36/2 and NMOS diodes of 8 x 10/0.5, and a 2 pF hold
 capacitor, driven by the joint ring and a buffer of 56 pull-up and 108 pull-down fingers
-(designs/sky130_joint.toml and doc/joint_sky130.rst). The section on the buffer under the pump
+(designs/sky130.toml and doc/joint_sky130.rst). The section on the buffer under the pump
 in doc/design.rst gives its loaded clock, its times to 0.45 and 0.52 V from the chain model and
 ngspice, its open-circuit output, its input current and the figure that binds at each corner.
 designs/sky130.toml now holds these sizes. The earlier SKY130 chain, with the eight-stage Dickson
