@@ -114,7 +114,7 @@ edge. The first-pulse time is when VCP first reaches the trip, and the count of 
 that the charge takes through the stages is part of it.
 
 The clock of each corner comes from the ring model of the base design's kick_ring, which the
-section on the model against ngspice names, with the osc bench's 1 pF on each phase, not from
+section on the model against ngspice names, with the ring bench's 1 pF on each phase, not from
 VIN. A pump loads the buffer far more than that at sf, so the model's clock is that of an
 unloaded buffer until the buffer is modelled under the pump.
 

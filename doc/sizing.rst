@@ -129,7 +129,7 @@ Only two rings of the grid reach it (12 x 5/0.5 NMOS under a 3.36/0.4 PMOS pair,
 8 x 5/0.5 under two 3.36/0.45), and with every buffer variant tried they either swing short of
 0.92 at sf or fs or exceed 500 nA at fs. The committed ring's model clock at ss is 1.41 kHz.
 This is listed in signoff/pending as kick:miss:ring_clock_floor_sky130. The joint sizing of
-ring, buffer and pump, with tapered buffers and the pump's own bound, takes it up next.
+ring, buffer and pump (doc/joint_sky130.rst) kept this ring and tapered its buffer.
 
 .. list-table:: Committed SKY130 ring at 27 C, clock, swing and current at 200 mV
    :header-rows: 1
@@ -142,40 +142,45 @@ ring, buffer and pump, with tapered buffers and the pump's own bound, takes it u
      - swing, model, share of VIN
      - input current, model, nA
    * - tt
-     - 94.0
-     - 92.5
-     - 7.41
-     - 6.3
+     - 101.2
+     - 100.0
+     - 7.40
+     - 6.30
      - 1.00
-     - 14.3
+     - 45.6
    * - ss
-     - 106
-     - 105.0
+     - 94.6
+     - 95.0
      - 1.41
      - 1.25
      - 1.00
-     - 2.26
+     - 6.10
    * - ff
-     - 112
-     - 110.0
+     - 123.3
+     - 122.5
      - 24.5
      - 20.3
      - 1.00
-     - 80.8
+     - 327
    * - sf
-     - 195
-     - 192.5
-     - 0.603
+     - 157.0
+     - 157.5
+     - 0.604
      - 0.547
-     - 0.918
-     - 1.39
+     - 0.979
+     - 3.52
    * - fs
-     - 187
-     - 180.0
+     - 193.6
+     - 190.0
      - 11.5
-     - 9.68
+     - 9.69
      - 0.955
-     - 188
+     - 972
+
+The table is of the ring with the tapered buffer of the joint search (doc/design.rst,
+section Buffer under the pump) and 1 pF on each phase, from doc/ring_acceptance_sky130.csv. At fs
+the ring and its buffer need 190 mV in ngspice to swing 0.90 of VIN with 1 pF, 10 mV under
+the nominal input.
 
 On SG13G2 the search chose an 11-stage P-side Schmitt ring of six 4/0.5 um PMOS fingers per
 device over a stack of nine 2/2 um NMOS, with a P-side Schmitt buffer of twice its PMOS width
@@ -256,20 +261,28 @@ and corners.
      - SKY130
      - SG13G2
    * - tt
-     - +2.7 mV (ratio doubled)
+     - -2.0 mV (ratio halved)
      - -1.5 mV (ratio halved)
    * - ss
-     - +4.8 mV (ratio doubled)
+     - +0.9 mV (ratio halved)
      - -3.5 mV (ratio doubled)
    * - ff
-     - +3.0 mV (ratio doubled)
+     - +3.3 mV (ratio doubled)
      - -3.6 mV (committed)
    * - sf
-     - +15.6 mV (ratio doubled)
+     - +3.8 mV (ratio doubled)
      - -2.2 mV (ratio doubled)
    * - fs
-     - +13.8 mV (ratio doubled)
+     - +25.0 mV (ratio doubled), over the tolerance
      - +2.1 mV (ratio doubled)
+
+The SKY130 figures are from ``kick accept --kit sky130`` on the tapered buffer, 128 ngspice runs
+in 1630 s with three workers. With the ratio doubled, at fs the model's ck makes no rising edge
+at 200 mV while the ring runs, and its timed bisection between 200 and 400 mV ends at 250 mV,
+where ngspice finds 225 mV. That miss is listed in signoff/pending. A timed run of the model
+now ends without a clock once ring node n0 has risen fifteen times with fewer than five
+rising edges of ck, or at the ring bench's cap, and the bisection takes such a run as short
+of the swing.
 
 In the first ``kick accept`` run on SKY130, the model's static minimum supply alone missed by
 25 mV on the ring with its ratio doubled at sf, where the buffer is too weak for the faster ring

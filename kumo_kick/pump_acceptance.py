@@ -340,7 +340,7 @@ def check_cases(kit_name, rows, path):
 
 @functools.lru_cache(maxsize=None)
 def ring_clock(kit_name, corner):
-    """The clock of the base design's ring at a corner from the ring model, with the osc bench's load."""
+    """The clock of the base design's ring at a corner from the ring model, with the ring bench's load."""
     _, ring_sizes, buffer_sizes, _ = design.load(kit_name, base_design(kit_name))
     candidate = search.Candidate(ring=ring_sizes, buffer=buffer_sizes)
     figures = search.timed_figures(kit_name, candidate, [corner], search.CLOCK_LOAD_F)[corner]

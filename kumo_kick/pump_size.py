@@ -199,7 +199,7 @@ def page(kit_name, outcome, chosen, needed, searched, seconds, workers):
              "We held %d pumps with the transfer stage of designs/%s, %s,"
              % (searched, pump_acceptance.BASE_DESIGNS[kit_name], outcome.sizes.transfer),
              "to three figures at every corner, on the pump model with the clock that the ring model predicts",
-             "for that design's kick_ring with the osc bench's 1 pF on each phase. The first pulse is the time",
+             "for that design's kick_ring with the ring bench's 1 pF on each phase. The first pulse is the time",
              "VCP takes from 0 V to %.2f V, loaded by the hold capacitor and the 10 pF gate, and must be at most"
              % TRIP_V,
              "%g ms. The open-circuit output must be at least %.2f V. The flying and hold capacitors must fit in"
