@@ -408,12 +408,11 @@ are labelled on the met1 rails of the bottom tier, ck and ckb on met2.
 Results
 -------
 
-Figures from ``signoff run signoff/startup_sky130.toml`` on the layout built from the
-committed design file, with the earlier osc bench of 13.2 ms at a 0.5 us step. The run in
-.ci/run at commit c4db764, with the bench that probes its own step, gave the same swings to
-the two decimals shown: 1.017, 1.013, 1.009, 0.935 and 0.985 at tt, ss, ff, sf and fs, 40
-of 40 samples oscillating, and 0.967 at 120 mV. DRC found no violation, LVS matched 240 devices and 4 ports, and
-extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
+Figures from ``signoff run signoff/startup_sky130.toml --only spec`` and its drc, lvs and pex
+groups on the layout built from designs/sky130.toml, with the osc bench under the pump on the
+extracted kick_ring. DRC found no violation, LVS matched 777 devices and 4 ports, and
+extraction found 1105 fF of wiring. The cell is 162.4 by 37.0 um, 6010 um2. The input current
+includes what the pump draws from VIN over the window.
 
 .. list-table::
    :header-rows: 1
@@ -423,26 +422,29 @@ extraction found 425 fF of wiring. The cell is 190.2 by 12.4 um, 2360 um2.
      - clock, kHz
      - input current, nA
    * - tt
-     - 1.02
-     - 5.30
-     - 13.4
+     - 0.998
+     - 5.31
+     - 48.8
    * - ss
-     - 1.01
-     - 1.03
-     - 2.1
+     - 0.989
+     - 1.04
+     - 9.1
    * - ff
-     - 1.01
+     - 0.999
      - 17.4
-     - 76.9
+     - 322.8
    * - sf
-     - 0.94
-     - 0.46
-     - 1.3
+     - 0.959
+     - 0.462
+     - 6.4
    * - fs
-     - 0.99
-     - 8.11
-     - 186.4
+     - 0.911
+     - 8.13
+     - 962.8
 
-All 40 mismatch samples at tt oscillate, with swings from 1.015 to 1.019. At 120 mV and
-tt the swing is 0.97 of VIN at 1.05 kHz, which meets the stretch row. A swing a little
-above 1 means that ck overshoots the rails on its edges.
+All 40 mismatch samples at tt oscillate, with swings from 0.997 to 0.999. At 120 mV and tt
+the swing is 0.943 of VIN at 1.05 kHz, which meets the stretch row. fs binds, with 0.011 of
+VIN to spare. There ck's low level stays 16 mV above ground at the end of the window and
+19 mV above it in its first half (section Osc bench). The input current at fs, 963 nA over the window, is close
+to the 1000 nA of the input-current row, which the supply bench will judge over the whole
+start-up.

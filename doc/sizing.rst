@@ -303,10 +303,10 @@ the corner where the second moves the model most.
      - SKY130
      - SG13G2
    * - ring stages' PMOS doubled in the model (ring_stage_ratio_doubled)
-     - +26.3 mV at fs, caught
+     - +29.2 mV at sf, caught
      - -26.1 mV at sf, caught
    * - every PMOS doubled in the model, buffer too (ring_ratio_doubled)
-     - +26.3 mV at fs, caught
+     - +35.0 mV at fs, caught
      - -9.2 mV at sf, not caught
 
 Both are caught on SKY130, with little room. On SG13G2 the buffer's doubled PMOS offsets the
@@ -316,8 +316,8 @@ kick:miss:ring_ratio_fault_sg13g2, and its test is kept as an expected failure.
 
 The frequency and input current that signoff does not re-simulate are compared at one point
 per kit, the committed design at tt and 200 mV, with the bisection's first run. The model's
-clock runs fast, 7.41 kHz against 6.30 kHz on SKY130 and 11.6 kHz against 10.8 kHz on SG13G2.
-Its input current agrees within a few percent, 14.3 nA against 14.2 nA on SKY130 and 22.4 nA
+clock runs fast, 7.40 kHz against 6.30 kHz on SKY130 and 11.6 kHz against 10.8 kHz on SG13G2.
+Its input current agrees within a few percent, 45.6 nA against 44.6 nA on SKY130 and 22.4 nA
 against 21.9 nA on SG13G2. The test holds the clock within 1.3 times and the current within
 1.25 times, which fails a factor of 2 either way or a current of the wrong sign. Over every
 corner and design of the acceptance files the model's clock is 1.10 to 1.21 times the ngspice

@@ -13,8 +13,8 @@ from conftest import CASES, ROOT
 KITS = ("sky130", "sg13g2")
 
 # The model's clock and input current at tt, 200 mV, must lie within these factors of the
-# ngspice figures either way. In the committed runs the model's clock was 1.18 times the
-# ngspice clock on SKY130 and 1.07 times on SG13G2, and its current 1.01 and 1.02 times.
+# ngspice figures either way. In the committed runs the model's clock was 1.17 times the
+# ngspice clock on SKY130 and 1.07 times on SG13G2, and its current 1.02 times on both.
 # From those ratios a further error of 2 either way, or a current of the wrong sign, fails.
 FREQUENCY_FACTOR = 1.3
 CURRENT_FACTOR = 1.25
