@@ -286,15 +286,14 @@ CI time
 -------
 
 .ci/run must end within 60 minutes on a two-core machine. We ran it on a clean clone of
-commit c4db764 with an empty HOME, held to two cores of an 8-core host with taskset, and
-stamped each line of its output with the seconds since the start. It passed in 531 s.
+commit 7ea528a with an empty HOME, held to two cores of an 8-core host with taskset, and
+stamped each line of its output with the seconds since the start. It passed in 1985 s.
 pytest wrote a JUnit report for the test times, which we asked for through PYTEST_ADDOPTS
-from outside .ci/run. A test file's time is the sum of its
-tests on the one test process that ran the file, and two such processes run side by
-side, so the files add up to more than the wall time of make test. The osc bench's
-times are those of single ngspice runs, from the files of each run folder, and signoff
-runs two of them side by side. The budget column gives each stage about twice what it
-took.
+from outside .ci/run. A test file's time is the sum of its tests on the one test process
+that ran the file, and two such processes run side by side, so the files add up to more
+than the wall time of make test. The osc bench's times are those of single ngspice runs,
+from the files of each run folder, and signoff runs two of them side by side. The budget
+column gives each stage about one and a half times what it took.
 
 .. list-table::
    :header-rows: 1
@@ -303,90 +302,55 @@ took.
      - seconds in the run
      - budget, seconds
    * - make: virtual environment, device tables, netlists and layout
-     - 121
-     - 240
+     - 180
+     - 270
    * - make test, whole, on two test processes
-     - 228
      - 480
-   * - tests/test_ring_acceptance.py
-     - 106
-     - 180
+     - 720
    * - tests/test_osc_bench.py
-     - 83
-     - 150
-   * - tests/test_pump_acceptance.py
-     - 50
-     - 90
-   * - tests/test_faults.py
-     - 43
-     - 90
-   * - tests/test_pump_bench.py
-     - 40
-     - 80
-   * - tests/test_bisect.py
-     - 32
-     - 60
-   * - the other test files together
-     - 89
-     - 150
-   * - signoff drc, lvs and pex
-     - 6
-     - 60
-   * - osc bench at tt, 200 mV
-     - 5
-     - 15
-   * - osc bench at ss, 200 mV
-     - 12
-     - 30
-   * - osc bench at ff, 200 mV
-     - 4
-     - 15
-   * - osc bench at sf, 200 mV
-     - 13
-     - 30
-   * - osc bench at fs, 200 mV
-     - 5
-     - 15
-   * - osc bench at tt, 120 mV
-     - 5
-     - 15
-   * - mismatch run, 40 samples at tt
-     - 196
      - 360
+     - 540
+   * - tests/test_ring_acceptance.py
+     - 136
+     - 200
+   * - tests/test_pump_bench.py
+     - 105
+     - 160
+   * - tests/test_osc_signoff.py
+     - 71
+     - 110
+   * - the other test files together
+     - 260
+     - 390
+   * - signoff drc, lvs and pex
+     - 8
+     - 60
+   * - osc bench at tt, ss, ff, sf and fs, 200 mV
+     - 71, 51, 149, 75 and 63
+     - 110, 80, 220, 110 and 100
+   * - osc bench at tt, 120 mV
+     - 50
+     - 80
+   * - mismatch run, 40 samples at tt, 39 to 71 s each
+     - 1977
+     - 2970
    * - signoff spec check, whole
-     - 124
-     - 300
-   * - signoff faults, four entries
-     - 58
-     - 180
+     - 1238
+     - 1860
+   * - signoff faults, five entries
+     - 86
+     - 130
    * - whole run
-     - 531
-     - 1260
+     - 1985
+     - 2980
 
-The budgets add up to 21 minutes. Earlier CI hosts ran the same steps up to 1.8 times
-slower than this one, so we keep today's stages within 30 minutes, and the other 30
-minutes of CI's 60 are held for the benches still to come: the detect, pulse and supply
-benches at five corners, the 400 mV row, the osc bench under the pump with its mismatch
-samples, and the chain's faults. The osc bench under the pump does not fit that share yet
-(see Buffer under the pump).
-
-A run in the same way at commit bb97cdf, with the switched pump stages, took 780 s. make took
-155 s, of which the device tables took 114 s, now with ten body biases. The tests took 380 s,
-signoff's spec check 154 s and its faults, now five entries, 86 s. That run failed only in
-the bench-step test, whose file was renewed afterwards. One file went past its budget. The
-SG13G2 chain in tests/test_pump_bench.py now runs to its end instead of stopping early, and
-took 131 s of the file's 200 s, so it now runs one sf period, 51 s on one core.
-
-On the same host, held to two cores in the same way, the steps of .ci/run took 2349 s at
-commit a24e8c8, before these changes: make 129 s, the tests 996 s in one process, and
-signoff 1224 s, of which the spec check took 1012 s and the faults 211 s. Four changes
-make the difference. The osc bench runs its own corner's six periods with a step from its
-probed clock, instead of 13.2 ms at 0.5 us at every corner. The ring model runs a design's
-corners side by side and builds each corner's tables once, and the pump model steps its
-nodes on plain lists. Together with SG13G2 fault tests that run the patched model at sf
-alone, where the fault bites or its miss is measured, that took the three test files that
-run the two models (the faults and the ring and pump acceptance) from 649 s to 199 s. The
-tests run in one process per core.
+The osc bench under the pump takes most of the run. Its 40 mismatch samples at tt cost
+about 50 s each, against about 5 s with the earlier bench of 1 pF a phase, because the pump
+adds its charging to the run and the tapered buffer has 656 fingers where the earlier one
+had 119. Of that test file's 360 s, 270 s went to the dead even ring, which runs to the
+bench's cap. It now takes the earlier design's buffer and ran in 46 s alone. The budgets
+add up to about 50 minutes, which leaves about 10 minutes of CI's 60 for the detect, pulse
+and supply benches and the chain's faults.
 
 Layout
 ------

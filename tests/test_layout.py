@@ -6,7 +6,7 @@ import pytest
 
 from kumo_kick import design, kits, layout, netlist
 from kumo_kick.design import Size, StageSizes
-from kumo_kick.layout.ring import StageDevices, split
+from kumo_kick.layout.ring import RingLayout, StageDevices, read_netlist, split
 from kumo_kick.layout.sky130 import LAYERS
 
 DESIGN = design.DESIGNS / "sky130.toml"
@@ -130,13 +130,26 @@ def test_short_buffer_stays_in_one_tier(tmp_path):
 
 
 def test_output_tiers_mirror_each_other(long_buffer):
-    """The two clock drivers' tiers are mirror images about the vss rail between them."""
-    gds = long_buffer[1]
+    check_mirrored_output_tiers(long_buffer[1])
+
+
+def test_committed_output_stages_mirror_each_other(built):
+    # b1 has 19 pull-up fingers, so its halves beside b2 and b3 differ by one, and the devices
+    # of the two tiers mirror each other from the output stages' start on.
+    assert tiers(built) == 3
+    drawn = RingLayout(*read_netlist(netlist.render("kick_ring", "sky130")))
+    starts = {tier.xs[tier.offsets[-1]] for tier in drawn.tiers[1:]}
+    assert len(starts) == 1
+    check_mirrored_output_tiers(built, starts.pop())
+
+
+def check_mirrored_output_tiers(gds, start=0):
+    """The two clock drivers' tiers are mirror images about the vss rail between them, right of start."""
     _, low, middle, high = rails(gds)
     centre = middle.center().y
     width = gds.top_cell().bbox().width()
-    below = db.Region(db.Box(0, low.center().y, width, centre))
-    above = db.Region(db.Box(0, centre, width, high.center().y))
+    below = db.Region(db.Box(start, low.center().y, width, centre))
+    above = db.Region(db.Box(start, centre, width, high.center().y))
     flip = db.Trans(db.Trans.M0, db.Vector(0, 2 * centre))
     for layer in ("diff", "poly", "licon1"):
         shapes = region(gds, layer)

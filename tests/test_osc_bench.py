@@ -71,8 +71,9 @@ def test_flat_clock_reads_dead(tmp_path):
 
 
 def test_dead_ring_reads_dead(tmp_path):
-    # an even ring latches, which is a real dead ring drawn from our own template
-    _, ring, buffer, _ = design.load("sky130")
+    # An even ring latches, which is a real dead ring drawn from our own template. The earlier
+    # design's buffer of a sixth of today's fingers keeps this run to the cap short.
+    _, ring, buffer, _ = design.load("sky130", design.DESIGNS / "sky130_dickson.toml")
     text = netlist.render("kick_ring", "sky130", ring=replace(ring, stages=10), buffer=buffer)
     figures = run_osc(text, tmp_path)
     assert figures["swing_frac"] < 0.05

@@ -549,6 +549,8 @@ class RingLayout:
         self.tiers = [Tier(index, pieces, len(channel_xs)) for index, pieces in enumerate(arrangement)]
         for tier in self.tiers:
             tier.place_columns(channel_xs, edge)
+        self.align_outputs()
+        for tier in self.tiers:
             pinned = [port for port in self.signal if self.pin_tier[port] == tier.index]
             tier.tracks, tier.track_count = assign_tracks(tier.net_spans(self.crossing, pinned))
         self.track_count = max(tier.track_count for tier in self.tiers)
@@ -568,6 +570,18 @@ class RingLayout:
         if self.joins:
             self.right = max(self.joins.values()) + pitch // 2
         self.top = max(max(tier.y("top"), tier.y(0)) for tier in self.tiers)
+
+    def align_outputs(self):
+        """Output stages in tiers of their own start at one x, so that ck's and ckb's drivers mirror each other.
+        The sections of the stage before them may differ by a finger where its count is odd, so a tier with the
+        narrower section moves right by the difference."""
+        outputs = self.tiers[1:]
+        if not outputs:
+            return
+        starts = [tier.xs[tier.offsets[-1]] for tier in outputs]
+        for tier, start in zip(outputs, starts):
+            shift = max(starts) - start
+            tier.xs = tier.xs[:tier.first] + [x + shift for x in tier.xs[tier.first:]]
 
     def islands(self, row):
         return [island for tier in self.tiers for island in tier.islands(row)]
