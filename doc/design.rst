@@ -219,7 +219,7 @@ at every corner when the pulse starts. In ngspice VCP crosses 0.52 V after 26 us
 The osc bench reads the clock earlier, from 2.2 to 6.6 ms, where the pump draws more charge
 (section Osc bench). There the chain model is more pessimistic at fs than ngspice. It gives a
 swing of 0.861 of VIN (doc/fault_prediction_sky130.rst, clean chain), where the osc bench on
-the extracted layout reads 0.911 (doc/bench_steps_sky130.csv). The joint search held the swing
+the extracted layout reads 0.910 (doc/bench_steps_sky130.csv). The joint search held the swing
 over the late window, where the model gives 0.900 at fs. This miss stands in signoff/pending.
 
 Osc bench
@@ -240,8 +240,9 @@ the ring start for one such period of 2.2 ms and reads the next two, from 2.2 to
 200 mV. That is early in the charge, where the pump draws the most and the clock sags the
 most. At fs ck's low level still falls from 18.8 mV in the first half of the window to
 16.1 mV in the second, so a window of one period would read 0.897 there instead of 0.911.
-Both figures are from single runs of the bench on the extracted layout with ngspice, the
-second the one in doc/bench_steps_sky130.csv.
+Both figures are from single runs of the bench with ngspice on an extraction of the layout
+before its output tiers were aligned. On the committed layout the full window reads 0.910,
+with ck's low level at 16.1 mV (doc/bench_steps_sky130.csv).
 
 signoff gives a deck its VIN but not its corner, and the clock moves by a factor of 40
 between corners, so the bench finds its own time step. A probe run at 0.5 us, at 200 mV,
@@ -275,11 +276,11 @@ every figure of the chosen settings to the fine run: the swing within 0.005 of V
 and the times to both trips within 1 %, the input current within 2 %, and VCP and the clock
 levels within 3 mV. Each tolerance is at most half of the error that it must catch: a swing
 off by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. In
-the committed run, which took 2056 s with four workers, every figure lies inside its
+the committed run, which took 1317 s with six workers, every figure lies inside its
 tolerance. The closest are the time to 0.45 V at fs, 0.73 % off the fine run, the input
-current of the ring bench at tt and 400 mV, 0.70 % off, and the ring bench's clock at sf and
-400 mV, 0.63 % off. The osc bench's swing at fs lies 0.0011 from its fine run. One chosen run
-of the osc bench took 48 to 141 s, and its fine runs 120 to 1048 s, on a host busy with other
+current of the ring bench at tt and 400 mV, 0.71 % off, and the ring bench's clock at sf and
+400 mV, 0.66 % off. The osc bench's swing at fs lies 0.0011 from its fine run. One chosen run
+of the osc bench took 44 to 164 s, and its fine runs 86 to 767 s, on a host busy with other
 runs.
 
 CI time
@@ -375,7 +376,7 @@ Results
 Figures from ``signoff run signoff/startup_sky130.toml --only spec`` and its drc, lvs and pex
 groups on the layout built from designs/sky130.toml, with the osc bench under the pump on the
 extracted kick_ring. DRC found no violation, LVS matched 777 devices and 4 ports, and
-extraction found 1105 fF of wiring. The cell is 162.4 by 37.0 um, 6010 um2. The input current
+extraction found 1106 fF of wiring. The cell is 162.4 by 37.0 um, 6010 um2. The input current
 includes what the pump draws from VIN over the window.
 
 .. list-table::
@@ -402,12 +403,12 @@ includes what the pump draws from VIN over the window.
      - 0.462
      - 6.4
    * - fs
-     - 0.911
+     - 0.910
      - 8.13
      - 962.8
 
-All 40 mismatch samples at tt oscillate, with swings from 0.997 to 0.999. At 120 mV and tt
-the swing is 0.943 of VIN at 1.05 kHz, which meets the stretch row. fs binds, with 0.011 of
+All 40 mismatch samples at tt oscillate, with swings from 0.996 to 1.000. At 120 mV and tt
+the swing is 0.943 of VIN at 1.05 kHz, which meets the stretch row. fs binds, with 0.010 of
 VIN to spare. There ck's low level stays 16 mV above ground at the end of the window and
 19 mV above it in its first half (section Osc bench). The input current at fs, 963 nA over the window, is close
 to the 1000 nA of the input-current row, which the supply bench will judge over the whole

@@ -150,7 +150,7 @@ Limits, errors and mode changes
        VIN at sf on the extracted layout. The chain model steps the buffer with the pump,
        and the joint search chose a tapered buffer. signoff's osc bench now loads the clock
        with a copy of kick_pump and reads it early in the charge, where the extracted
-       layout swings 0.959 of VIN at sf and 0.911 at fs.
+       layout swings 0.959 of VIN at sf and 0.910 at fs.
      - benches/osc.sp in ``signoff run``; doc/joint_sky130.rst; pending:
        kick:miss:chain_swing_early_fs_sky130
    * - id
