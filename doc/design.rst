@@ -353,6 +353,13 @@ bench's cap. It now takes the earlier design's buffer and ran in 46 s alone. The
 add up to about 50 minutes, which leaves about 10 minutes of CI's 60 for the detect, pulse
 and supply benches and the chain's faults.
 
+A second run in the same way at commit fecae44, after the output tiers were aligned, passed
+in 2446 s. make took 174 s, the tests 407 s, signoff's spec check 1771 s and its faults 92 s.
+The mismatch samples took 51 to 113 s each, 3001 s in all, against 1977 s in the first run on
+the same host and the same two cores, so the spec check's time moves by about a third from
+run to run. In that run the mismatch samples went 31 s past their budget, and every other
+stage and the whole run stayed within theirs.
+
 Layout
 ------
 
