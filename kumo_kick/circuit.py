@@ -366,10 +366,9 @@ class Circuit:
         voltages = np.concatenate([fixed_values, np.asarray(start, dtype=float)], axis=1)
         capacitance = np.asarray(capacitance, dtype=float)
         largest_change = np.asarray(largest_change, dtype=float)
-        batch = fixed_values.shape[0]
-        largest_step = np.full(batch, np.inf) if largest_step is None else np.asarray(largest_step, dtype=float)
         free = self.free_index
         batch = voltages.shape[0]
+        largest_step = np.full(batch, np.inf) if largest_step is None else np.asarray(largest_step, dtype=float)
         times = [[0.0] for _ in range(batch)]
         history = [[voltages[run].copy()] for run in range(batch)]
         time, step = np.zeros(batch), np.full(batch, first_step)

@@ -230,34 +230,37 @@ def three_corners():
     return [ring.RingModel(parsed, tables.load("sky130", corner, root=BUILT), corner) for corner in ("tt", "ss", "sf")]
 
 
+# Static minimum supplies with the three ends of the bracket: the swing holds at the static
+# minimum at tt, reaches 0.90 below 200 mV at ss and only above it at sf.
+STATICS = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
+THRESHOLDS = {"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}
+
+
+def hold_statics(models, monkeypatch):
+    for model in models:
+        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: STATICS[corner])
+
+
 def test_corners_side_by_side_take_the_supplies_of_one_corner_at_a_time(three_corners, monkeypatch):
-    # static minimum supplies with the three ends of the bracket: the swing holds at the static
-    # minimum at tt, reaches 0.90 below 200 mV at ss and only above it at sf
-    statics = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
-    thresholds = {"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}
-    for model in three_corners:
-        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: statics[corner])
-    batched = TimedSwings(thresholds)
+    hold_statics(three_corners, monkeypatch)
+    batched = TimedSwings(THRESHOLDS)
     monkeypatch.setattr(ring, "run_cells", batched)
     found = ring.timed_minimum_supplies(three_corners, 1e-12)
     assert found == pytest.approx([0.072, 0.092, 0.30625], abs=1e-9)
 
     # each corner asks for the supplies that its own bisection asks for, one a round
     for model, supply in zip(three_corners, found):
-        alone = TimedSwing(thresholds[model.corner])
+        alone = TimedSwing(THRESHOLDS[model.corner])
         monkeypatch.setattr(ring, "run_cell", alone)
-        assert model.timed_minimum_supply(1e-12, statics[model.corner]) == supply
+        assert model.timed_minimum_supply(1e-12, STATICS[model.corner]) == supply
         assert [asked for run in batched.rounds for corner, asked in run if corner == model.corner] == alone.supplies
     assert [len(run) for run in batched.rounds] == [3, 2, 2, 2, 2, 2, 2, 1]
 
 
 def test_corners_side_by_side_count_a_run_without_a_clock_as_failing(three_corners, monkeypatch):
     # the same bisections when every run that falls short at sf gives no clock rather than a short one
-    statics = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
-    thresholds = {"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}
-    for model in three_corners:
-        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: statics[corner])
-    swings = TimedSwings(thresholds)
+    hold_statics(three_corners, monkeypatch)
+    swings = TimedSwings(THRESHOLDS)
 
     def dead_at_sf(netlist, corner_tables, supplies, clock_load, counted=None):
         found = swings(netlist, corner_tables, supplies, clock_load)
@@ -274,10 +277,8 @@ def test_corners_side_by_side_count_a_run_without_a_clock_as_failing(three_corne
     ({"ss": 7, "sf": 1}, 7),
 ])
 def test_corners_side_by_side_raise_the_first_corner_that_fails(three_corners, monkeypatch, failing, rounds):
-    statics = {"tt": 0.072, "ss": 0.072, "sf": 0.150}
-    for model in three_corners:
-        monkeypatch.setattr(model, "minimum_supply", lambda corner=model.corner: statics[corner])
-    batched = TimedSwings({"tt": 0.05, "ss": 0.092 - 1e-6, "sf": 0.300 + 1e-6}, failing)
+    hold_statics(three_corners, monkeypatch)
+    batched = TimedSwings(THRESHOLDS, failing)
     monkeypatch.setattr(ring, "run_cells", batched)
     with pytest.raises(ring.ConvergenceError, match="no run at ss"):
         ring.timed_minimum_supplies(three_corners, 1e-12)
