@@ -71,7 +71,7 @@ bench-steps: build
 	$(KICK) bench-steps --kit $(KIT) --extracted build/extracted/kick_ring.spice --workers $$(nproc)
 
 # The buffer and the pump sized together on the chain model, which rewrites doc/joint_KIT.rst
-# and designs/KIT.toml.
+# and the search's pick in designs/KIT_joint.toml.
 joint: $(VENV)/installed $(TABLES)
 	for kit in $(KITS); do $(KICK) joint --kit $$kit --workers $$(nproc) || exit 1; done
 

@@ -18,9 +18,9 @@ PMOS to NMOS current on SKY130 moves by about 8000 times between sf and fs. The
 Schmitt feedback is what keeps a full swing across that range.
 
 The buffer is a chain of P-side Schmitt stages. b0 has the ring's sizes and takes ring
-node n0. b1, a third of the output stages' size, drives b2, which drives ck. b3 drives ckb
-from ck. The output stages carry the pumped charge, so they are the largest devices of the
-cell, and b1 keeps the load on b0 small.
+node n0. b1 drives b2, which drives ck, and b3 drives ckb from ck. The output stages carry
+the pumped charge, so they are the largest devices of the cell, and b1 keeps the load on b0
+small. b2 is larger than b3, because ck carries b3's gates as well as the pump.
 
 All PMOS sit in one n-well on vin. The NMOS bodies are on vss.
 
@@ -49,9 +49,11 @@ Ports
 Sizes
 -----
 
-The sizes live in designs/sky130.toml, which ``kick joint --kit sky130`` writes from the joint
-search of the ring, its buffer and the pump (doc/joint_sky130.rst). Widths are per finger, in
-microns.
+The sizes live in designs/sky130.toml. The ring, b1 and the pump are those that the joint
+search of the ring, its buffer and the pump chose (doc/joint_sky130.rst), and
+``kick joint --kit sky130`` writes its own pick to designs/sky130_joint.toml. The output
+stages b2 and b3 were then sized in ngspice, so that every clock cycle swings at least 0.90 of
+VIN at fs (section Output stages at fs). Widths are per finger, in microns.
 
 .. list-table::
    :header-rows: 1
@@ -59,19 +61,23 @@ microns.
    * - device
      - ring and b0
      - b1
-     - b2 and b3
+     - b2, driving ck
+     - b3, driving ckb
    * - NMOS
      - 8 fingers of 5/1
      - 36 fingers of 5/0.5
-     - 108 fingers of 5/0.5
+     - 170 fingers of 5/0.5
+     - 150 fingers of 5/0.5
    * - PMOS pu and pd, each
      - 1 finger of 3.36/0.5
      - 19 fingers of 3.36/0.5
      - 56 fingers of 3.36/0.5
+     - 44 fingers of 3.36/0.5
    * - feedback PMOS pf
      - 1 finger of 3.36/0.5
      - 19 fingers of 3.36/0.5
      - 56 fingers of 3.36/0.5
+     - 44 fingers of 3.36/0.5
 
 Every PMOS is at least 3.36 um wide, eight times the width floor, so a PMOS cut to one
 eighth still has a model. The design loader refuses a narrower one.
@@ -116,15 +122,17 @@ strongest at sf, where the PMOS is weakest, so each corner keeps one strong path
 output, and the small PMOS leaks little at fs, where the clock is fastest.
 ``kick joint --kit sky130`` ran 528 candidates over six rings, four buffers and 22 switched
 pumps, first at sf and fs and then at all five corners for the eight that came closest
-(doc/joint_sky130.rst). It chose the sizes of the table above and a pump of three stages of
-2 x 5 pF. The pump's switches are 8 x 10/0.5 NMOS and 1 x 3.36/2 PMOS, its diodes
-8 x 10/0.5 NMOS, and the hold capacitor is 2 pF.
+(doc/joint_sky130.rst). It chose the ring and b1 of the table above, output stages of 108 NMOS
+and 56 PMOS fingers each, and a pump of three stages of 2 x 5 pF. The pump's switches are
+8 x 10/0.5 NMOS and 1 x 3.36/2 PMOS, its diodes 8 x 10/0.5 NMOS, and the hold capacitor is
+2 pF. The output stages were then sized apart in ngspice (section Output stages at fs).
 
-The table gives the chosen sizes at each corner at 200 mV. The model's figures and ngspice's
-come from ``kick chain-accept --kit sky130``, which runs kick_ring driving kick_pump for 20 ms
-with benches/pump.sp and reads ck over a late window of the charging, 6.6 to 13.2 ms. The
-open-circuit output, the input current, the 400 mV figures and the figure that binds come
-from the model in ``kick joint``, whose run ends at 15 ms.
+The table gives designs/sky130.toml at each corner at 200 mV. The model's figures and
+ngspice's come from ``kick chain-accept --kit sky130``, which runs kick_ring driving kick_pump
+for 20 ms with benches/pump.sp and reads ck over a late window of the charging, 6.6 to
+13.2 ms. The open-circuit output, the input current and the figure that binds come from the
+chain model as ``kick joint`` evaluates a candidate (kumo_kick.joint.evaluate_corner), run on
+designs/sky130.toml, whose run ends at 15 ms.
 
 .. list-table::
    :header-rows: 1
@@ -141,86 +149,151 @@ from the model in ``kick joint``, whose run ends at 15 ms.
    * - tt
      - 7.40 / 6.30 kHz
      - 0.199 / 0.199 V
-     - 0.000 / -0.001 V
-     - 3.89 / 3.48 ms
-     - 5.05 / 4.65 ms
+     - 0.000 / -0.002 V
+     - 3.82 / 3.42 ms
+     - 4.97 / 4.56 ms
      - 0.719 V
-     - 62 nA
+     - 64 nA
      - open-circuit output
    * - ss
      - 1.41 / 1.25 kHz
      - 0.198 / 0.198 V
-     - 0.000 / 0.000 V
+     - 0.000 / -0.001 V
      - 14.8 / 13.2 ms
-     - not within 20 ms, VCP 0.512 V / 19.0 ms
-     - 0.666 V
-     - 12 nA
+     - not within 20 ms, VCP 0.511 V / 19.1 ms
+     - 0.665 V
+     - 13 nA
      - time to the trip
    * - ff
      - 24.5 / 20.3 kHz
      - 0.199 / 0.199 V
-     - 0.001 / -0.001 V
-     - 1.24 / 1.11 ms
-     - 1.55 / 1.40 ms
-     - 0.729 V
-     - 358 nA
+     - 0.000 / -0.001 V
+     - 1.18 / 1.06 ms
+     - 1.47 / 1.34 ms
+     - 0.731 V
+     - 354 nA
      - clock swing
    * - sf
-     - 0.604 / 0.548 kHz
-     - 0.189 / 0.191 V
+     - 0.604 / 0.551 kHz
+     - 0.185 / 0.187 V
      - 0.000 / 0.000 V
-     - not within 20 ms / 18.5 ms
-     - not within 20 ms, VCP 0.440 / 0.455 V
-     - 0.529 V
+     - not within 20 ms, VCP 0.424 / 0.441 V
+     - not within 20 ms
+     - 0.517 V
      - 10 nA
      - time to the trip
    * - fs
      - 11.5 / 9.73 kHz
-     - 0.198 / 0.198 V
-     - 0.018 / 0.011 V
-     - 7.72 / 5.41 ms
-     - 9.76 / 7.00 ms
-     - 0.660 V
-     - 966 nA
-     - clock swing
+     - 0.197 / 0.197 V
+     - 0.006 / 0.005 V
+     - 5.08 / 3.86 ms
+     - 6.45 / 5.01 ms
+     - 0.685 V
+     - 916 nA
+     - open-circuit output
 
-In ngspice VCP reaches 0.52 V within 15 ms at tt, ff and fs. At ss it takes 19.0 ms, and at
-sf it ends at 0.455 V. The model's open-circuit output at sf, 0.529 V, is also below the
+In ngspice VCP reaches 0.52 V within 15 ms at tt, ff and fs. At ss it takes 19.1 ms, and at
+sf it ends at 0.441 V. The model's open-circuit output at sf, 0.517 V, is also below the
 0.65 V that the detector's trip window needs. doc/joint_sky130.rst records three attempts at
-those corners, all on the chain model.
+those corners, all on the chain model and the joint search's pick.
 
 At sf the ring runs at 0.6 kHz, so 15 ms hold only nine clock periods, and the buffer's PMOS
-pull-up is at its weakest, so ck peaks at 0.189 V under the pump. The chosen pump alone on
-that clock ends at 0.433 V after 15 ms, and it reaches 0.52 V after 12.9 ms on twice the
-frequency. A ring with two or three pull-up fingers or a 0.5 um pull-down runs at 0.9 to
-1.8 kHz at sf, but the same change speeds the fs clock to 13 to 19 kHz. There the buffer's
-weak NMOS no longer pulls the flying capacitors low within a half period, and ck's swing at
-fs stays between 0.13 and 0.87 of VIN on every one of the 440 candidates on a faster ring,
-with 790 to 1200 nA drawn there. At ss the clock swings fully but runs at 1.4 kHz, and the pump alone ends at
-0.492 V after 15 ms, so ss needs about twice its clock too, which the same trade at fs
-prevents. Both corners stand in signoff/pending with these figures.
+pull-up is at its weakest, so ck peaks at 0.185 V under the pump in the model. On ideal
+clocks with the swing that the pick's buffer holds there, the chosen pump ends at 0.433 V
+after 15 ms at 0.604 kHz, and it reaches 0.52 V after 12.9 ms on twice the frequency
+(doc/joint_sky130.rst, third attempt). A ring with two or three pull-up fingers or a 0.5 um
+pull-down runs at 0.9 to 1.8 kHz at sf, but the same change speeds the fs clock to 13 to
+19 kHz. There the buffer's weak NMOS no longer pulls the flying capacitors low within a half
+period, and ck's swing at fs stays between 0.13 and 0.87 of VIN on every one of the 440
+candidates on a faster ring, with 790 to 1200 nA drawn there. At ss the clock swings fully
+but runs at 1.4 kHz, and the pump alone ends at 0.492 V after 15 ms, so ss needs about twice
+its clock too, which the same trade at fs prevents. Both corners stand in signoff/pending with
+these figures.
 
-The model holds ck's high level within 7.9 mV of ngspice in all 20 cases, at 200 mV for the
-chosen sizes and two neighbours (the buffer of 48 pull-up fingers, and 2 x 8 pF a stage) and
-at 400 mV for the chosen sizes. Its time to 0.52 V agrees within 15 % at tt and ff, and its
-final VCP at sf within 4.7 %. It misses the rest. At fs it is 34 to 47 % late, because the
-ring model's fs clock runs 18 % fast, which leaves less of each half period for the charge
-to cross the switches after the buffer's slow falling edge. With ngspice's 9.73 kHz clock
-put into the model, the chosen sizes reach 0.52 V after 8.01 ms against 7.00 ms. At ss the
-model ends at 0.511 to 0.516 V after 20 ms, where ngspice crosses 0.52 V after 18.2 to
-19.2 ms. At 400 mV the ring model runs 13 to 35 % fast and the time misses by up to 26 %.
-These misses are listed in signoff/pending.
+The model holds ck's high level within 8.4 mV of ngspice in all 20 cases, at 200 mV for the
+chosen sizes and two neighbours (the joint search's pick, and 2 x 8 pF a stage) and at 400 mV
+for the chosen sizes. Its time to 0.52 V agrees within 15 % at tt and ff, and its final VCP at
+sf within 5.7 %. It misses the rest. At fs it is 28 to 40 % late, because the ring model's fs
+clock runs 18 % fast (11.5 against 9.73 kHz), which leaves less of each half period for the
+charge to cross the switches after the buffer's slow falling edge. At ss the model ends at
+0.511 to 0.516 V after 20 ms, where ngspice crosses 0.52 V after 18.3 to 19.1 ms. At 400 mV
+the ring model runs 17 to 35 % fast, the time misses by up to 26 %, and ck's low level
+misses by 10.8 to 13.6 mV at tt, ss and ff. These misses are listed in signoff/pending.
 
 At 400 mV the model's open-circuit output stays between 1.39 and 1.50 V, below the 1.8 V
 rating of the devices on VCP. One microsecond after VCP crosses 0.52 V it has risen to 0.522
-to 0.549 V, so a detector that turns VG on within 1 us of its trip holds VCP below 0.65 V
-at every corner when the pulse starts. In ngspice VCP crosses 0.52 V after 26 us at ff to 226 us at sf.
+to 0.550 V, so a detector that turns VG on within 1 us of its trip holds VCP below 0.65 V
+at every corner when the pulse starts. In ngspice VCP crosses 0.52 V after 25 us at ff to
+227 us at sf.
 
-The osc bench reads the clock earlier, from 2.2 to 6.6 ms, where the pump draws more charge
-(section Osc bench). There the chain model is more pessimistic at fs than ngspice. It gives a
-swing of 0.861 of VIN (doc/fault_prediction_sky130.rst, clean chain), where the osc bench on
-the extracted layout reads 0.910 (doc/bench_steps_sky130.csv). The joint search held the swing
-over the late window, where the model gives 0.900 at fs. This miss stands in signoff/pending.
+The osc bench reads the least swing of any single cycle from the third cycle until VCP
+reaches 0.52 V (section Osc bench). There the chain model is more pessimistic at fs than
+ngspice. It gives a least swing of 0.886 of VIN (doc/fault_prediction_sky130.rst, clean
+chain), where the osc bench on the extracted layout reads 0.932 (section Results). The joint
+search held the swing over the late window, where the model gives 0.955 at fs. This miss
+stands in signoff/pending.
+
+Output stages at fs
+-------------------
+
+At fs the lvt NMOS is the weak device. A 5/0.5 um finger carries about 0.28 nA at 200 mV,
+while a finger of the buffer's PMOS leaks about 7 nA. Each falling edge of ck and ckb is
+therefore a slow discharge through the output stage's NMOS, which takes most of the half
+period. The pump adds to it. While a phase falls, the pump's input switches recharge the
+nodes on that phase's flying capacitors, and about 10 nA flows back into the phase during the
+fall, most while VCP is still low. The lowest level of each cycle then rises to 15 to 30 mV
+early in the charge. ck falls more slowly than ckb, because it also carries b3's gates.
+
+More NMOS in both output stages helps little, because b3's larger gate slows ck by about as
+much as its own NMOS speeds ckb. b2 therefore takes more NMOS than b3. A stronger b2 also
+starts ck's rise later, since its PMOS must overcome the NMOS while b1 slowly pulls nt down,
+which gives ck more of each period low and ckb less, so the two stages are set together. b1
+keeps its 36 NMOS fingers, because a stronger b1 pull-down starts ck's rise earlier. A P-side
+Schmitt stage leaks through pu or pf in either state, so each output PMOS finger costs about
+7 nA at fs. b3 has 44 PMOS fingers, because ckb keeps its high level at sf with fewer than ck,
+and the saving pays for the added NMOS.
+
+The table gives the osc bench (section Osc bench) in ngspice on the schematic kick_ring with
+the schematic kick_pump, for the joint search's pick of designs/sky130_joint.toml, whose
+output stages both have 108 NMOS and 56 PMOS fingers, and for designs/sky130.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least cycle swing, joint pick
+     - least cycle swing, designs/sky130.toml
+     - input current, joint pick
+     - input current, designs/sky130.toml
+   * - tt
+     - 0.984
+     - 0.989
+     - 53 nA
+     - 54 nA
+   * - ss
+     - 0.986
+     - 0.987
+     - 8.1 nA
+     - 8.3 nA
+   * - ff
+     - 0.975
+     - 0.985
+     - 345 nA
+     - 340 nA
+   * - sf
+     - 0.951
+     - 0.932
+     - 5.7 nA
+     - 6.2 nA
+   * - fs
+     - 0.841
+     - 0.926
+     - 962 nA
+     - 912 nA
+
+The swing at sf falls by 0.019 because b2's larger NMOS leaks against the weak PMOS pull-up and
+its gate loads b1. In the same runs VCP reaches 0.52 V after 19.14 ms at ss, against 18.97 ms
+for the joint pick, and ends at 0.445 V after 20 ms at sf, against 0.458 V.
 
 Osc bench
 ---------
@@ -229,31 +302,38 @@ benches/osc.sp judges the clock under its real load. It steps vin from 0 to the 
 supply, and ck and ckb drive a copy of kick_pump with the hold capacitor and the 10 pF gate
 of the start-up switch on VCP, which starts from 0 V. signoff takes the copy from the pump's
 schematic netlist through the include of signoff/startup_sky130.toml, because kick_pump has no
-layout yet. The bench prints the peak-to-peak swing of ck as a share of VIN (meas MAX and MIN
-on the simulator's own points), the clock frequency from the rising crossings of the swing's
-middle, and the mean input current, which includes what the pump draws through its first
-stage. oscillates is 1 when the swing is at least 0.90.
+layout yet.
 
-The window has to lie inside the pump's charging, so the run is counted in periods of the
-slowest corner, sf, whose clock under the pump is 0.46 kHz after extraction. The bench lets
-the ring start for one such period of 2.2 ms and reads the next two, from 2.2 to 6.6 ms at
-200 mV. That is early in the charge, where the pump draws the most and the clock sags the
-most. At fs ck's low level still falls from 18.8 mV in the first half of the window to
-16.1 mV in the second, so a window of one period would read 0.897 there instead of 0.911.
-Both figures are from single runs of the bench with ngspice on an extraction of the layout
-before its output tiers were aligned. On the committed layout the full window reads 0.910,
-with ck's low level at 16.1 mV (doc/bench_steps_sky130.csv).
+The swing grows while the pump charges, because the pump draws the most charge from the clock
+while VCP is low. The highest and lowest levels over a window would therefore pair the best
+high with the best low and hide the weak cycles. The bench reads each phase's peak-to-peak
+swing over every single cycle instead, on the simulator's own points, and prints the least of
+them over both phases as swing_frac, a share of VIN. A cycle runs from one rising crossing of
+ring node n0 through half of VIN to the next. n0 cuts the cycles rather than ck, because under
+the pump a phase can sag so far that it never crosses half of VIN. A crossing counts only once
+n0 has fallen below a quarter of VIN since the last one, so that a slow edge of n0 that wavers
+about half of VIN starts one cycle and not two. The reading starts at the
+third crossing after the VIN ramp and ends where VCP first passes 0.52 V, which stops the run,
+or at a cap of 20 ms, the limit on the first pulse. In the chain each pulse shares the hold
+capacitor's charge with the gate, and the pump charges VCP again from about a sixth of the
+trip, so the charge from 0 V covers every load that the clock meets there. A ring that stalls
+leaves a tail longer than its longest cycle, and the swing over the last such length counts
+as one more cycle. A run without a whole cycle to read prints a swing and a frequency of 0.
+
+The bench also prints the clock frequency from n0's crossings over the cycles that it reads,
+the mean input current over them, which includes what the pump draws through its first stage,
+and the cycle count, the reading's start and stop and VCP at the stop. oscillates is 1 when
+the swing is at least 0.90.
 
 signoff gives a deck its VIN but not its corner, and the clock moves by a factor of 40
 between corners, so the bench finds its own time step. A probe run at 0.5 us, at 200 mV,
-measures the period of ring node n0 up to its third rising edge. n0 is probed rather than
-ck, because under the pump ck can sag so far that it never crosses half of VIN. The main run
-then steps at a hundredth of that period, or at 1/440 of the sf period where the probe finds
-no period. The lengths and steps follow VIN by the ring's period against VIN relative to
-200 mV, taken between a subthreshold slope of 36 mV and the milder 60 mV that the ring shows
-above 200 mV. The lengths take the slower of the two and the steps the faster. A dead ring
-prints a swing under 0.1 of VIN and a frequency of 0, and never voids the run. A VIN that
-is not above 0 V or a probe loop past its count ends the bench without figures.
+measures the period of ring node n0 up to its third rising edge. The main run then steps at a
+hundredth of that period, or at 1/440 of the sf period of 2.2 ms where the probe finds no
+period. The cap and the steps follow VIN by the ring's period against VIN relative to 200 mV,
+taken between a subthreshold slope of 36 mV and the milder 60 mV that the ring shows above
+200 mV. The cap takes the slower of the two and the steps the faster. A dead ring prints a
+swing of 0 and never voids the run. A VIN that is not above 0 V or a probe loop past its
+count ends the bench without figures.
 
 benches/ring.sp is the ring alone with 1 pF on each phase. The ring sweep, the ratio search's
 acceptance bisections and the ring model's benchmark run it. It stops at the sixth rising
@@ -275,13 +355,14 @@ writes the figures of both to doc/bench_steps_sky130.csv. tests/test_bench_steps
 every figure of the chosen settings to the fine run: the swing within 0.005 of VIN, the clock
 and the times to both trips within 1 %, the input current within 2 %, and VCP and the clock
 levels within 3 mV. Each tolerance is at most half of the error that it must catch: a swing
-off by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. In
-the committed run, which took 1317 s with six workers, every figure lies inside its
-tolerance. The closest are the time to 0.45 V at fs, 0.73 % off the fine run, the input
-current of the ring bench at tt and 400 mV, 0.71 % off, and the ring bench's clock at sf and
-400 mV, 0.66 % off. The osc bench's swing at fs lies 0.0011 from its fine run. One chosen run
-of the osc bench took 44 to 164 s, and its fine runs 86 to 767 s, on a host busy with other
-runs.
+off by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. Each
+case in the file carries a hash of its schematic and its bench deck, so a changed design or a
+changed bench calls for a new run. In the committed run, which took 3700 s with six workers and
+took the runs of unchanged decks from their run folders, every figure lies inside its
+tolerance. The closest are the times to 0.45 and 0.52 V at fs, 0.81 % and 0.76 % off the fine
+run, and the ring bench's clock at sf and its input current at ff, both at 400 mV, 0.65 % off.
+The osc bench's swing at fs lies 0.0006 from its fine run. One chosen run of the osc bench
+took 50 to 146 s, and its fine runs 425 to 1315 s, on a host busy with other runs.
 
 CI time
 -------
@@ -382,41 +463,52 @@ Results
 
 Figures from ``signoff run signoff/startup_sky130.toml --only spec`` and its drc, lvs and pex
 groups on the layout built from designs/sky130.toml, with the osc bench under the pump on the
-extracted kick_ring. DRC found no violation, LVS matched 777 devices and 4 ports, and
-extraction found 1106 fF of wiring. The cell is 162.4 by 37.0 um, 6010 um2. The input current
-includes what the pump draws from VIN over the window.
+extracted kick_ring. DRC found no violation, LVS matched 845 devices and 4 ports, and
+extraction found 1155 fF of wiring. The cell is 163.2 by 37.0 um, 6039 um2. The swing is the
+least over single cycles (section Osc bench). The input current is the mean over the cycles
+that the bench reads and includes what the pump draws from VIN. At ss and sf VCP does not reach
+0.52 V, so the bench reads to its cap of 20 ms.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - swing, share of VIN
+     - least cycle swing, share of VIN
      - clock, kHz
      - input current, nA
+     - end of the reading
    * - tt
-     - 0.998
+     - 0.992
      - 5.31
-     - 48.8
+     - 52.7
+     - 4.83 ms
    * - ss
-     - 0.989
+     - 0.990
      - 1.04
-     - 9.1
+     - 8.1
+     - 20 ms, VCP 0.514 V
    * - ff
-     - 0.999
+     - 0.987
      - 17.4
-     - 322.8
+     - 337.7
+     - 1.42 ms
    * - sf
-     - 0.959
-     - 0.462
-     - 6.4
+     - 0.940
+     - 0.460
+     - 6.1
+     - 20 ms, VCP 0.428 V
    * - fs
-     - 0.910
+     - 0.932
      - 8.13
-     - 962.8
+     - 912.6
+     - 5.17 ms
 
-All 40 mismatch samples at tt oscillate, with swings from 0.996 to 1.000. At 120 mV and tt
-the swing is 0.943 of VIN at 1.05 kHz, which meets the stretch row. fs binds, with 0.010 of
-VIN to spare. There ck's low level stays 16 mV above ground at the end of the window and
-19 mV above it in its first half (section Osc bench). The input current at fs, 963 nA over the window, is close
-to the 1000 nA of the input-current row, which the supply bench will judge over the whole
-start-up.
+fs binds, with 0.032 of VIN to spare, and sf follows at 0.040. At 120 mV and tt the least
+cycle swings 0.937 of VIN at 1.05 kHz, which meets the stretch row. 39 of the 40 mismatch
+samples at tt swing 0.990 to 0.993 of VIN, and the yield of 0.975 meets the osc_yield row.
+Sample 12 reads 0.001. In that sample the ring starts with three pulses running round it, at a
+period of about 60 us, for the first 0.7 ms. The buffer passes that clock only in part, so
+in some of those cycles ck rises only to 0.12 to 0.19 V and in others it stays flat. The ring
+then settles at its own period of 183 us and ck swings fully. This sample stands in
+signoff/pending. The input current at fs, 913 nA over the reading, is 87 nA below the 1000 nA
+of the input-current row, which the supply bench will judge over the whole start-up.

@@ -99,11 +99,12 @@ Limits, errors and mode changes
      - A missing event makes a measure fail, which voids the run instead of failing
        a row.
      - serious
-     - The osc bench reads swing and edges over a fixed late window with vector
-       arithmetic and uses no measure that can fail. A dead ring prints a swing near
-       0, a frequency of 0 and oscillates = 0.
-     - tests/test_osc_bench.py (flat clock, an even ring that latches, a garbled and
-       a missing netlist)
+     - The osc bench cuts cycles at ring node n0 and reads each cycle's swing with
+       vector arithmetic, using no measure that can fail. A run without a whole cycle
+       prints a swing and a frequency of 0, and a ring that stalls reads its flat tail
+       as one more cycle.
+     - tests/test_osc_bench.py (a clock that stalls, a ring node that never crosses,
+       an even ring that latches, a garbled VIN and a missing netlist)
    * - L4
      - On SG13G2 the one-eighth PMOS and tenfold capacitor faults may leave their
        rows met.
@@ -147,12 +148,13 @@ Limits, errors and mode changes
      - A swing met on the ring alone could drop once the pump loads the clock.
      - minor
      - It does. Under a copy of the earlier Dickson pump, the earlier buffer swung 0.27 of
-       VIN at sf on the extracted layout. The chain model steps the buffer with the pump,
-       and the joint search chose a tapered buffer. signoff's osc bench now loads the clock
-       with a copy of kick_pump and reads it early in the charge, where the extracted
-       layout swings 0.959 of VIN at sf and 0.910 at fs.
-     - benches/osc.sp in ``signoff run``; doc/joint_sky130.rst; pending:
-       kick:miss:chain_swing_early_fs_sky130
+       VIN at sf on the extracted layout. signoff's osc bench loads the clock with a copy
+       of kick_pump and reads the least swing of any single cycle from the third cycle
+       through the pump's charge, where the extracted layout swings 0.940 of VIN at sf
+       and 0.932 at fs. A swing that grows through a window no longer hides its weak
+       first cycles, and b2 drives ck with more NMOS than b3 drives ckb.
+     - benches/osc.sp in ``signoff run``; tests/test_osc_bench.py (a growing clock);
+       pending: kick:miss:chain_swing_early_fs_sky130
    * - id
      - failing case
      - severity
@@ -187,15 +189,16 @@ Limits, errors and mode changes
        times too large and its fs leakage breaks the input-current row.
      - minor
      - The chain model takes the pump itself as the load, and the joint search bounds
-       the input current at every corner. The joint sizes draw 966 nA at fs on the
-       model and 963 nA in the extracted osc bench from 2.2 to 6.6 ms.
+       the input current at every corner. designs/sky130.toml draws 916 nA at fs on the
+       model and 913 nA in the extracted osc bench over its reading.
      - doc/joint_sky130.rst; benches/osc.sp in ``signoff run``
    * - B5
      - The benches at all five corners may not fit CI's 60 minutes on two cores.
      - serious
-     - Bench lengths are counted in periods of the slowest corner, and one extracted
-       run of the osc bench under the pump is timed at every corner. It settles for one
-       such period and reads two, so that its 40 mismatch samples fit.
+     - Bench lengths are counted in periods of the slowest corner or end at an event,
+       and one extracted run of the osc bench under the pump is timed at every corner.
+       It stops where VCP reaches 0.52 V, after about 5 ms at tt, so that its 40 mismatch
+       samples fit.
      - doc/design.rst, sections Osc bench and CI time; doc/bench_steps_sky130.csv
    * - B6
      - cap_cmim on SG13G2 is about 1.5 fF/um2, so the capacitors take a third more

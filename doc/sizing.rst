@@ -261,28 +261,26 @@ and corners.
      - SKY130
      - SG13G2
    * - tt
-     - -2.0 mV (ratio halved)
+     - +1.3 mV (ratio doubled)
      - -1.5 mV (ratio halved)
    * - ss
-     - +0.9 mV (ratio halved)
+     - +1.2 mV (ratio halved)
      - -3.5 mV (ratio doubled)
    * - ff
-     - +3.3 mV (ratio doubled)
+     - +3.7 mV (ratio doubled)
      - -3.6 mV (committed)
    * - sf
-     - +3.8 mV (ratio doubled)
+     - +5.9 mV (ratio doubled)
      - -2.2 mV (ratio doubled)
    * - fs
-     - +25.0 mV (ratio doubled), over the tolerance
+     - +15.6 mV (ratio doubled)
      - +2.1 mV (ratio doubled)
 
-The SKY130 figures are from ``kick accept --kit sky130`` on the tapered buffer, 128 ngspice runs
-in 1630 s with three workers. With the ratio doubled, at fs the model's ck makes no rising edge
-at 200 mV while the ring runs, and its timed bisection between 200 and 400 mV ends at 250 mV,
-where ngspice finds 225 mV. That miss is listed in signoff/pending. A timed run of the model
-now ends without a clock once ring node n0 has risen fifteen times with fewer than five
-rising edges of ck, or at the ring bench's cap, and the bisection takes such a run as short
-of the swing.
+The SKY130 figures are from ``kick accept --kit sky130`` on the buffer of designs/sky130.toml,
+125 ngspice runs in 2399 s with four workers on a host busy with other runs. Every gap lies
+within the 20 mV tolerance. A timed run of the model ends without a clock once ring node n0
+has risen fifteen times with fewer than five rising edges of ck, or at the ring bench's cap,
+and the bisection takes such a run as short of the swing.
 
 In the first ``kick accept`` run on SKY130, the model's static minimum supply alone missed by
 25 mV on the ring with its ratio doubled at sf, where the buffer is too weak for the faster ring
@@ -303,10 +301,10 @@ the corner where the second moves the model most.
      - SKY130
      - SG13G2
    * - ring stages' PMOS doubled in the model (ring_stage_ratio_doubled)
-     - +29.2 mV at sf, caught
+     - +42.5 mV at sf, caught
      - -26.1 mV at sf, caught
    * - every PMOS doubled in the model, buffer too (ring_ratio_doubled)
-     - +35.0 mV at fs, caught
+     - +30.0 mV at fs, caught
      - -9.2 mV at sf, not caught
 
 Both are caught on SKY130, with little room. On SG13G2 the buffer's doubled PMOS offsets the
@@ -317,12 +315,12 @@ kick:miss:ring_ratio_fault_sg13g2, and its test is kept as an expected failure.
 The frequency and input current that signoff does not re-simulate are compared at one point
 per kit, the committed design at tt and 200 mV, with the bisection's first run. The model's
 clock runs fast, 7.40 kHz against 6.30 kHz on SKY130 and 11.6 kHz against 10.8 kHz on SG13G2.
-Its input current agrees within a few percent, 45.6 nA against 44.6 nA on SKY130 and 22.4 nA
+Its input current agrees within a few percent, 46.2 nA against 45.3 nA on SKY130 and 22.4 nA
 against 21.9 nA on SG13G2. The test holds the clock within 1.3 times and the current within
 1.25 times, which fails a factor of 2 either way or a current of the wrong sign. Over every
 corner and design of the acceptance files the model's clock is 1.10 to 1.21 times the ngspice
 clock on SKY130 and 0.99 to 1.15 times on SG13G2, inside the search's margins of 1.25 and 1.4,
-and the model's current is 0.98 to 1.06 times the ngspice current.
+and the model's current is 0.97 to 1.05 times the ngspice current.
 
 Benchmark
 ---------

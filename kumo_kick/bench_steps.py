@@ -55,7 +55,7 @@ FINE = {
 # the pump bench as the chain acceptance runs it: 20 ms, trips at 0.52 and 0.45 V, clock read from 6.6 to 13.2 ms
 PUMP_PARAMS = {"period": "2m", "periods": 10, "trip": 0.52, "early": 0.45, "levels_start": "6.6m", "levels_stop": "13.2m"}
 
-COLUMNS = ("bench", "corner", "vdd", "netlist_hash", "figure", "chosen", "fine", "chosen_s", "fine_s")
+COLUMNS = ("bench", "corner", "vdd", "source_hash", "figure", "chosen", "fine", "chosen_s", "fine_s")
 
 
 class StepError(ValueError):
@@ -129,9 +129,11 @@ def pump_chain(kit_name):
     return netlist.render("kick_ring", kit_name).rstrip() + "\n" + netlist.render("kick_pump", kit_name)
 
 
-def schematic_hash(kit_name, bench):
-    """The hash that a case of the bench carries in the file, from today's design files."""
-    return text_hash(netlist.render("kick_ring", kit_name) if bench == "ring" else pump_chain(kit_name))
+def source_hash(kit_name, bench):
+    """The hash that a case of the bench carries in the file, from today's design files and the
+    bench deck, so that a change of either calls for a new run."""
+    drawn = netlist.render("kick_ring", kit_name) if bench == "ring" else pump_chain(kit_name)
+    return text_hash(drawn + (BENCHES / (bench + ".sp")).read_text())
 
 
 def bench_text(case, hold_pf, fine):
@@ -188,12 +190,13 @@ def run(kit_name, extracted, workers=2, run_root=None):
         futures = {index: pool.submit(_run, jobs[index]) for index in order}
         outcomes = [futures[index].result() for index in range(len(jobs))]
 
+    bench_files = {name: (BENCHES / (name + ".sp")).read_text() for name in FINE}
     rows = []
     for number, case in enumerate(cases()):
         (chosen, chosen_s), (fine, fine_s) = outcomes[2 * number], outcomes[2 * number + 1]
         for name in case.figures:
             rows.append({"bench": case.bench, "corner": case.corner, "vdd": "%g" % case.vdd,
-                         "netlist_hash": text_hash(drawn[case.bench]), "figure": name,
+                         "source_hash": text_hash(drawn[case.bench] + bench_files[case.bench]), "figure": name,
                          "chosen": "%.6g" % chosen[name], "fine": "%.6g" % fine[name],
                          "chosen_s": "%.1f" % chosen_s, "fine_s": "%.1f" % fine_s})
     return rows
@@ -217,7 +220,7 @@ class Row:
     bench: str
     corner: str
     vdd: float
-    netlist_hash: str
+    source_hash: str
     figure: str
     chosen: float
     fine: float
@@ -247,7 +250,7 @@ def read_rows(path, expected=None):
         if fields["figure"] not in TOLERANCES and fields["figure"] not in FLAGS:
             raise StepError("%s: no figure %r" % (where, fields["figure"]))
         rows.append(Row(fields["bench"], fields["corner"], _number(fields["vdd"], "vdd", where),
-                        fields["netlist_hash"], fields["figure"],
+                        fields["source_hash"], fields["figure"],
                         *(_number(fields[name], name, where) for name in ("chosen", "fine", "chosen_s", "fine_s"))))
 
     found = {(row.bench, row.corner, row.vdd, row.figure) for row in rows}

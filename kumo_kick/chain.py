@@ -105,6 +105,28 @@ class Run:
         ck_high, ck_low, ckb_high, ckb_low = self.levels(start_s, stop_s)
         return min(ck_high - ck_low, ckb_high - ckb_low) / vin
 
+    def least_cycle_swing(self, skip_cycles, stop_s, vin=VIN):
+        """The least swing of either phase over any single clock cycle, as a share of VIN, as
+        the osc bench reads it. Cycles of 1/freq_hz run from t = 0, and those from cycle
+        skip_cycles on that end by stop_s and by the end of the run count."""
+        period = 1.0 / self.freq_hz
+        end = min(stop_s, self.times[-1])
+        swings = []
+        for index in range(skip_cycles, int(end / period * (1 + 1e-9))):
+            start, stop = index * period, (index + 1) * period
+
+            # The envelope carries the run a whole period at a time with one point a period,
+            # so we skip a cycle with a gap of half a period or more between the points over it.
+            first = max(int(np.searchsorted(self.times, start, side="right")) - 1, 0)
+            last = min(int(np.searchsorted(self.times, stop)), len(self.times) - 1)
+            if np.diff(self.times[first:last + 1]).max(initial=0.0) >= period / 2:
+                continue
+            swings.append(self.swing(start, stop, vin))
+        if not swings:
+            raise ChainError("the run from 0 to %.4g s holds no stepped cycle of %.4g s from cycle %d up to %.4g s"
+                             % (self.times[-1], period, skip_cycles, stop_s))
+        return min(swings)
+
     def input_current_a(self):
         """The largest mean over any window of the row's length, from the start to the end of
         the run, of the whole cell's current with the pump's first element."""

@@ -98,11 +98,17 @@ def _flying_grid(pump_sizes):
     return list(DICKSON_FLYING_PF)
 
 
-def neighbours(chosen):
+def neighbours(chosen, joint_buffer=None):
     """Two designs beside the chosen one on the joint search's grid: the next smaller buffer there
     with the chosen pump, and the chosen buffer with the next smaller flying capacitance at the
-    same stage type and count, or the next larger where the chosen one is the smallest."""
+    same stage type and count, or the next larger where the chosen one is the smallest. A buffer
+    whose stages are sized apart lies off the grid, so its neighbour is joint_buffer, the buffer of
+    the joint search's own pick."""
     buffer = chosen.buffer
+    if buffer.driver is not None or buffer.opposite is not None:
+        if joint_buffer is None:
+            raise AcceptanceError("the chosen buffer is sized apart from the joint grid, and no joint buffer is its neighbour")
+        return [Design("joint_buffer", chosen.ring, joint_buffer, chosen.pump), _pump_neighbour(chosen)]
     grid = list(joint.BUFFERS)
     key = (buffer.pmos.fingers, buffer.nmos.fingers, buffer.taper)
     smaller_keys = [item for item in grid if item != key and item[2] == key[2] and item[1] <= key[1]
@@ -113,16 +119,18 @@ def neighbours(chosen):
     smaller = replace(buffer, taper=taper, pmos=replace(buffer.pmos, fingers=pmos_fingers),
                       nmos=replace(buffer.nmos, fingers=nmos_fingers),
                       feedback=replace(buffer.feedback, fingers=pmos_fingers))
+    return [Design("smaller_buffer", chosen.ring, smaller, chosen.pump), _pump_neighbour(chosen)]
+
+
+def _pump_neighbour(chosen):
     grid = _flying_grid(chosen.pump)
     smaller_values = [value for value in grid if value < chosen.pump.flying_pf]
     larger_values = [value for value in grid if value > chosen.pump.flying_pf]
     if smaller_values:
-        other = Design("lighter_pump", chosen.ring, buffer, replace(chosen.pump, flying_pf=smaller_values[-1]))
-    elif larger_values:
-        other = Design("heavier_pump", chosen.ring, buffer, replace(chosen.pump, flying_pf=larger_values[0]))
-    else:
-        raise AcceptanceError("the chosen pump's %g pF has no neighbour on the joint grid" % chosen.pump.flying_pf)
-    return [Design("smaller_buffer", chosen.ring, smaller, chosen.pump), other]
+        return Design("lighter_pump", chosen.ring, chosen.buffer, replace(chosen.pump, flying_pf=smaller_values[-1]))
+    if larger_values:
+        return Design("heavier_pump", chosen.ring, chosen.buffer, replace(chosen.pump, flying_pf=larger_values[0]))
+    raise AcceptanceError("the chosen pump's %g pF has no neighbour on the joint grid" % chosen.pump.flying_pf)
 
 
 def designs(kit_name):
@@ -131,7 +139,10 @@ def designs(kit_name):
     path = joint.design_path(kit_name)
     _, ring_sizes, buffer_sizes, _ = design.load(kit_name, path)
     chosen = Design("chosen", ring_sizes, buffer_sizes, design.load_pump(kit_name, path))
-    return [chosen] + neighbours(chosen) + [replace(chosen, name="chosen_400mv", vin=HIGH_VIN)]
+    joint_buffer = None
+    if joint.pick_path(kit_name).is_file():
+        joint_buffer = design.load(kit_name, joint.pick_path(kit_name))[2]
+    return [chosen] + neighbours(chosen, joint_buffer) + [replace(chosen, name="chosen_400mv", vin=HIGH_VIN)]
 
 
 def spice_number(text):

@@ -41,14 +41,34 @@ class StageSizes:
     # A buffer with a taper of T > 1 drives its output stages through a stage of the same type
     # with 1/T of their fingers, so that the ring node sees a small gate.
     taper: int = 1
+    # A buffer's driving stage and its ckb stage, where they are sized apart from the ck stage
+    driver: "StageSizes" = None
+    opposite: "StageSizes" = None
+
+    @property
+    def driven(self):
+        """True where the output stages are driven through a stage of their own."""
+        return self.taper > 1 or self.driver is not None
 
     def tapered(self):
-        """The stage between the ring and the output stages, with 1/taper of their fingers."""
+        """The stage between the ring and the output stages: the driver where the design gives
+        one, or else a stage with 1/taper of the ck stage's fingers."""
+        if self.driver is not None:
+            return self.driver
+
         def smaller(size):
             return None if size is None else replace(size, fingers=max(1, round(size.fingers / self.taper)))
 
         return StageSizes(self.stage, smaller(self.nmos), smaller(self.pmos), smaller(self.feedback),
                           smaller(self.nfeedback))
+
+    def ckb_stage(self):
+        """The output stage that drives ckb from ck."""
+        return self.opposite if self.opposite is not None else self
+
+    def stages(self):
+        """The sizes of every distinct stage of the buffer, the ck stage first."""
+        return [self] + [item for item in (self.driver, self.opposite) if item is not None]
 
 
 @dataclass(frozen=True)
@@ -67,6 +87,10 @@ STAGES = {
     "schmitt_p": (("nmos", "nmos"), ("pmos", "pmos"), ("feedback", "pmos")),
     "schmitt": (("nmos", "nmos"), ("pmos", "pmos"), ("feedback", "pmos"), ("nfeedback", "nmos")),
 }
+
+# buffer stages that a design may size apart from the ck stage: the stage that drives the
+# output stages, and the stage that drives ckb from ck
+BUFFER_STAGES = ("driver", "opposite")
 
 # stage types whose pull-down NMOS may be a series stack
 STACKED = ("inverter", "schmitt_p")
@@ -167,6 +191,12 @@ def check_stage(sizes, where):
             raise DesignError("%s: a stage of type %s needs sizes for %s" % (where, sizes.stage, part))
     if sizes.nmos.stack != 1 and sizes.stage not in STACKED:
         raise DesignError("%s: a stage of type %s has no NMOS stack" % (where, sizes.stage))
+    for name in BUFFER_STAGES:
+        apart = getattr(sizes, name, None)
+        if apart is not None:
+            if apart.stage != sizes.stage:
+                raise DesignError("%s.%s: a %s stage in a buffer of %s stages" % (where, name, apart.stage, sizes.stage))
+            check_stage(apart, "%s.%s" % (where, name))
 
 
 def check_pump(kit, pump, where="pump"):
@@ -242,11 +272,20 @@ def load(kit_name, path=None):
     ring_parts = _stage(kit, ring, "ring", ("stage", "stages"))
     ring_sizes = RingSizes(ring["stage"], stages, **ring_parts)
     buffer = data["buffer"]
-    buffer_parts = _stage(kit, buffer, "buffer", ("stage", "taper"))
+    buffer_parts = _stage(kit, buffer, "buffer", ("stage", "taper") + BUFFER_STAGES)
     taper = _count(buffer, "taper", "buffer", 1)
     if taper < 1:
         raise DesignError("%s: a buffer taper is 1 or more, not %d" % (path, taper))
-    buffer_sizes = StageSizes(buffer["stage"], taper=taper, **buffer_parts)
+    apart = {}
+    for name in BUFFER_STAGES:
+        if name in buffer:
+            if not isinstance(buffer[name], dict):
+                raise DesignError("%s: buffer.%s is not a table" % (path, name))
+            table = dict(buffer[name], stage=buffer["stage"])
+            apart[name] = StageSizes(buffer["stage"], **_stage(kit, table, "buffer." + name))
+    if "driver" in apart and taper > 1:
+        raise DesignError("%s: a buffer takes a taper or a [buffer.driver] table, not both" % path)
+    buffer_sizes = StageSizes(buffer["stage"], taper=taper, **buffer_parts, **apart)
     return kit, ring_sizes, buffer_sizes, data
 
 
@@ -266,6 +305,11 @@ def text(kit_name, ring, buffer, header, pump=None):
         lines += ["taper = %d" % buffer.taper]
     for part, _ in STAGES[buffer.stage]:
         lines += table("buffer." + part, getattr(buffer, part))
+    for name in BUFFER_STAGES:
+        sizes = getattr(buffer, name)
+        if sizes is not None:
+            for part, _ in STAGES[buffer.stage]:
+                lines += table("buffer.%s.%s" % (name, part), getattr(sizes, part))
     if pump is not None:
         lines += [""] + pump_text(pump).splitlines()
     return "\n".join(lines) + "\n"

@@ -88,16 +88,18 @@ def osc_window(path=OSC_BENCH):
     return 3 * period, 6 * period
 
 
-def bench_window(path=OSC_BENCH):
-    """The window that the osc bench reads at 200 mV, in seconds, from its defaults of the
-    period and of the periods that it settles and reads for."""
+def bench_reading(path=OSC_BENCH):
+    """How the osc bench reads the clock at 200 mV, from its defaults: the cycles that it skips
+    before it reads, the cap in seconds on its run and the VCP trip in volts where it stops."""
     text = path.read_text()
-    period = _bench_value(text, "period", path)
-    settle = _bench_value(text, "settle_periods", path)
-    window = _bench_value(text, "window_periods", path)
-    if not (period > 0 and settle >= 0 and window > 0):
-        raise JointError("%s: the window of %g periods of %g s after %g periods is empty" % (path, window, period, settle))
-    return settle * period, (settle + window) * period
+    skip_cycles = _bench_value(text, "skip_cycles", path)
+    cap = _bench_value(text, "charging", path)
+    trip = _bench_value(text, "trip", path)
+    if not skip_cycles == int(skip_cycles):
+        raise JointError("%s: skip_cycles = %g is not a whole count" % (path, skip_cycles))
+    if not (cap > 0 and trip > 0):
+        raise JointError("%s: the cap of %g s and the trip of %g V must both be positive" % (path, cap, trip))
+    return int(skip_cycles), cap, trip
 
 
 @dataclass(frozen=True)
@@ -109,7 +111,12 @@ class Candidate:
     def label(self):
         b, p = self.buffer, self.pump
         ring = "ring n L %g p %d, " % (self.ring.nmos.l, self.ring.pmos.fingers)
-        buffer = "buffer p %d n %d taper %d" % (b.pmos.fingers, b.nmos.fingers, b.taper)
+        if b.driver is None and b.opposite is None:
+            buffer = "buffer p %d n %d taper %d" % (b.pmos.fingers, b.nmos.fingers, b.taper)
+        else:
+            stages = (("b1", b.tapered()), ("b2", b), ("b3", b.ckb_stage())) if b.driven else (("b1", b), ("b2", b.ckb_stage()))
+            buffer = "buffer " + " ".join("%s p %d n %d" % (name, sizes.pmos.fingers, sizes.nmos.fingers)
+                                          for name, sizes in stages)
         if p.transfer in switched.STAGES:
             parts = "n %d x %g/%g, p %d x %g/%g" % (p.nmos.fingers, p.nmos.w, p.nmos.l, p.pmos.fingers, p.pmos.w, p.pmos.l)
             if p.diode is not None:
@@ -265,7 +272,7 @@ def switched_pump(stage, stages, flying, nmos_fingers, pmos, diode_fingers):
 
 
 def candidates(kit_name):
-    _, ring_sizes, buffer_sizes, _ = design.load(kit_name, design_path(kit_name))
+    _, ring_sizes, buffer_sizes, _ = design.load(kit_name, pick_path(kit_name))
     for length, fingers in RINGS:
         ring_sized = replace(ring_sizes, nmos=replace(ring_sizes.nmos, l=length),
                              pmos=replace(ring_sizes.pmos, fingers=fingers),
@@ -406,7 +413,7 @@ def page(kit_name, chosen, screened, full, window, seconds, workers, ideal=None)
     missed = chosen.missed()
     if missed:
         lines += ["No candidate meets every figure. The one that ranks first misses %s." % "; ".join(missed), ""]
-    lines += ["It is %s, with %.0f um2 of capacitors. Its sizes are written to designs/%s.toml."
+    lines += ["It is %s, with %.0f um2 of capacitors. Its sizes are written to designs/%s_joint.toml."
               % (chosen.candidate.label(), chosen.area_um2, kit_name), "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - corner", "     - clock", "     - ck high", "     - ck low", "     - swing",
@@ -445,12 +452,17 @@ def design_path(kit_name):
     return design.DESIGNS / ("%s.toml" % kit_name)
 
 
+def pick_path(kit_name):
+    """The joint search's own pick. designs/KIT.toml starts from it and may be resized in ngspice."""
+    return design.DESIGNS / ("%s_joint.toml" % kit_name)
+
+
 def write_design(kit_name, candidate):
-    """The chosen ring, buffer and pump into designs/KIT.toml."""
+    """The chosen ring, buffer and pump into designs/KIT_joint.toml."""
     header = ["Sizes of the start-up chain on %s that `kick joint --kit %s` chose on the chain model, in microns."
               % ({"sky130": "SKY130", "sg13g2": "SG13G2"}[kit_name], kit_name),
               "Widths are per finger. Written by kumo_kick.joint with doc/joint_%s.rst." % kit_name]
-    design_path(kit_name).write_text(design.text(kit_name, candidate.ring, candidate.buffer, header, candidate.pump))
+    pick_path(kit_name).write_text(design.text(kit_name, candidate.ring, candidate.buffer, header, candidate.pump))
 
 
 def main(kit_name, workers=2, out=print):

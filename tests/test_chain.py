@@ -52,6 +52,61 @@ def test_levels_of_a_window_without_points_fail():
         run_of([0.0, 0.2], [0.2, 0.0]).levels(5.0, 6.0)
 
 
+def clock_run(ck_share, ckb_share, times=None):
+    """A run of 1 Hz clock phases at 200 mV, each swinging the share of VIN that a function of
+    time gives it."""
+    times = np.linspace(0.0, 6.0, 601) if times is None else np.asarray(times, dtype=float)
+    wave = np.sin(2 * np.pi * times)
+    return run_of(0.2 * (0.5 + 0.5 * ck_share(times) * wave), 0.2 * (0.5 - 0.5 * ckb_share(times) * wave), times)
+
+
+def steady(times):
+    return np.full(len(times), 0.95)
+
+
+def weak_fifth_cycle(times):
+    return np.where((times >= 4.0) & (times < 5.0), 0.88, 0.95)
+
+
+def test_least_cycle_swing_of_a_growing_clock_is_its_first_cycle_read():
+    def growing(times):
+        return 0.85 + 0.1 * times / 6.0
+    run = clock_run(growing, growing)
+    # the third cycle tops at 2.25 s and bottoms at 2.75 s
+    assert run.least_cycle_swing(2, 6.0) == pytest.approx(0.85 + 0.1 * 2.5 / 6.0)
+    assert run.least_cycle_swing(0, 6.0) == pytest.approx(0.85 + 0.1 * 0.5 / 6.0)
+    assert run.least_cycle_swing(2, 6.0) < 0.9 < run.swing(2.0, 6.0)
+
+
+@pytest.mark.parametrize("ck, ckb", [(steady, weak_fifth_cycle), (weak_fifth_cycle, steady)])
+def test_least_cycle_swing_takes_the_weaker_phase_in_either_order(ck, ckb):
+    run = clock_run(ck, ckb)
+    assert run.least_cycle_swing(2, 6.0) == pytest.approx(0.88)
+    # The weak cycle ends at 5 s, so a stop before that leaves it out.
+    assert run.least_cycle_swing(2, 4.99) == pytest.approx(0.95)
+    assert run.least_cycle_swing(2, 5.0) == pytest.approx(0.88)
+
+
+def test_least_cycle_swing_skips_the_cycles_before_skip_cycles():
+    def weak_second_cycle(times):
+        return np.where((times >= 1.0) & (times < 2.0), 0.5, 0.95)
+    run = clock_run(weak_second_cycle, steady)
+    assert run.least_cycle_swing(1, 6.0) == pytest.approx(0.5)
+    assert run.least_cycle_swing(2, 6.0) == pytest.approx(0.95)
+
+
+def test_least_cycle_swing_skips_the_cycles_that_the_envelope_carries():
+    # one point a period from 3 to 5 s, where both phases sit at VIN/2
+    times = np.concatenate([np.linspace(0.0, 3.0, 301), [4.0], np.linspace(5.0, 6.0, 101)])
+    assert clock_run(steady, steady, times).least_cycle_swing(2, 6.0) == pytest.approx(0.95)
+
+
+@pytest.mark.parametrize("skip_cycles, stop_s", [(2, 2.99), (6, 20.0)])
+def test_least_cycle_swing_without_a_whole_cycle_fails(skip_cycles, stop_s):
+    with pytest.raises(chain.ChainError, match="holds no stepped cycle"):
+        clock_run(steady, steady).least_cycle_swing(skip_cycles, stop_s)
+
+
 def test_a_cell_without_a_ckb_stage_fails():
     kit = get_kit("sky130")
     text = netlist.render("kick_ring", "sky130")

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -243,6 +244,17 @@ def test_the_chosen_design_runs_again_at_400_mv_on_a_shorter_run():
     assert float(params["period"]) * float(params["periods"]) == pytest.approx(case.stop_s)
 
 
+def test_a_buffer_sized_apart_takes_the_joint_buffer_as_its_neighbour():
+    joint_buffer = chosen_design(56, 108, 3, 5.0).buffer
+    chosen = chosen_design(56, 170, 1, 5.0, "complementary", 3)
+    chosen = replace(chosen, buffer=replace(chosen.buffer, driver=joint_buffer.tapered(), opposite=joint_buffer))
+    beside, other = acceptance.neighbours(chosen, joint_buffer)
+    assert (beside.name, beside.buffer, beside.pump) == ("joint_buffer", joint_buffer, chosen.pump)
+    assert (other.name, other.buffer, other.pump.flying_pf) == ("heavier_pump", chosen.buffer, 8.0)
+    with pytest.raises(acceptance.AcceptanceError, match="no joint buffer"):
+        acceptance.neighbours(chosen)
+
+
 @pytest.mark.parametrize("chosen", [chosen_design(48, 108, 3, 3.0), chosen_design(40, 108, 3, 3.0),
                                     chosen_design(56, 108, 3, 5.0, "complementary", 6)])
 def test_a_design_without_neighbours_on_the_grid_fails(chosen):
@@ -334,7 +346,7 @@ def test_bench_figures_of_a_run_that_never_trips():
 
 # Cases of the committed file held again with the model at sf, the slowest clock and so the
 # cheapest corner to run.
-SF_CASES = ["chosen", "smaller_buffer", "heavier_pump"]
+SF_CASES = ["chosen", "joint_buffer", "heavier_pump"]
 
 
 @pytest.mark.parametrize("name", SF_CASES)

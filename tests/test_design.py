@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from kumo_kick import design, joint
@@ -146,7 +148,8 @@ def test_sg13g2_refusals(tmp_path, table, old, new, message):
 def test_stack_on_a_schmitt_fails(tmp_path):
     path = tmp_path / "sky130.toml"
     text = SKY130.read_text().replace('[buffer]\nstage = "schmitt_p"', '[buffer]\nstage = "schmitt"')
-    path.write_text(text + "\n[buffer.nfeedback]\nw = 5\nl = 0.5\nfingers = 2\n")
+    feedback = "w = 5\nl = 0.5\nfingers = 2\n"
+    path.write_text(text + "".join("\n[buffer.%snfeedback]\n%s" % (name, feedback) for name in ("", "driver.", "opposite.")))
     design.load("sky130", path)
     fingers = "fingers = %d" % design.load("sky130")[2].nmos.fingers
     path = edited_in(tmp_path, path, "buffer.nmos", fingers, fingers + "\nstack = 2")
@@ -154,11 +157,16 @@ def test_stack_on_a_schmitt_fails(tmp_path):
         design.load("sky130", path)
 
 
+def cut_out(tmp_path, source, start, resume=None):
+    """A copy of a design file without its text from start up to resume, or to its end."""
+    text = source.read_text()
+    path = tmp_path / source.name
+    path.write_text(text[:text.index(start)] + (text[text.index(resume):] if resume else ""))
+    return path
+
+
 def test_missing_part_of_an_inverter_fails(tmp_path):
-    text = SG13G2.read_text()
-    start = text.index("[ring.pmos]")
-    path = tmp_path / "sg13g2.toml"
-    path.write_text(text[:start] + text[text.index("[buffer]"):])
+    path = cut_out(tmp_path, SG13G2, "[ring.pmos]", "[buffer]")
     with pytest.raises(design.DesignError, match="ring has no \\[ring.pmos\\] table"):
         design.load("sg13g2", path)
 
@@ -272,7 +280,7 @@ def test_design_without_a_pump(tmp_path):
 
 
 def test_joint_file_is_what_the_joint_search_writes():
-    path = joint.design_path("sky130")
+    path = joint.pick_path("sky130")
     _, ring, buffer, _ = design.load("sky130", path)
     committed = path.read_text()
     header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
@@ -286,7 +294,7 @@ def test_joint_file_is_what_the_joint_search_writes():
                                             ('"3"', "whole number taper")])
 def test_bad_taper_fails(tmp_path, taper, message):
     path = tmp_path / "sky130.toml"
-    path.write_text(joint.design_path("sky130").read_text().replace("taper = 3", "taper = %s" % taper))
+    path.write_text(joint.pick_path("sky130").read_text().replace("taper = 3", "taper = %s" % taper))
     with pytest.raises(design.DesignError, match=message):
         design.load("sky130", path)
 
@@ -295,3 +303,54 @@ def test_taper_rounds_fingers_and_keeps_one():
     size = Size(3.36, 0.5, 4)
     tapered = StageSizes("schmitt_p", Size(5, 0.5, 1), size, size, taper=3).tapered()
     assert (tapered.nmos.fingers, tapered.pmos.fingers, tapered.feedback.fingers, tapered.nfeedback) == (1, 1, 1, None)
+
+
+def test_committed_buffer_sizes_its_driver_and_ckb_stage_apart():
+    _, _, buffer, _ = design.load("sky130")
+    assert buffer.driven and buffer.taper == 1
+    assert buffer.tapered() is buffer.driver
+    assert buffer.ckb_stage() is buffer.opposite
+    assert (buffer.driver.nmos.fingers, buffer.driver.pmos.fingers) == (36, 19)
+    assert (buffer.nmos.fingers, buffer.pmos.fingers) == (170, 56)
+    assert (buffer.opposite.nmos.fingers, buffer.opposite.pmos.fingers, buffer.opposite.feedback.fingers) == (150, 44, 44)
+    assert buffer.stages() == [buffer, buffer.driver, buffer.opposite]
+
+
+def test_committed_file_is_what_the_design_text_writes():
+    _, ring, buffer, _ = design.load("sky130")
+    committed = SKY130.read_text()
+    header = [line[2:] for line in committed.splitlines() if line.startswith("# ")]
+    assert design.text("sky130", ring, buffer, header, design.load_pump("sky130")) == committed
+
+
+def test_buffer_without_stages_apart_uses_its_taper_and_its_own_sizes():
+    _, _, buffer, _ = design.load("sky130", joint.pick_path("sky130"))
+    assert buffer.driver is None and buffer.opposite is None
+    assert buffer.ckb_stage() is buffer
+    assert buffer.tapered().nmos.fingers == round(buffer.nmos.fingers / 3)
+
+
+def test_driver_beside_a_taper_fails(tmp_path):
+    path = tmp_path / "sky130.toml"
+    path.write_text(SKY130.read_text().replace('[buffer]\nstage = "schmitt_p"', '[buffer]\nstage = "schmitt_p"\ntaper = 3'))
+    with pytest.raises(design.DesignError, match="a taper or a \\[buffer.driver\\] table, not both"):
+        design.load("sky130", path)
+
+
+def test_stage_apart_without_a_part_fails(tmp_path):
+    path = cut_out(tmp_path, SKY130, "[buffer.opposite.feedback]")
+    with pytest.raises(design.DesignError, match="buffer.opposite has no \\[buffer.opposite.feedback\\] table"):
+        design.load("sky130", path)
+
+
+def test_stage_apart_under_the_pmos_floor_fails(tmp_path):
+    path = edited_in(tmp_path, SKY130, "buffer.opposite.pmos", "w = 3.36", "w = 3.35")
+    with pytest.raises(design.DesignError, match="buffer.opposite.pmos: W = 3.35 um is under the floor of 3.36"):
+        design.load("sky130", path)
+
+
+def test_stage_apart_of_another_type_handed_in_fails():
+    _, _, buffer, _ = design.load("sky130")
+    other = replace(buffer, opposite=replace(buffer.opposite, stage="inverter"))
+    with pytest.raises(design.DesignError, match="buffer.opposite: a inverter stage in a buffer of schmitt_p stages"):
+        design.check_stage(other, "buffer")

@@ -91,36 +91,46 @@ def test_osc_window_without_a_readable_period_fails(tmp_path, text):
         joint.osc_window(bench)
 
 
-def test_bench_window_is_the_settling_then_the_read_periods(tmp_path):
+READING = ".param skip_cycles = 2\n.param charging = 20m\n.param trip = 0.52\n"
+
+
+def test_bench_reading_is_the_skipped_cycles_the_cap_and_the_trip(tmp_path):
     bench = tmp_path / "osc.sp"
-    bench.write_text("* osc\n.param period = 2.2m\n.param settle_periods = 1\n.param window_periods = 2\n")
-    assert joint.bench_window(bench) == pytest.approx((2.2e-3, 6.6e-3))
+    bench.write_text("* osc\n.param period = 2.2m\n" + READING)
+    skip_cycles, cap, trip = joint.bench_reading(bench)
+    assert skip_cycles == 2 and isinstance(skip_cycles, int)
+    assert (cap, trip) == pytest.approx((20e-3, 0.52))
 
 
-def test_committed_bench_window_lies_before_the_late_window():
-    start, stop = joint.bench_window()
-    assert 0 < start < stop <= joint.osc_window()[0]
+def test_committed_bench_reads_from_the_third_cycle_to_the_trip_or_20_ms():
+    assert joint.bench_reading() == pytest.approx((2, 20e-3, joint.TRIP_V))
 
 
 @pytest.mark.parametrize("text, name", [
-    (".param period = 2.2m\n.param window_periods = 2\n", "settle_periods"),
-    (".param period = 2.2m\n.param settle_periods = 1\n.param window_periods = 2\n.param window_periods = 3\n",
-     "window_periods"),
-    (".param period = 2.2m\n.param settle_periods = one\n.param window_periods = 2\n", "settle_periods"),
-    (".param period = 2.2m\n.param settle_periods = 1\n.param window_periods = 0\n", "empty"),
+    (READING.replace(".param skip_cycles = 2\n", ""), "skip_cycles"),
+    (READING.replace(".param charging = 20m\n", ""), "charging"),
+    (READING.replace(".param trip = 0.52\n", ""), "trip"),
+    (READING + ".param skip_cycles = 3\n", "skip_cycles"),
+    (READING + ".param charging = 30m\n", "charging"),
+    (READING + ".param trip = 0.45\n", "trip"),
+    (READING.replace("skip_cycles = 2", "skip_cycles = two"), "skip_cycles"),
+    (READING.replace("skip_cycles = 2", "skip_cycles = 2.5"), "whole count"),
+    (READING.replace("charging = 20m", "charging = 20k"), "charging"),
+    (READING.replace("charging = 20m", "charging = 0"), "positive"),
+    (READING.replace("trip = 0.52", "trip = {vdd * 2.6}"), "trip"),
 ])
-def test_bench_window_missing_twice_garbled_or_empty_fails(tmp_path, text, name):
+def test_bench_reading_missing_twice_or_garbled_fails(tmp_path, text, name):
     bench = tmp_path / "osc.sp"
     bench.write_text("* osc\n" + text)
     with pytest.raises(joint.JointError, match=name):
-        joint.bench_window(bench)
+        joint.bench_reading(bench)
 
 
 def test_joint_design_is_on_the_grid():
     grid = list(joint.candidates("sky130"))
     assert len(grid) == len(joint.RINGS) * len(joint.BUFFERS) * len(joint.SWITCHED_PUMPS)
-    _, ring_sizes, buffer_sizes, _ = design.load("sky130", joint.design_path("sky130"))
-    chosen = joint.Candidate(ring_sizes, buffer_sizes, design.load_pump("sky130", joint.design_path("sky130")))
+    _, ring_sizes, buffer_sizes, _ = design.load("sky130", joint.pick_path("sky130"))
+    chosen = joint.Candidate(ring_sizes, buffer_sizes, design.load_pump("sky130", joint.pick_path("sky130")))
     assert chosen.label() in {item.label() for item in grid}
 
 
@@ -138,3 +148,9 @@ def test_a_400_mv_figure_just_past_its_limit_misses_and_binds(change, figure):
 
 def test_400_mv_figures_at_their_limits_are_met():
     assert replace(MET, high_open_circuit_v=1.8, high_peak_v=0.65).missed() == []
+
+
+def test_label_names_each_buffer_stage_sized_apart():
+    _, ring, buffer, _ = design.load("sky130")
+    label = joint.Candidate(ring, buffer, design.load_pump("sky130")).label()
+    assert "buffer b1 p 19 n 36 b2 p 56 n 170 b3 p 44 n 150," in label

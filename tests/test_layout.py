@@ -29,15 +29,18 @@ def region(gds, name):
 
 
 def write_design(path, data):
-    """Two levels of TOML tables, as the design files have them."""
+    """Nested TOML tables, as the design files have them."""
     lines = []
-    for name, table in data.items():
+
+    def write(name, table):
         lines.append("[%s]" % name)
-        lines += ["%s = %s" % (key, json.dumps(value)) for key, value in table.items() if not isinstance(value, dict)]
-        for part, values in table.items():
-            if isinstance(values, dict):
-                lines.append("[%s.%s]" % (name, part))
-                lines += ["%s = %s" % (key, json.dumps(value)) for key, value in values.items()]
+        lines.extend("%s = %s" % (key, json.dumps(value)) for key, value in table.items() if not isinstance(value, dict))
+        for key, value in table.items():
+            if isinstance(value, dict):
+                write("%s.%s" % (name, key), value)
+
+    for name, table in data.items():
+        write(name, table)
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -51,6 +54,8 @@ def schematic_devices(design_path=None):
 
 def buffer_design(path, buffer):
     data = tomllib.loads(DESIGN.read_text())
+    for name in design.BUFFER_STAGES:
+        data["buffer"].pop(name, None)
     data["buffer"]["taper"] = buffer["taper"]
     for part in ("nmos", "pmos", "feedback"):
         data["buffer"][part]["fingers"] = buffer[part]
@@ -133,14 +138,13 @@ def test_output_tiers_mirror_each_other(long_buffer):
     check_mirrored_output_tiers(long_buffer[1])
 
 
-def test_committed_output_stages_mirror_each_other(built):
-    # b1 has 19 pull-up fingers, so its halves beside b2 and b3 differ by one, and the devices
-    # of the two tiers mirror each other from the output stages' start on.
+def test_committed_output_stages_start_at_one_x(built):
+    # b2 and b3 are sized apart, so their tiers differ in length, but each starts at the same x
+    # beside its half of b1.
     assert tiers(built) == 3
     drawn = RingLayout(*read_netlist(netlist.render("kick_ring", "sky130")))
     starts = {tier.xs[tier.offsets[-1]] for tier in drawn.tiers[1:]}
     assert len(starts) == 1
-    check_mirrored_output_tiers(built, starts.pop())
 
 
 def check_mirrored_output_tiers(gds, start=0):

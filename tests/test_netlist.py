@@ -134,8 +134,9 @@ def test_committed_sky130_device_count_and_sizes():
             count += sizes.nmos.fingers + sizes.nfeedback.fingers
         return count
 
-    taper_stage = stage_count(buffer.tapered()) if buffer.taper > 1 else 0
-    assert len(rows) == (ring.stages + 1) * ring_stage + taper_stage + 2 * stage_count(buffer)
+    driver_stage = stage_count(buffer.tapered()) if buffer.driven else 0
+    assert len(rows) == ((ring.stages + 1) * ring_stage + driver_stage + stage_count(buffer)
+                         + stage_count(buffer.ckb_stage()))
     for row in rows:
         model = row[5]
         sizes = dict(item.split("=") for item in row[6:])
@@ -302,3 +303,21 @@ def test_tapered_buffer_drives_its_output_stages_through_a_smaller_stage():
     assert rows["Xb1_n_0"][1:3] == ["nt", "nb"] and rows["Xb2_n_0"][1:3] == ["ck", "nt"]
     assert rows["Xb3_n_0"][1:3] == ["ckb", "ck"]
     assert "tapered by 3" in text
+
+
+def test_buffer_stages_sized_apart_take_their_own_sizes():
+    ring, buffer = sizes("schmitt_p", 1, 1)
+    def sized(nmos, pmos):
+        return replace(buffer, nmos=replace(buffer.nmos, fingers=nmos), pmos=replace(buffer.pmos, fingers=pmos),
+                       feedback=replace(buffer.feedback, fingers=pmos))
+    buffer = replace(sized(40, 9), driver=sized(10, 4), opposite=sized(30, 6))
+    text = netlist.render("kick_ring", "sky130", ring=ring, buffer=buffer)
+    found = by_stage(text)
+    counts = {name: {part: len(instances) for part, instances in found[name].items()} for name in ("b1", "b2", "b3")}
+    assert counts["b1"] == {"pu": 4, "pd": 4, "pf": 4, "n": 10}
+    assert counts["b2"] == {"pu": 9, "pd": 9, "pf": 9, "n": 40}
+    assert counts["b3"] == {"pu": 6, "pd": 6, "pf": 6, "n": 30}
+    rows = {row[0]: row for row in devices(text)}
+    assert rows["Xb1_n_0"][1:3] == ["nt", "nb"] and rows["Xb2_n_0"][1:3] == ["ck", "nt"]
+    assert rows["Xb3_n_0"][1:3] == ["ckb", "ck"]
+    assert "with a driving stage and a ckb stage of its own" in text

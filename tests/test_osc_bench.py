@@ -2,6 +2,7 @@ import math
 import re
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
 from kumo_kick import design, netlist, ngspice, sweep
@@ -197,10 +198,32 @@ def test_missing_figure_fails(tmp_path):
 
 # the osc bench, with a copy of the pump and its VCP load on the clock phases
 
-def run_pumped(netlist_text, folder, pump="osc_pump.spice"):
+# The stand-ins' n0 rises through VIN/2 every 0.5 ms from 0.25 ms, so with a pump that never
+# trips the bench reads the 37 whole cycles from the third crossing, at 1.25 ms, to the cap.
+CLOCK_HZ = 2e3
+READ_FROM_S = 1.25e-3
+PUMPED_CAP_S = 20e-3
+PUMPED_CAP_400MV = PUMPED_CAP_S * 2 * math.exp(-0.2 / 0.060)
+READ_CYCLES = 37
+
+# A dip of 0.02 V for 50 us about one peak of the 0.0905 V sine leaves that cycle's top at the
+# sine's level 26 us from the peak, where the dip starts.
+DIPPED = 0.0905 * (1 + math.cos(2 * math.pi * CLOCK_HZ * 26e-6)) / 0.2
+
+
+def run_pumped(netlist_text, folder, pump="osc_pump.spice", vdd=0.2):
     text = netlist_text.rstrip() + "\n" + case(pump)
-    deck = ngspice.bench_deck(PUMPED_BENCH, KIT, "tt", text, {"vdd": 0.2})
-    return ngspice.run(deck, folder, KIT, expect=sweep.OSC_FIGURES)
+    deck = ngspice.bench_deck(PUMPED_BENCH, KIT, "tt", text, {"vdd": vdd})
+    return ngspice.run(deck, folder, KIT, expect=sweep.OSC_FIGURES + ("cycles", "tstart", "tstop", "vcp_end"))
+
+
+def stand_in(name, **params):
+    """A stand-in with some of its .param defaults replaced."""
+    text = case(name)
+    for key, value in params.items():
+        text, count = re.subn(r"^\.param %s = \S+$" % key, ".param %s = %s" % (key, value), text, flags=re.M)
+        assert count == 1, "%s has no single .param %s line" % (name, key)
+    return text
 
 
 def capacitance_pf(bench_text, name):
@@ -210,30 +233,119 @@ def capacitance_pf(bench_text, name):
     return float(values[0])
 
 
-def test_pumped_bench_reads_a_clock_just_above_the_limit(tmp_path):
+def test_pumped_bench_reads_a_clock_just_above_the_limit(no_models, tmp_path):
     figures = run_pumped(case("osc_swing_above.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.905, abs=0.002)
     assert figures["oscillates"] == 1
     assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
+    assert figures["cycles"] == READ_CYCLES
+    assert (figures["tstart"], figures["tstop"]) == pytest.approx((READ_FROM_S, PUMPED_CAP_S), rel=0.001)
 
 
-def test_pumped_bench_reads_a_clock_just_below_the_limit(tmp_path):
+def test_pumped_bench_reads_a_clock_just_below_the_limit(no_models, tmp_path):
     figures = run_pumped(case("osc_swing_below.spice"), tmp_path)
     assert figures["swing_frac"] == pytest.approx(0.895, abs=0.002)
     assert figures["oscillates"] == 0
 
 
-# The run settles for one period of 2.2 ms and reads the next two, so a bump of ck at the
-# sine's peak counts inside that window and not before it.
-@pytest.mark.parametrize("bump_at, swing", [("1.125m", 0.905), ("3.125m", 1.005), ("6.125m", 1.005)])
-def test_pumped_bench_reads_from_one_period_to_three(tmp_path, bump_at, swing):
-    text = case("osc_bump.spice")
-    assert ".param bump_at = 3.125m\n" in text
-    figures = run_pumped(text.replace(".param bump_at = 3.125m\n", ".param bump_at = %s\n" % bump_at), tmp_path)
+def test_second_crossing_of_a_notched_edge_starts_no_cycle(no_models, tmp_path):
+    figures = run_pumped(case("osc_glitch.spice"), tmp_path)
+    assert figures["swing_frac"] == pytest.approx(0.905, abs=0.002)
+    assert figures["cycles"] == READ_CYCLES
+    assert figures["freq_khz"] == pytest.approx(2.0, rel=0.002)
+
+
+@pytest.mark.parametrize("ck, ckb", [(0.0895, 0.0905), (0.0905, 0.0895)])
+def test_least_swing_is_taken_over_both_phases_in_either_order(no_models, tmp_path, ck, ckb):
+    figures = run_pumped(stand_in("osc_phases.spice", ck_amplitude=ck, ckb_amplitude=ckb), tmp_path)
+    assert figures["swing_frac"] == pytest.approx(0.895, abs=0.002)
+    assert figures["oscillates"] == 0
+
+
+def growing_levels(times):
+    """ck of osc_growing.spice as a share of VIN. ckb mirrors it about VIN/2."""
+    share = 0.85 + 0.1 * times / 20e-3
+    return 0.5 + 0.5 * share * np.sin(2 * np.pi * CLOCK_HZ * times)
+
+
+def test_growing_clock_fails_on_its_weakest_cycle_where_the_whole_reading_passes(no_models, tmp_path):
+    figures = run_pumped(case("osc_growing.spice"), tmp_path)
+    swings = []
+    for start in READ_FROM_S + np.arange(READ_CYCLES) / CLOCK_HZ:
+        levels = growing_levels(np.linspace(start, start + 1 / CLOCK_HZ, 2001))
+        swings.append(levels.max() - levels.min())
+    assert figures["swing_frac"] == pytest.approx(min(swings), abs=0.002)
+    assert figures["swing_frac"] < 0.9
+    assert figures["oscillates"] == 0
+
+    # the highest less the lowest level over the whole reading
+    levels = growing_levels(np.linspace(figures["tstart"], figures["tstop"], 200001))
+    assert levels.max() - levels.min() >= 0.9
+
+
+@pytest.mark.parametrize("bump_at, bump, swing", [
+    ("1.125m", -0.02, 0.905),
+    ("1.625m", -0.02, DIPPED),
+    ("3.125m", 0.02, 0.905),
+    ("3.125m", -0.02, DIPPED),
+    ("19.625m", -0.02, DIPPED),
+])
+def test_a_dip_in_one_read_cycle_lowers_the_swing_and_a_bump_does_not_raise_it(no_models, tmp_path, bump_at, bump,
+                                                                                swing):
+    # 1.125 ms lies in the cycle before the third crossing, 1.625 ms in the first cycle read
+    # and 19.625 ms in the last whole cycle before the cap.
+    figures = run_pumped(stand_in("osc_bump.spice", bump_at=bump_at, bump=bump), tmp_path)
     assert figures["swing_frac"] == pytest.approx(swing, abs=0.002)
 
 
-def test_dead_pump_leaves_the_clock_figures_readable(tmp_path):
+@pytest.mark.parametrize("bump_at, swing", [("4.625m", DIPPED), ("5.125m", 0.905)])
+def test_reading_ends_where_vcp_passes_the_trip(no_models, tmp_path, bump_at, swing):
+    # VCP passes 0.52 V at 5.2 ms, so the last whole cycle runs from 4.25 to 4.75 ms and the
+    # cycle that the trip cuts off is not read.
+    text = stand_in("osc_bump.spice", bump_at=bump_at, bump=-0.02)
+    figures = run_pumped(text, tmp_path, pump="osc_pump_charging.spice")
+    assert figures["tstop"] == pytest.approx(5.2e-3, abs=20e-6)
+    assert figures["vcp_end"] == pytest.approx(0.52, abs=0.002)
+    assert figures["cycles"] == 7
+    assert figures["swing_frac"] == pytest.approx(swing, abs=0.002)
+
+
+@pytest.mark.parametrize("stall_at, cycles, swing, freq_khz", [
+    ("1.375m", 0, 0.0, 0.0),
+    ("2.875m", 3, 0.0, 2.0),
+    ("19.875m", READ_CYCLES, 0.95, 2.0),
+])
+def test_ring_that_stalls_reads_its_flat_tail_as_one_more_cycle(no_models, tmp_path, stall_at, cycles, swing,
+                                                                 freq_khz):
+    # Stalled at 1.375 ms the ring leaves no whole cycle after its third crossing. Stalled at
+    # 19.875 ms it leaves a tail of 0.25 ms after its last crossing, shorter than a cycle.
+    figures = run_pumped(stand_in("osc_stall.spice", stall_at=stall_at), tmp_path)
+    assert figures["cycles"] == cycles
+    assert figures["swing_frac"] == pytest.approx(swing, abs=0.002)
+    assert figures["freq_khz"] == pytest.approx(freq_khz, rel=0.002)
+    assert figures["oscillates"] == (swing >= 0.9)
+
+
+def test_clock_without_an_n0_crossing_reads_no_swing_and_no_frequency(no_models, tmp_path):
+    figures = run_pumped(case("osc_no_crossing.spice"), tmp_path)
+    assert (figures["swing_frac"], figures["freq_khz"], figures["oscillates"], figures["cycles"]) == (0, 0, 0, 0)
+
+
+@pytest.mark.parametrize("vdd, cap", [(0.2, PUMPED_CAP_S), (0.4, PUMPED_CAP_400MV)])
+def test_pumped_cap_follows_vin(no_models, tmp_path, vdd, cap):
+    figures = run_pumped(case("osc_growing.spice"), tmp_path, vdd=vdd)
+    assert figures["tstop"] == pytest.approx(cap, rel=0.001)
+
+
+@pytest.mark.parametrize("params", [{}, {"vdd": "abc"}, {"vdd": 0}, {"vdd": -0.2}])
+def test_pumped_bench_with_a_missing_or_garbled_vin_fails(no_models, tmp_path, params):
+    text = case("osc_swing_above.spice") + case("osc_pump.spice")
+    deck = ngspice.bench_deck(PUMPED_BENCH, KIT, "tt", text, params)
+    with pytest.raises(ngspice.SimulationError, match="ngspice failed|printed no swing_frac"):
+        ngspice.run(deck, tmp_path, KIT, expect=sweep.OSC_FIGURES)
+
+
+def test_dead_pump_leaves_the_clock_figures_readable(no_models, tmp_path):
     figures = run_pumped(case("osc_swing_above.spice"), tmp_path, pump="osc_pump_dead.spice")
     assert figures["swing_frac"] == pytest.approx(0.905, abs=0.002)
     assert figures["oscillates"] == 1

@@ -28,7 +28,7 @@ def test_parser_rejects_missing_corner():
 def test_bench_step_run_agrees_with_signoff_sim():
     rows = bench_steps.read_rows(bench_steps.csv_path("sky130"))
     ours = {row.figure: row for row in rows if (row.bench, row.corner, row.vdd) == ("osc", CORNER, 0.2)}
-    assert {row.netlist_hash for row in ours.values()} == {bench_steps.schematic_hash("sky130", "osc")}, \
+    assert {row.source_hash for row in ours.values()} == {bench_steps.source_hash("sky130", "osc")}, \
         "the bench-step file holds another design; run make bench-steps"
 
     # At 200 mV alone, on the netlist that signoff extracts, as the bench-step run took it.

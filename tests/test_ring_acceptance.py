@@ -44,9 +44,7 @@ def test_committed_file_holds_the_current_designs(kit_name):
 
 # Cases where the model misses ngspice by more than the tolerance, each with its pending row.
 # The test fails on any other miss, and on a listed one that has come within the tolerance.
-MISSES = {
-    ("sky130", "ratio_x2", "fs"): "kick:miss:ring_ratio_x2_fs_sky130",
-}
+MISSES = {}
 
 
 @pytest.mark.parametrize("kit_name", KITS)

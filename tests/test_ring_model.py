@@ -33,13 +33,13 @@ def test_parse_merges_fingers_and_finds_the_chain():
     assert first["s0_n"].count == ring_sizes.nmos.fingers
     assert (first["s0_n"].drain, first["s0_n"].gate) == ("n1", "n0")
 
-    # The committed buffer is tapered by 3, so b1 holds a third of the 108 output fingers and
-    # b2 drives ck.
-    assert buffer_sizes.taper == 3
+    # The committed buffer drives b2 through its own b1, b2 drives ck and b3 is sized apart.
+    assert buffer_sizes.driven
     assert [stage.name for stage in ring._buffer_chain(parsed)] == ["b0", "b1", "b2"]
     counts = {t.name: t.count for stage in parsed.buffer for t in stage.transistors}
     assert counts["b1_n"] == buffer_sizes.tapered().nmos.fingers == 36
-    assert counts["b2_n"] == buffer_sizes.nmos.fingers
+    assert counts["b2_n"] == buffer_sizes.nmos.fingers == 170
+    assert counts["b3_n"] == buffer_sizes.ckb_stage().nmos.fingers == 150
 
 
 def test_parse_merges_a_stack_into_one_device():

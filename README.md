@@ -34,7 +34,7 @@ Other targets:
 | make sweep | the first ring corner sweep, which rewrites doc/ring_sweep_sky130.rst |
 | make transfer | the pump's transfer stages compared in ngspice, which rewrites doc/pump_transfer.rst |
 | make pump-accept | the ngspice cases that the pump model is held to, which rewrite doc/pump_acceptance_KIT.csv |
-| make joint | the ring, its buffer and the pump sized together on the chain model, which rewrite doc/joint_KIT.rst and designs/KIT.toml |
+| make joint | the ring, its buffer and the pump sized together on the chain model, which rewrite doc/joint_KIT.rst and the search's pick in designs/KIT_joint.toml |
 | make fault-predict | the sizing faults predicted per corner on the chain model with the joint sizes, which rewrite doc/fault_prediction_KIT.rst |
 | make chain-accept | kick_ring driving kick_pump in ngspice for the joint sizes and two neighbours, which rewrite doc/chain_acceptance_KIT.csv |
 | make pump-size | the pump sizes on the pump model, which rewrite doc/pump_size_KIT.rst and, where a size meets every figure, the pump of designs/KIT.toml, except on SKY130, whose design file holds the joint sizes |
