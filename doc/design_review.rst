@@ -129,8 +129,9 @@ Limits, errors and mode changes
    * - L7
      - The crossings left out sf at -20 C and fs at 85 C.
      - minor
-     - Both are crossed as well.
-     - pending: kick:study:crossings
+     - Both are crossed as well. fs at 85 C fails, with a least cycle swing of 0.727 of
+       VIN and 9930 nA in the osc bench on the extracted layout.
+     - pending: kick:study:crossings, kick:miss:crossing_fs_85c_sky130
    * - L8
      - The planted pump-ratio fault was ambiguous.
      - minor

@@ -22,6 +22,15 @@ SERIES = "E12"
 VIN_RANGE_V = (0.2, 0.4)
 TJ_RANGE_C = (-20, 85)
 
+# Cases inside the operating range that fail, each from a run of the osc bench on the extracted
+# kick_ring driving kick_pump
+RANGE_FAILURES = {
+    "sky130": ["In the osc bench on the extracted kick_ring driving kick_pump, at fs and 85 C the clock's",
+               "least cycle swings 0.727 of VIN and the chain draws 9930 nA (failing). At ss and sf and",
+               "-20 C the clock makes no whole cycle within 20 ms and VCP stays below 0.06 V, so the",
+               "chain does not reach its trip (failing)."],
+}
+
 # the paper's converter targets (section III); the efficiency is the paper's estimate at
 # VIN = 80 mV, not one of ours
 VOUT_V = 1.3
@@ -130,6 +139,8 @@ def text(kit_name, series=SERIES):
     lines += _table(["quantity", "from", "to"],
                     [["input voltage VIN", _mv(VIN_RANGE_V[0]), _mv(VIN_RANGE_V[1])],
                      ["junction temperature", "%d C" % TJ_RANGE_C[0], "%d C" % TJ_RANGE_C[1]]])
+    if kit.name in RANGE_FAILURES:
+        lines += RANGE_FAILURES[kit.name] + [""]
 
     lines += _heading("Recommended external parts")
     lines += ["The boost converter's output capacitor C_OUT and inductor L1 follow from equations (1) to",

@@ -71,6 +71,15 @@ def test_operating_range(page):
                                            ["junction temperature", "-20 C", "85 C"]]
 
 
+def test_failing_range_cases_follow_the_range_table(page):
+    kit_name, text = page
+    section = text[text.index("Operating range"):text.index("Recommended external parts")]
+    if kit_name == "sky130":
+        assert "at fs and 85 C" in section and section.count("(failing)") == 2
+    else:
+        assert "(failing)" not in section
+
+
 def test_recommended_parts(page):
     _, text = page
     assert "IEC 60063 series E12" in text
@@ -106,9 +115,12 @@ def test_not_yet_section(page):
     tail = text[text.index("Not yet in this datasheet"):]
     assert "first-pulse time, pulse amplitude,\ninput current" in tail
     assert "not built and simulated yet" in tail
-    # no chain figure elsewhere: the page never gives a first-pulse time, a pulse amplitude or a frequency
+    # no chain figure elsewhere: beside the failing cases of the operating range, the page never
+    # gives a first-pulse time, a pulse amplitude or a frequency
+    kit_name, _ = page
+    rest = text.replace("\n".join(datasheet.RANGE_FAILURES.get(kit_name, [])), "")
     for unit in (" ms", " kHz", " nA"):
-        assert unit not in text
+        assert unit not in rest
 
 
 @pytest.mark.parametrize("kit_name", KITS)
