@@ -368,13 +368,10 @@ CI time
 -------
 
 .ci/run must end within 60 minutes on a two-core machine. We ran it on a clean clone of
-commit 7ea528a with an empty HOME, held to two cores of an 8-core host with taskset, and
-stamped each line of its output with the seconds since the start. It passed in 1985 s.
-pytest wrote a JUnit report for the test times, which we asked for through PYTEST_ADDOPTS
-from outside .ci/run. A test file's time is the sum of its tests on the one test process
-that ran the file, and two such processes run side by side, so the files add up to more
-than the wall time of make test. The osc bench's times are those of single ngspice runs,
-from the files of each run folder, and signoff runs two of them side by side. The budget
+commit 8ddf3cc with an empty HOME, held to two cores of an 8-core host with taskset, and
+stamped each line of its output with the seconds since the start. It passed in 1914 s, with
+SIGNOFF OPEN and only pending rows failing. The osc bench's times are those of single ngspice
+runs, from the files of each run folder, and signoff runs two of them side by side. The budget
 column gives each stage about one and a half times what it took.
 
 .. list-table::
@@ -384,62 +381,39 @@ column gives each stage about one and a half times what it took.
      - seconds in the run
      - budget, seconds
    * - make: virtual environment, device tables, netlists and layout
-     - 180
-     - 270
+     - 166
+     - 250
    * - make test, whole, on two test processes
-     - 480
-     - 720
-   * - tests/test_osc_bench.py
-     - 360
-     - 540
-   * - tests/test_ring_acceptance.py
-     - 136
-     - 200
-   * - tests/test_pump_bench.py
-     - 105
-     - 160
-   * - tests/test_osc_signoff.py
-     - 71
-     - 110
-   * - the other test files together
-     - 260
-     - 390
+     - 417
+     - 630
    * - signoff drc, lvs and pex
-     - 8
+     - 9
      - 60
    * - osc bench at tt, ss, ff, sf and fs, 200 mV
-     - 71, 51, 149, 75 and 63
-     - 110, 80, 220, 110 and 100
+     - 52, 72, 37, 72 and 53
+     - 80, 110, 60, 110 and 80
    * - osc bench at tt, 120 mV
-     - 50
-     - 80
-   * - mismatch run, 40 samples at tt, 39 to 71 s each
-     - 1977
-     - 2970
+     - 181
+     - 270
+   * - mismatch run, 40 samples at tt, 37 to 89 s each
+     - 1872
+     - 2810
    * - signoff spec check, whole
-     - 1238
-     - 1860
+     - 1246
+     - 1870
    * - signoff faults, five entries
-     - 86
+     - 83
      - 130
    * - whole run
-     - 1985
-     - 2980
+     - 1914
+     - 2870
 
-The osc bench under the pump takes most of the run. Its 40 mismatch samples at tt cost
-about 50 s each, against about 5 s with the earlier bench of 1 pF a phase, because the pump
-adds its charging to the run and the tapered buffer has 656 fingers where the earlier one
-had 119. Of that test file's 360 s, 270 s went to the dead even ring, which runs to the
-bench's cap. It now takes the earlier design's buffer and ran in 46 s alone. The budgets
-add up to about 50 minutes, which leaves about 10 minutes of CI's 60 for the detect, pulse
-and supply benches and the chain's faults.
-
-A second run in the same way at commit fecae44, after the output tiers were aligned, passed
-in 2446 s. make took 174 s, the tests 407 s, signoff's spec check 1771 s and its faults 92 s.
-The mismatch samples took 51 to 113 s each, 3001 s in all, against 1977 s in the first run on
-the same host and the same two cores, so the spec check's time moves by about a third from
-run to run. In that run the mismatch samples went 31 s past their budget, and every other
-stage and the whole run stayed within theirs.
+The osc bench under the pump takes most of the run. It stops where VCP reaches 0.52 V, after
+about 5 ms at tt, which sets the length of each mismatch sample. At ss and sf VCP does not reach 0.52 V, and the run goes on to its cap of 20 ms, and
+at 120 mV the cap is 110 ms, so those runs take longer than at tt. The slowest tests were the
+comparison of our bench-step run with ``signoff sim`` at fs, 78 s, and the even ring that
+latches, 75 s. The stages' budgets add up to about 49 minutes, which leaves about 11 minutes of
+CI's 60 for the detect, pulse and supply benches and the chain's faults.
 
 Layout
 ------
@@ -452,8 +426,8 @@ and each device row ends in a shorted dummy at both sides.
 
 The output stages are too long for one tier beside the ring, so the cell has three tiers.
 The ring and b0 sit in the bottom tier. b2 and b3 each take a tier of
-their own above it, each beside one half of b1, so the two clock phases see the same
-placement, the same wiring and the same neighbours. Every other tier is flipped, so that
+their own above it, each beside one half of b1, and both output stages start at the same x.
+b3 has fewer fingers than b2, so its rows end sooner. Every other tier is flipped, so that
 neighbouring tiers share a rail. The nets between tiers run on met1 wires at the cell's
 left edge, and the rails of each supply are joined on met2 at its right edge. vin and vss
 are labelled on the met1 rails of the bottom tier, ck and ckb on met2.
