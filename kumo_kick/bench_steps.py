@@ -107,11 +107,10 @@ def set_params(text, params):
 
 
 def netlists(kit_name, extracted):
-    """The cells of each bench and the schematic that each was drawn from: the extracted
-    kick_ring for the ring bench, the extracted kick_ring and the schematic kick_pump for the
-    osc bench, as signoff runs it, and the schematic ring and pump for the pump bench. The
-    schematic names a case in the file, because the extraction is not at hand where the file
-    is read back."""
+    """The cells of each bench: the extracted kick_ring for the ring bench, the extracted
+    kick_ring and the schematic kick_pump for the osc bench, as signoff runs it, and the
+    schematic ring and pump for the pump bench. A case in the file is named by its schematic
+    (source_hash), because the extraction is not at hand where the file is read back."""
     extracted = Path(extracted)
     if not extracted.is_file():
         raise StepError("no extracted kick_ring at %s; make bench-steps writes it with signoff extract" % extracted)
@@ -121,8 +120,7 @@ def netlists(kit_name, extracted):
     pump_text = netlist.render("kick_pump", kit_name)
     chain_text = pump_chain(kit_name)
     cells = {"ring": ring_text, "osc": ring_text.rstrip() + "\n" + pump_text, "pump": chain_text}
-    drawn = {"ring": netlist.render("kick_ring", kit_name), "osc": chain_text, "pump": chain_text}
-    return cells, drawn, design.load_pump(kit_name).hold_pf
+    return cells, design.load_pump(kit_name).hold_pf
 
 
 def pump_chain(kit_name):
@@ -176,7 +174,7 @@ def _finished(folder, deck, expect):
 def run(kit_name, extracted, workers=2, run_root=None):
     """Both runs of every case, as CSV rows in case order."""
     kit = get_kit(kit_name)
-    cells, drawn, hold_pf = netlists(kit.name, extracted)
+    cells, hold_pf = netlists(kit.name, extracted)
     run_root = Path(run_root) if run_root else ROOT / "build" / "bench_steps" / kit.name
     jobs = []
     for case in cases():
@@ -190,13 +188,13 @@ def run(kit_name, extracted, workers=2, run_root=None):
         futures = {index: pool.submit(_run, jobs[index]) for index in order}
         outcomes = [futures[index].result() for index in range(len(jobs))]
 
-    bench_files = {name: (BENCHES / (name + ".sp")).read_text() for name in FINE}
+    hashes = {name: source_hash(kit.name, name) for name in FINE}
     rows = []
     for number, case in enumerate(cases()):
         (chosen, chosen_s), (fine, fine_s) = outcomes[2 * number], outcomes[2 * number + 1]
         for name in case.figures:
             rows.append({"bench": case.bench, "corner": case.corner, "vdd": "%g" % case.vdd,
-                         "source_hash": text_hash(drawn[case.bench] + bench_files[case.bench]), "figure": name,
+                         "source_hash": hashes[case.bench], "figure": name,
                          "chosen": "%.6g" % chosen[name], "fine": "%.6g" % fine[name],
                          "chosen_s": "%.1f" % chosen_s, "fine_s": "%.1f" % fine_s})
     return rows

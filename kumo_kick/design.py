@@ -66,10 +66,6 @@ class StageSizes:
         """The output stage that drives ckb from ck."""
         return self.opposite if self.opposite is not None else self
 
-    def stages(self):
-        """The sizes of every distinct stage of the buffer, the ck stage first."""
-        return [self] + [item for item in (self.driver, self.opposite) if item is not None]
-
 
 @dataclass(frozen=True)
 class RingSizes:

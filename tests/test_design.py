@@ -313,7 +313,6 @@ def test_committed_buffer_sizes_its_driver_and_ckb_stage_apart():
     assert (buffer.driver.nmos.fingers, buffer.driver.pmos.fingers) == (36, 19)
     assert (buffer.nmos.fingers, buffer.pmos.fingers) == (170, 56)
     assert (buffer.opposite.nmos.fingers, buffer.opposite.pmos.fingers, buffer.opposite.feedback.fingers) == (150, 44, 44)
-    assert buffer.stages() == [buffer, buffer.driver, buffer.opposite]
 
 
 def test_committed_file_is_what_the_design_text_writes():
