@@ -484,5 +484,9 @@ Sample 12 reads 0.001. In that sample the ring starts with three pulses running 
 period of about 60 us, for the first 0.7 ms. The buffer passes that clock only in part, so
 in some of those cycles ck rises only to 0.12 to 0.19 V and in others it stays flat. The ring
 then settles at its own period of 183 us and ck swings fully. This sample stands in
-signoff/pending. The input current at fs, 913 nA over the reading, is 87 nA below the 1000 nA
+signoff/pending. Outside the specification's count we also ran 40 samples at fs and at sf with
+``signoff sim signoff/startup_sky130.toml osc --corner fs --samples 40`` and the same at sf. All
+40 at fs swing 0.912 to 0.941 of VIN and draw 900 to 942 nA. At sf 39 swing 0.901 to 0.952,
+and sample 11 reads 0.842, because the weak PMOS pull-up of b2 holds ck's high level at 0.167
+to 0.177 V through the whole 20 ms under the pump. That sample stands in signoff/pending too. The input current at fs, 913 nA over the reading, is 87 nA below the 1000 nA
 of the input-current row, which the supply bench will judge over the whole start-up.
