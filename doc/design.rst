@@ -53,7 +53,8 @@ The sizes live in designs/sky130.toml. The ring, b1 and the pump are those that 
 search of the ring, its buffer and the pump chose (doc/joint_sky130.rst), and
 ``kick joint --kit sky130`` writes its own pick to designs/sky130_joint.toml. The output
 stages b2 and b3 were then sized in ngspice, so that every clock cycle swings at least 0.90 of
-VIN at fs (section Output stages at fs). Widths are per finger, in microns.
+VIN at fs while the input current at 400 mV rises by less than a tenth over the joint pick's
+(section Output stages at fs). Widths are per finger, in microns.
 
 .. list-table::
    :header-rows: 1
@@ -66,8 +67,8 @@ VIN at fs (section Output stages at fs). Widths are per finger, in microns.
    * - NMOS
      - 8 fingers of 5/1
      - 36 fingers of 5/0.5
-     - 170 fingers of 5/0.5
      - 150 fingers of 5/0.5
+     - 130 fingers of 5/0.5
    * - PMOS pu and pd, each
      - 1 finger of 3.36/0.5
      - 19 fingers of 3.36/0.5
@@ -150,55 +151,55 @@ designs/sky130.toml, whose run ends at 15 ms.
      - 7.40 / 6.30 kHz
      - 0.199 / 0.199 V
      - 0.000 / -0.002 V
-     - 3.82 / 3.42 ms
-     - 4.97 / 4.56 ms
+     - 3.83 / 3.43 ms
+     - 4.99 / 4.59 ms
      - 0.719 V
-     - 64 nA
+     - 62 nA
      - open-circuit output
    * - ss
      - 1.41 / 1.25 kHz
      - 0.198 / 0.198 V
-     - 0.000 / -0.001 V
+     - 0.000 / 0.000 V
      - 14.8 / 13.2 ms
      - not within 20 ms, VCP 0.511 V / 19.1 ms
      - 0.665 V
-     - 13 nA
+     - 12 nA
      - time to the trip
    * - ff
      - 24.5 / 20.3 kHz
      - 0.199 / 0.199 V
      - 0.000 / -0.001 V
-     - 1.18 / 1.06 ms
-     - 1.47 / 1.34 ms
+     - 1.19 / 1.07 ms
+     - 1.49 / 1.36 ms
      - 0.731 V
-     - 354 nA
+     - 348 nA
      - clock swing
    * - sf
-     - 0.604 / 0.551 kHz
-     - 0.185 / 0.187 V
+     - 0.604 / 0.548 kHz
+     - 0.186 / 0.188 V
      - 0.000 / 0.000 V
-     - not within 20 ms, VCP 0.424 / 0.441 V
-     - not within 20 ms
-     - 0.517 V
+     - not within 20 ms / 19.4 ms
+     - not within 20 ms, VCP 0.428 / 0.445 V
+     - 0.521 V
      - 10 nA
      - time to the trip
    * - fs
      - 11.5 / 9.73 kHz
-     - 0.197 / 0.197 V
-     - 0.006 / 0.005 V
-     - 5.08 / 3.86 ms
-     - 6.45 / 5.01 ms
-     - 0.685 V
-     - 916 nA
+     - 0.197 / 0.198 V
+     - 0.008 / 0.006 V
+     - 5.50 / 4.12 ms
+     - 6.97 / 5.35 ms
+     - 0.682 V
+     - 909 nA
      - open-circuit output
 
 In ngspice VCP reaches 0.52 V within 15 ms at tt, ff and fs. At ss it takes 19.1 ms, and at
-sf it ends at 0.441 V. The model's open-circuit output at sf, 0.517 V, is also below the
+sf it ends at 0.445 V. The model's open-circuit output at sf, 0.521 V, is also below the
 0.65 V that the detector's trip window needs. doc/joint_sky130.rst records three attempts at
 those corners, all on the chain model and the joint search's pick.
 
 At sf the ring runs at 0.6 kHz, so 15 ms hold only nine clock periods, and the buffer's PMOS
-pull-up is at its weakest, so ck peaks at 0.185 V under the pump in the model. On ideal
+pull-up is at its weakest, so ck peaks at 0.186 V under the pump in the model. On ideal
 clocks with the swing that the pick's buffer holds there, the chosen pump ends at 0.433 V
 after 15 ms at 0.604 kHz, and it reaches 0.52 V after 12.9 ms on twice the frequency
 (doc/joint_sky130.rst, third attempt). A ring with two or three pull-up fingers or a 0.5 um
@@ -210,27 +211,27 @@ but runs at 1.4 kHz, and the pump alone ends at 0.492 V after 15 ms, so ss needs
 its clock too, which the same trade at fs prevents. Both corners stand in signoff/pending with
 these figures.
 
-The model holds ck's high level within 8.4 mV of ngspice in all 20 cases, at 200 mV for the
+The model holds ck's high level within 8.2 mV of ngspice in all 20 cases, at 200 mV for the
 chosen sizes and two neighbours (the joint search's pick, and 2 x 8 pF a stage) and at 400 mV
 for the chosen sizes. Its time to 0.52 V agrees within 15 % at tt and ff, and its final VCP at
-sf within 5.7 %. It misses the rest. At fs it is 28 to 40 % late, because the ring model's fs
+sf within 5.4 %. It misses the rest. At fs it is 30 to 40 % late, because the ring model's fs
 clock runs 18 % fast (11.5 against 9.73 kHz), which leaves less of each half period for the
 charge to cross the switches after the buffer's slow falling edge. At ss the model ends at
 0.511 to 0.516 V after 20 ms, where ngspice crosses 0.52 V after 18.3 to 19.1 ms. At 400 mV
-the ring model runs 17 to 35 % fast, the time misses by up to 26 %, and ck's low level
-misses by 10.8 to 13.6 mV at tt, ss and ff. These misses are listed in signoff/pending.
+the ring model runs 14 to 35 % fast, the time misses by up to 26 %, and ck's low level
+misses by 11.1 and 12.7 mV at tt and ss. These misses are listed in signoff/pending.
 
 At 400 mV the model's open-circuit output stays between 1.39 and 1.50 V, below the 1.8 V
 rating of the devices on VCP. One microsecond after VCP crosses 0.52 V it has risen to 0.522
-to 0.550 V, so a detector that turns VG on within 1 us of its trip holds VCP below 0.65 V
+to 0.549 V, so a detector that turns VG on within 1 us of its trip holds VCP below 0.65 V
 at every corner when the pulse starts. In ngspice VCP crosses 0.52 V after 25 us at ff to
-227 us at sf.
+226 us at sf.
 
 The osc bench reads the least swing of any single cycle from the third cycle until VCP
 reaches 0.52 V (section Osc bench). There the chain model is more pessimistic at fs than
-ngspice. It gives a least swing of 0.886 of VIN (doc/fault_prediction_sky130.rst, clean
-chain), where the osc bench on the extracted layout reads 0.932 (section Results). The joint
-search held the swing over the late window, where the model gives 0.955 at fs. This miss
+ngspice. It gives a least swing of 0.858 of VIN (doc/fault_prediction_sky130.rst, clean
+chain), where the osc bench on the extracted layout reads 0.921 (section Results). The joint
+search held the swing over the late window, where the model gives 0.948 at fs. This miss
 stands in signoff/pending.
 
 Output stages at fs
@@ -251,49 +252,117 @@ which gives ck more of each period low and ckb less, so the two stages are set t
 keeps its 36 NMOS fingers, because a stronger b1 pull-down starts ck's rise earlier. A P-side
 Schmitt stage leaks through pu or pf in either state, so each output PMOS finger costs about
 7 nA at fs. b3 has 44 PMOS fingers, because ckb keeps its high level at sf with fewer than ck,
-and the saving pays for the added NMOS.
+and the saving pays for the added NMOS at 200 mV.
 
-The table gives the osc bench (section Osc bench) in ngspice on the schematic kick_ring with
-the schematic kick_pump, for the joint search's pick of designs/sky130_joint.toml, whose
-output stages both have 108 NMOS and 56 PMOS fingers, and for designs/sky130.toml.
+Every added NMOS finger also adds gate charge and through-current in each clock period. At
+400 mV the clock runs about 30 times faster than at 200 mV, and the input current there
+already exceeds the 1000 nA of the input-current row (signoff/pending), so we give the output
+stages no more NMOS than holds the fs swing with a little margin, and keep the input current
+at 400 mV within a tenth of the joint pick's. The first table gives the sizes that we ran on
+the schematic kick_ring. The swing and the current at 200 mV are the osc bench's. The current
+at 400 mV is the mean over the first 0.5 ms of kick_ring driving kick_pump with only 2 pF on
+VCP, after VIN steps from 0 V to 400 mV in 1 us, so that the pump has charged and the clock
+runs at its own rate for most of the time.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - least cycle swing, joint pick
-     - least cycle swing, designs/sky130.toml
-     - input current, joint pick
-     - input current, designs/sky130.toml
-   * - tt
-     - 0.984
-     - 0.989
-     - 53 nA
-     - 54 nA
-   * - ss
-     - 0.986
-     - 0.987
-     - 8.1 nA
-     - 8.3 nA
-   * - ff
-     - 0.975
-     - 0.985
-     - 345 nA
-     - 340 nA
-   * - sf
-     - 0.951
-     - 0.932
-     - 5.7 nA
-     - 6.2 nA
-   * - fs
+   * - b2 NMOS
+     - b3 NMOS
+     - b3 PMOS
+     - least cycle swing at fs
+     - input current at fs, 200 mV
+     - input current at 400 mV, tt, ss and ff
+     - change against the joint pick
+   * - 108
+     - 108
+     - 56
      - 0.841
-     - 0.926
      - 962 nA
+     - 1485, 385 and 4924 nA
+     - joint pick
+   * - 140
+     - 120
+     - 48
+     - 0.905
+     - 926 nA
+     - 1565, 406 and 5141 nA
+     - +5.4, +5.7 and +4.4 %
+   * - 150
+     - 130
+     - 44
+     - 0.913
+     - 905 nA
+     - 1524, 412 and 5181 nA
+     - +2.6, +7.2 and +5.2 %
+   * - 160
+     - 140
+     - 44
+     - 0.920
+     - 909 nA
+     - 1588, 418 and 5220 nA
+     - +6.9, +8.6 and +6.0 %
+   * - 160
+     - 130
+     - 44
+     - 0.922
+     - 907 nA
+     - 1600, 414 and 5356 nA
+     - +7.7, +7.6 and +8.8 %
+   * - 170
+     - 150
+     - 44
+     - 0.926
      - 912 nA
+     - 1715, 428 and 5370 nA
+     - +15.5, +11.4 and +9.1 %
 
-The swing at sf falls by 0.019 because b2's larger NMOS leaks against the weak PMOS pull-up and
-its gate loads b1. In the same runs VCP reaches 0.52 V after 19.14 ms at ss, against 18.97 ms
-for the joint pick, and ends at 0.445 V after 20 ms at sf, against 0.458 V.
+designs/sky130.toml takes 150 and 130 NMOS fingers with 44 PMOS fingers in b3. Of the sizes
+that hold the fs swing, it draws the least current at fs and at tt and 400 mV. The larger
+stages gain less than 0.01 of VIN at fs, and 170 and 150 fingers raise the 400 mV current by
+more than a tenth.
+
+The second table gives both designs on their extracted layouts, with the osc bench at 200 mV
+and 27 C, the mean current of the first table at 400 mV and at 85 C with 200 mV, and the ring
+bench (ring alone, 1 pF on each phase) at 400 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - joint pick
+     - designs/sky130.toml
+     - change
+   * - least cycle swing at tt, ss, ff, sf and fs
+     - 0.986, 0.988, 0.978, 0.957 and 0.854
+     - 0.990, 0.990, 0.985, 0.946 and 0.921
+     -
+   * - VCP after 20 ms at ss and sf
+     - 0.515 and 0.442 V
+     - 0.515 and 0.431 V
+     - -0.2 and -2.4 %
+   * - input current at fs
+     - 962 nA
+     - 905 nA
+     - -5.9 %
+   * - mean current at 400 mV, tt, ss and ff
+     - 1419, 385 and 4651 nA
+     - 1519, 409 and 4879 nA
+     - +7.0, +6.4 and +4.9 %
+   * - mean current at 85 C, tt, ss and ff
+     - 903, 195 and 4484 nA
+     - 869, 193 and 4229 nA
+     - -3.8, -1.3 and -5.7 %
+   * - ring bench at 400 mV, tt, ss and ff
+     - 1256, 265 and 4456 nA
+     - 1342, 284 and 4696 nA
+     - +6.9, +7.5 and +5.4 %
+
+The osc bench's own current at 400 mV, the figure that signoff/pending lists, is read over
+its short reading of a few cycles after the start and rises by 1.1 to 5.1 % at tt, ss and ff.
+At fs and 85 C designs/sky130.toml swings 0.647 of VIN against 0.441 for the joint pick, and
+at sf and -20 C VCP ends at 0.039 V against 0.042 V, 9.4 % lower. Both stand in
+signoff/pending.
 
 Osc bench
 ---------
@@ -357,12 +426,13 @@ and the times to both trips within 1 %, the input current within 2 %, and VCP an
 levels within 3 mV. Each tolerance is at most half of the error that it must catch: a swing
 off by 0.02 of VIN, a clock or a time to a trip off by 5 %, and a final VCP off by 10 mV. Each
 case in the file carries a hash of its schematic and its bench deck, so a changed design or a
-changed bench calls for a new run. In the committed run, which took 3700 s with six workers and
-took the runs of unchanged decks from their run folders, every figure lies inside its
-tolerance. The closest are the times to 0.45 and 0.52 V at fs, 0.81 % and 0.76 % off the fine
-run, and the ring bench's clock at sf and its input current at ff, both at 400 mV, 0.65 % off.
-The osc bench's swing at fs lies 0.0006 from its fine run. One chosen run of the osc bench
-took 50 to 146 s, and its fine runs 425 to 1315 s, on a host busy with other runs.
+changed bench calls for a new run. In the committed run every figure lies inside its
+tolerance. It took 3789 s with three workers on a host busy with other runs, and it took the
+runs of unchanged decks from the folders of an earlier run, in which the host stopped one
+ngspice run when it ran out of memory. The closest are the ring bench's clock at sf and at ss, both at 400 mV, 0.74 % and
+0.41 % off the fine run, and the clock of the osc and pump benches at fs, 0.35 % off. The osc
+bench's swing at fs lies 0.0007 from its fine run. One chosen run of the osc bench took 46 to
+118 s, and its fine runs 154 to 875 s.
 
 CI time
 -------
@@ -437,8 +507,8 @@ Results
 
 Figures from ``signoff run signoff/startup_sky130.toml --only spec`` and its drc, lvs and pex
 groups on the layout built from designs/sky130.toml, with the osc bench under the pump on the
-extracted kick_ring. DRC found no violation, LVS matched 845 devices and 4 ports, and
-extraction found 1155 fF of wiring. The cell is 163.2 by 37.0 um, 6039 um2. The swing is the
+extracted kick_ring. DRC found no violation, LVS matched 805 devices and 4 ports, and
+extraction found 1118 fF of wiring. The cell is 162.4 by 37.0 um, 6010 um2. The swing is the
 least over single cycles (section Osc bench). The input current is the mean over the cycles
 that the bench reads and includes what the pump draws from VIN. At ss and sf VCP does not reach
 0.52 V, so the bench reads to its cap of 20 ms.
@@ -452,41 +522,46 @@ that the bench reads and includes what the pump draws from VIN. At ss and sf VCP
      - input current, nA
      - end of the reading
    * - tt
-     - 0.992
+     - 0.990
      - 5.31
-     - 52.7
-     - 4.83 ms
+     - 51.4
+     - 4.85 ms
    * - ss
      - 0.990
      - 1.04
-     - 8.1
-     - 20 ms, VCP 0.514 V
+     - 7.9
+     - 20 ms, VCP 0.515 V
    * - ff
-     - 0.987
+     - 0.985
      - 17.4
-     - 337.7
-     - 1.42 ms
+     - 331.3
+     - 1.43 ms
    * - sf
-     - 0.940
+     - 0.946
      - 0.460
-     - 6.1
-     - 20 ms, VCP 0.428 V
+     - 5.9
+     - 20 ms, VCP 0.431 V
    * - fs
-     - 0.932
+     - 0.921
      - 8.13
-     - 912.6
-     - 5.17 ms
+     - 905.0
+     - 5.49 ms
 
-fs binds, with 0.032 of VIN to spare, and sf follows at 0.040. At 120 mV and tt the least
-cycle swings 0.937 of VIN at 1.05 kHz, which meets the stretch row. 39 of the 40 mismatch
-samples at tt swing 0.990 to 0.993 of VIN, and the yield of 0.975 meets the osc_yield row.
-Sample 12 reads 0.001. In that sample the ring starts with three pulses running round it, at a
-period of about 60 us, for the first 0.7 ms. The buffer passes that clock only in part, so
-in some of those cycles ck rises only to 0.12 to 0.19 V and in others it stays flat. The ring
-then settles at its own period of 183 us and ck swings fully. This sample stands in
-signoff/pending. Outside the specification's count we also ran 40 samples at fs and at sf with
-``signoff sim signoff/startup_sky130.toml osc --corner fs --samples 40`` and the same at sf. All
-40 at fs swing 0.912 to 0.941 of VIN and draw 900 to 942 nA. At sf 39 swing 0.901 to 0.952,
-and sample 11 reads 0.842, because the weak PMOS pull-up of b2 holds ck's high level at 0.167
-to 0.177 V through the whole 20 ms under the pump. That sample stands in signoff/pending too. The input current at fs, 913 nA over the reading, is 87 nA below the 1000 nA
-of the input-current row, which the supply bench will judge over the whole start-up.
+fs binds, with 0.021 of VIN to spare, and sf follows at 0.046. At 120 mV and tt the least
+cycle swings 0.933 of VIN at 1.05 kHz, which meets the stretch row. 39 of the 40 mismatch
+samples at tt swing 0.989 to 0.992 of VIN, and the yield of 0.975 meets the osc_yield row.
+Sample 2 reads 0.056. In that sample the ring starts with more than one pulse running round
+it, at periods of 46 to 69 us, for the first 0.28 ms. The buffer passes that clock only in
+part, so in the third cycle ckb stays near VIN and ck rises only to 0.11 V. The ring then
+settles at its own period of 185 us and ck swings fully. This sample stands in
+signoff/pending.
+
+Outside the specification's count we also ran 40 samples at fs and at sf with
+``signoff sim signoff/startup_sky130.toml osc --corner fs --samples 40`` and the same at sf.
+At fs 35 samples swing 0.907 to 0.930 of VIN, and 5 swing 0.862 to 0.893, because ck's low
+level stays at 24 to 26 mV through the first cycles while VCP is still low. All 40 draw 895 to
+939 nA. At sf 39 swing 0.925 to 0.957, and sample 18 reads 0.894, because the weak PMOS
+pull-up of b2 holds ck's high level at 0.179 to 0.183 V through the whole 20 ms under the
+pump. Both stand in signoff/pending. The input current at fs, 905 nA over the reading, is
+95 nA below the 1000 nA of the input-current row, which the supply bench will judge over the
+whole start-up.

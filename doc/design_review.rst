@@ -129,8 +129,9 @@ Limits, errors and mode changes
    * - L7
      - The crossings left out sf at -20 C and fs at 85 C.
      - minor
-     - Both are crossed as well. fs at 85 C fails, with a least cycle swing of 0.727 of
-       VIN and 9930 nA in the osc bench on the extracted layout.
+     - Both are crossed as well. fs at 85 C fails, with a least cycle swing of 0.647 of
+       VIN, 9818 nA and VCP at 0.506 V after 20 ms in the osc bench on the extracted
+       layout.
      - pending: kick:study:crossings, kick:miss:crossing_fs_85c_sky130
    * - L8
      - The planted pump-ratio fault was ambiguous.
@@ -151,9 +152,10 @@ Limits, errors and mode changes
      - It does. Under a copy of the earlier Dickson pump, the earlier buffer swung 0.27 of
        VIN at sf on the extracted layout. signoff's osc bench loads the clock with a copy
        of kick_pump and reads the least swing of any single cycle from the third cycle
-       through the pump's charge, where the extracted layout swings 0.940 of VIN at sf
-       and 0.932 at fs. A swing that grows through a window no longer hides its weak
-       first cycles, and b2 drives ck with more NMOS than b3 drives ckb.
+       through the pump's charge, where the extracted layout swings 0.946 of VIN at sf
+       and 0.921 at fs. A swing that grows through a window no longer hides its weak
+       first cycles. b2 and b3 take more NMOS than the joint pick, within a tenth more
+       input current at 400 mV.
      - benches/osc.sp in ``signoff run``; tests/test_osc_bench.py (a growing clock);
        pending: kick:miss:chain_swing_early_fs_sky130
    * - id
@@ -190,8 +192,8 @@ Limits, errors and mode changes
        times too large and its fs leakage breaks the input-current row.
      - minor
      - The chain model takes the pump itself as the load, and the joint search bounds
-       the input current at every corner. designs/sky130.toml draws 916 nA at fs on the
-       model and 913 nA in the extracted osc bench over its reading.
+       the input current at every corner. designs/sky130.toml draws 909 nA at fs on the
+       model and 905 nA in the extracted osc bench over its reading.
      - doc/joint_sky130.rst; benches/osc.sp in ``signoff run``
    * - B5
      - The benches at all five corners may not fit CI's 60 minutes on two cores.

@@ -142,45 +142,45 @@ ring, buffer and pump (doc/joint_sky130.rst) kept this ring and tapered its buff
      - swing, model, share of VIN
      - input current, model, nA
    * - tt
-     - 101.2
-     - 100.0
+     - 98.7
+     - 97.5
      - 7.40
      - 6.30
      - 1.00
-     - 45.6
+     - 45.1
    * - ss
-     - 94.6
+     - 96.4
      - 95.0
      - 1.41
      - 1.25
      - 1.00
-     - 6.10
+     - 6.17
    * - ff
-     - 123.3
-     - 122.5
+     - 119.2
+     - 120.0
      - 24.5
      - 20.3
      - 1.00
-     - 327
+     - 315
    * - sf
-     - 157.0
-     - 157.5
+     - 165.3
+     - 165.0
      - 0.604
      - 0.547
-     - 0.979
-     - 3.52
+     - 0.971
+     - 3.81
    * - fs
-     - 193.6
-     - 190.0
+     - 186.0
+     - 182.5
      - 11.5
      - 9.69
-     - 0.955
-     - 972
+     - 0.972
+     - 910
 
-The table is of the ring with the tapered buffer of the joint search (doc/design.rst,
-section Buffer under the pump) and 1 pF on each phase, from doc/ring_acceptance_sky130.csv. At fs
-the ring and its buffer need 190 mV in ngspice to swing 0.90 of VIN with 1 pF, 10 mV under
-the nominal input.
+The table is of the ring with the buffer of designs/sky130.toml (doc/design.rst, section
+Sizes) and 1 pF on each phase, from doc/ring_acceptance_sky130.csv. At fs the ring and its
+buffer need 182.5 mV in ngspice to swing 0.90 of VIN with 1 pF, 17.5 mV under the nominal
+input.
 
 On SG13G2 the search chose an 11-stage P-side Schmitt ring of six 4/0.5 um PMOS fingers per
 device over a stack of nine 2/2 um NMOS, with a P-side Schmitt buffer of twice its PMOS width
@@ -261,23 +261,23 @@ and corners.
      - SKY130
      - SG13G2
    * - tt
-     - +1.3 mV (ratio doubled)
+     - +2.1 mV (ratio doubled)
      - -1.5 mV (ratio halved)
    * - ss
-     - +1.2 mV (ratio halved)
+     - -1.5 mV (ratio doubled)
      - -3.5 mV (ratio doubled)
    * - ff
-     - +3.7 mV (ratio doubled)
+     - +2.4 mV (ratio doubled)
      - -3.6 mV (committed)
    * - sf
-     - +5.9 mV (ratio doubled)
+     - +4.7 mV (ratio doubled)
      - -2.2 mV (ratio doubled)
    * - fs
      - +15.6 mV (ratio doubled)
      - +2.1 mV (ratio doubled)
 
 The SKY130 figures are from ``kick accept --kit sky130`` on the buffer of designs/sky130.toml,
-125 ngspice runs in 2399 s with four workers on a host busy with other runs. Every gap lies
+125 ngspice runs in 4071 s with two workers on a host busy with other runs. Every gap lies
 within the 20 mV tolerance. A timed run of the model ends without a clock once ring node n0
 has risen fifteen times with fewer than five rising edges of ck, or at the ring bench's cap,
 and the bisection takes such a run as short of the swing.
@@ -301,7 +301,7 @@ the corner where the second moves the model most.
      - SKY130
      - SG13G2
    * - ring stages' PMOS doubled in the model (ring_stage_ratio_doubled)
-     - +42.5 mV at sf, caught
+     - +35.0 mV at sf, caught
      - -26.1 mV at sf, caught
    * - every PMOS doubled in the model, buffer too (ring_ratio_doubled)
      - +30.0 mV at fs, caught
@@ -315,7 +315,7 @@ kick:miss:ring_ratio_fault_sg13g2, and its test is kept as an expected failure.
 The frequency and input current that signoff does not re-simulate are compared at one point
 per kit, the committed design at tt and 200 mV, with the bisection's first run. The model's
 clock runs fast, 7.40 kHz against 6.30 kHz on SKY130 and 11.6 kHz against 10.8 kHz on SG13G2.
-Its input current agrees within a few percent, 46.2 nA against 45.3 nA on SKY130 and 22.4 nA
+Its input current agrees within a few percent, 45.1 nA against 44.1 nA on SKY130 and 22.4 nA
 against 21.9 nA on SG13G2. The test holds the clock within 1.3 times and the current within
 1.25 times, which fails a factor of 2 either way or a current of the wrong sign. Over every
 corner and design of the acceptance files the model's clock is 1.10 to 1.21 times the ngspice

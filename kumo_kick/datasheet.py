@@ -26,9 +26,9 @@ TJ_RANGE_C = (-20, 85)
 # kick_ring driving kick_pump
 RANGE_FAILURES = {
     "sky130": ["In the osc bench on the extracted kick_ring driving kick_pump, at fs and 85 C the clock's",
-               "least cycle swings 0.727 of VIN and the chain draws 9930 nA (failing). At ss and sf and",
-               "-20 C the clock makes no whole cycle within 20 ms and VCP stays below 0.06 V, so the",
-               "chain does not reach its trip (failing)."],
+               "least cycle swings 0.647 of VIN, the chain draws 9818 nA and VCP ends at 0.506 V after",
+               "20 ms, below its trip (failing). At ss and sf and -20 C the clock makes no whole cycle",
+               "within 20 ms and VCP stays below 0.06 V, so the chain does not reach its trip (failing)."],
 }
 
 # the paper's converter targets (section III); the efficiency is the paper's estimate at

@@ -311,8 +311,8 @@ def test_committed_buffer_sizes_its_driver_and_ckb_stage_apart():
     assert buffer.tapered() is buffer.driver
     assert buffer.ckb_stage() is buffer.opposite
     assert (buffer.driver.nmos.fingers, buffer.driver.pmos.fingers) == (36, 19)
-    assert (buffer.nmos.fingers, buffer.pmos.fingers) == (170, 56)
-    assert (buffer.opposite.nmos.fingers, buffer.opposite.pmos.fingers, buffer.opposite.feedback.fingers) == (150, 44, 44)
+    assert (buffer.nmos.fingers, buffer.pmos.fingers) == (150, 56)
+    assert (buffer.opposite.nmos.fingers, buffer.opposite.pmos.fingers, buffer.opposite.feedback.fingers) == (130, 44, 44)
 
 
 def test_committed_file_is_what_the_design_text_writes():

@@ -153,4 +153,4 @@ def test_400_mv_figures_at_their_limits_are_met():
 def test_label_names_each_buffer_stage_sized_apart():
     _, ring, buffer, _ = design.load("sky130")
     label = joint.Candidate(ring, buffer, design.load_pump("sky130")).label()
-    assert "buffer b1 p 19 n 36 b2 p 56 n 170 b3 p 44 n 150," in label
+    assert "buffer b1 p 19 n 36 b2 p 56 n 150 b3 p 44 n 130," in label

@@ -38,8 +38,8 @@ def test_parse_merges_fingers_and_finds_the_chain():
     assert [stage.name for stage in ring._buffer_chain(parsed)] == ["b0", "b1", "b2"]
     counts = {t.name: t.count for stage in parsed.buffer for t in stage.transistors}
     assert counts["b1_n"] == buffer_sizes.tapered().nmos.fingers == 36
-    assert counts["b2_n"] == buffer_sizes.nmos.fingers == 170
-    assert counts["b3_n"] == buffer_sizes.ckb_stage().nmos.fingers == 150
+    assert counts["b2_n"] == buffer_sizes.nmos.fingers == 150
+    assert counts["b3_n"] == buffer_sizes.ckb_stage().nmos.fingers == 130
 
 
 def test_parse_merges_a_stack_into_one_device():
