@@ -438,8 +438,8 @@ CI time
 -------
 
 .ci/run must end within 60 minutes on a two-core machine. We ran it on a clean clone of
-commit 8ddf3cc with an empty HOME, held to two cores of an 8-core host with taskset, and
-stamped each line of its output with the seconds since the start. It passed in 1914 s, with
+commit bf6be74 with an empty HOME, held to two cores of an 8-core host with taskset, and
+stamped each line of its output with the seconds since the start. It passed in 1985 s, with
 SIGNOFF OPEN and only pending rows failing. The osc bench's times are those of single ngspice
 runs, from the files of each run folder, and signoff runs two of them side by side. The budget
 column gives each stage about one and a half times what it took.
@@ -451,39 +451,40 @@ column gives each stage about one and a half times what it took.
      - seconds in the run
      - budget, seconds
    * - make: virtual environment, device tables, netlists and layout
-     - 166
-     - 250
+     - 182
+     - 270
    * - make test, whole, on two test processes
-     - 417
-     - 630
+     - 368
+     - 550
    * - signoff drc, lvs and pex
-     - 9
+     - 7
      - 60
    * - osc bench at tt, ss, ff, sf and fs, 200 mV
-     - 52, 72, 37, 72 and 53
-     - 80, 110, 60, 110 and 80
+     - 43, 81, 45, 86 and 66
+     - 70, 120, 70, 130 and 100
    * - osc bench at tt, 120 mV
-     - 181
-     - 270
-   * - mismatch run, 40 samples at tt, 37 to 89 s each
-     - 1872
-     - 2810
+     - 148
+     - 220
+   * - mismatch run, 40 samples at tt, 37 to 91 s each
+     - 2094
+     - 3140
    * - signoff spec check, whole
-     - 1246
-     - 1870
+     - 1341
+     - 2010
    * - signoff faults, five entries
-     - 83
+     - 89
      - 130
    * - whole run
-     - 1914
-     - 2870
+     - 1985
+     - 2980
 
 The osc bench under the pump takes most of the run. It stops where VCP reaches 0.52 V, after
 about 5 ms at tt, which sets the length of each mismatch sample. At ss and sf VCP does not reach 0.52 V, and the run goes on to its cap of 20 ms, and
 at 120 mV the cap is 110 ms, so those runs take longer than at tt. The slowest tests were the
-comparison of our bench-step run with ``signoff sim`` at fs, 78 s, and the even ring that
-latches, 75 s. The stages' budgets add up to about 49 minutes, which leaves about 11 minutes of
-CI's 60 for the detect, pulse and supply benches and the chain's faults.
+even ring that latches, 69 s, the ring acceptance on SG13G2, 64 s, and the comparison of our
+bench-step run with ``signoff sim`` at fs, 58 s. The budgets of make, the tests, the drc, lvs
+and pex groups, the spec check and the faults add up to about 50 minutes, which leaves about
+10 minutes of CI's 60 for the detect, pulse and supply benches and the chain's faults.
 
 Layout
 ------
