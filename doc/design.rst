@@ -262,7 +262,9 @@ at 400 mV within a tenth of the joint pick's. The first table gives the sizes th
 the schematic kick_ring. The swing and the current at 200 mV are the osc bench's. The current
 at 400 mV is the mean over the first 0.5 ms of kick_ring driving kick_pump with only 2 pF on
 VCP, after VIN steps from 0 V to 400 mV in 1 us, so that the pump has charged and the clock
-runs at its own rate for most of the time.
+runs at its own rate for most of the time. signoff does not run this mean, so we held it at
+one point against the osc bench. At fs and 200 mV on the extracted layouts it gives 950 and
+895 nA for the joint pick and designs/sky130.toml, where the osc bench reads 962 and 905 nA.
 
 .. list-table::
    :header-rows: 1
@@ -429,8 +431,9 @@ case in the file carries a hash of its schematic and its bench deck, so a change
 changed bench calls for a new run. In the committed run every figure lies inside its
 tolerance. It took 3789 s with three workers on a host busy with other runs, and it took the
 runs of unchanged decks from the folders of an earlier run, in which the host stopped one
-ngspice run when it ran out of memory. The closest are the ring bench's clock at sf and at ss, both at 400 mV, 0.74 % and
-0.41 % off the fine run, and the clock of the osc and pump benches at fs, 0.35 % off. The osc
+ngspice run when it ran out of memory. The closest are the ring bench's clock at sf and at ss,
+both at 400 mV, 0.74 % and 0.41 % off the fine run, and the clock of the osc and pump benches
+at fs, 0.35 % off. The osc
 bench's swing at fs lies 0.0007 from its fine run. One chosen run of the osc bench took 46 to
 118 s, and its fine runs 154 to 875 s.
 
